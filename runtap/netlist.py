@@ -1,0 +1,74 @@
+import sys
+from pathlib import Path
+
+from runtap import design, npn
+
+NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
+
+
+def _npn(name, collector, base, emitter, ground, nx):
+    return (f"x{name} {collector} {base} {emitter} {ground} npn13G2 Nx={nx} "
+            f"le={npn.EMITTER_LENGTH_UM}u we={npn.EMITTER_WIDTH_UM}u")
+
+
+def npn13g2_ring(nx=1):
+    return "\n".join([
+        "* npn13g2_ring",
+        NOTICE,
+        ".subckt npn13g2_ring c b e gnd",
+        _npn("q1", "c", "b", "e", "gnd", nx),
+        ".ends",
+        "",
+    ])
+
+
+def tap_row_ports(parameters=design.DEFAULT):
+    taps = range(1, parameters.taps + 1)
+    ports = [f"in{tap}" for tap in taps]
+    for stage in range(1, parameters.stages + 1):
+        ports += [f"c{stage}_{tap}" for tap in taps]
+    ports += [f"out{tap}" for tap in taps]
+    ports += [f"vb{stage}" for stage in range(1, parameters.stages)]
+    ports += [f"vb{parameters.stages}_{tap}" for tap in taps]
+    return ports + ["gnd"]
+
+
+def tap_row(parameters=design.DEFAULT):
+    parameters.validate()
+    nx = parameters.unit_nx
+    lines = ["* tap_row", NOTICE, ".subckt tap_row " + " ".join(tap_row_ports(parameters))]
+    last = parameters.stages
+
+    # dummies at both ends of every stage row
+    for stage in range(1, last + 1):
+        for end in ("left", "right"):
+            lines.append(_npn(f"dummy_{end}{stage}", "gnd", "gnd", "gnd", "gnd", nx))
+
+    for tap in range(1, parameters.taps + 1):
+        lines.append(f"* tap {tap}")
+        for stage in range(1, last + 1):
+            base = f"b{stage}_{tap}"
+            source = f"in{tap}" if stage == 1 else f"c{stage - 1}_{tap}"
+            side = parameters.mim_um(stage - 1)
+            lines.append(f"xmim{stage - 1}_{tap} {source} {base} cap_cmim w={side:g}u l={side:g}u")
+            bias = f"vb{stage}_{tap}" if stage == last else f"vb{stage}"
+            length = parameters.feed_length_um(stage - 1, tap - 1)
+            lines.append(f"xfeed{stage}_{tap} {base} {bias} gnd rppd w={parameters.feed_width_um:g}u "
+                         f"l={length:g}u b=0")
+            for unit in range(1, parameters.units(stage - 1, tap - 1) + 1):
+                lines.append(_npn(f"q{stage}_{tap}_{unit}", f"c{stage}_{tap}", base, "gnd", "gnd", nx))
+        side = parameters.mim_um(last)
+        lines.append(f"xmim{last}_{tap} c{last}_{tap} out{tap} cap_cmim w={side:g}u l={side:g}u")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def write(folder, parameters=design.DEFAULT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "npn13g2_ring.spice").write_text(npn13g2_ring())
+    (folder / "tap_row.spice").write_text(tap_row(parameters))
+
+
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else "cells")

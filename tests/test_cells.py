@@ -1,0 +1,86 @@
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from runtap import build, check_rings, design, draw, kit, netlist, npn, tap_row
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    build.write(folder)
+    return folder
+
+
+def labels(path, metal):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    texts = db.Texts(top.begin_shapes_rec(layout.find_layer(*draw.stack.layer(f"{metal}.text"))))
+    return sorted(text.string for text in texts.each())
+
+
+def devices(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    marker = layout.find_layer(*draw.stack.layer("TRANS.drawing"))
+    return db.Region(layout.top_cell().begin_shapes_rec(marker)).merged().count()
+
+
+def test_committed_schematics_are_current():
+    assert (ROOT / "cells" / "npn13g2_ring.spice").read_text() == netlist.npn13g2_ring()
+    assert (ROOT / "cells" / "tap_row.spice").read_text() == netlist.tap_row()
+
+
+def test_npn13g2_ring_ports(drawn):
+    path = drawn / "npn13g2_ring.gds"
+    assert labels(path, "Metal2") == ["b", "c", "e"]
+    assert labels(path, "Metal1") == ["gnd"]
+    assert devices(path) == 1
+    assert check_rings.check(path) == []
+
+
+def test_tap_row_pins_match_the_schematic(drawn):
+    assert labels(drawn / "tap_row.gds", "TopMetal2") == sorted(netlist.tap_row_ports())
+
+
+def test_tap_row_devices(drawn):
+    parameters = design.DEFAULT
+    units = sum(parameters.units(stage, tap) for stage in range(parameters.stages)
+                for tap in range(parameters.taps))
+    assert devices(drawn / "tap_row.gds") == units + 2 * parameters.stages
+    text = netlist.tap_row()
+    assert text.count(" npn13G2 ") == units + 2 * parameters.stages
+    assert text.count("xq3_3_") == 5
+
+
+def test_tap_row_rings(drawn):
+    assert check_rings.check(drawn / "tap_row.gds") == []
+
+
+def test_feed_scales_with_units():
+    parameters = design.DEFAULT
+    # 10 kohm at 260 ohm/sq and 0.5 um wide is 19.23 um; five units get a fifth of it
+    assert parameters.feed_length_um(0, 0) == pytest.approx(19.23, abs=0.005)
+    assert parameters.feed_ohm(2, 2) == pytest.approx(2000)
+    assert parameters.feed_ohm(2, 1) > parameters.feed_ohm(2, 0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"last_units": (4, 0, 5, 4)}, "units"),
+    ({"unit_nx": 11}, "unit_nx"),
+    ({"unit_feed_ohm": 9000.0}, "unit_feed_ohm"),
+    ({"output_mim_um": 1.1}, "1.14"),
+])
+def test_impossible_sizes_fail(change, message):
+    with pytest.raises(ValueError, match=message):
+        tap_row.tap_row(kit.new_layout(), replace(design.DEFAULT, **change))
+
+
+def test_npn_emitters_out_of_range():
+    with pytest.raises(ValueError, match="nx"):
+        npn.device(kit.new_layout(), 0)

@@ -1,0 +1,64 @@
+import pytest
+
+from runtap import stack
+
+
+def test_layers_come_from_the_kit():
+    assert stack.layer("TopMetal2.drawing") == (134, 0)
+    assert stack.layer("Metal1.text") == (8, 25)
+
+
+def test_unknown_layer_fails():
+    with pytest.raises(stack.KitError, match="Metal9.drawing"):
+        stack.layer("Metal9.drawing")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(stack.KitError, match="nokit"):
+        stack.layers("nokit")
+    with pytest.raises(stack.KitError, match="nokit"):
+        stack.metal_stack("nokit")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(stack.KitError, match="PDK_ROOT"):
+        stack.kit_root()
+
+
+def test_topmetal2_height_matches_the_plan():
+    # 9.73 um of oxide between the top of Metal1 and the bottom of TopMetal2
+    metal1 = stack.conductor("Metal1")
+    top = stack.conductor("TopMetal2")
+    assert top.bottom_um - metal1.bottom_um - metal1.thickness_um == pytest.approx(9.73, abs=1e-6)
+    assert top.thickness_um == 3.0
+    assert top.sheet_ohm == 0.011
+    assert top.width_min_um == stack.rule("TM2_a")
+
+
+def test_cover_above_topmetal2():
+    top = stack.conductor("TopMetal2")
+    above = [item for item in stack.metal_stack() if item.bottom_um >= top.bottom_um
+             and isinstance(item, stack.Dielectric)]
+    assert [item.name for item in above] == ["oxTopMetal2", "oxTopMetal2", "nitTop", "air"]
+    assert sum(item.thickness_um for item in above[:2]) == top.thickness_um
+    assert above[2].permittivity == 6.6
+
+
+def test_garbled_itf_fails(tmp_path, monkeypatch):
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf"
+    kit.mkdir(parents=True)
+    (kit / "sg13g2_typ.itf").write_text("CONDUCTOR Metal1 {THICKNESS=abc WMIN=0.16}\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    stack.metal_stack.cache_clear()
+    try:
+        with pytest.raises(stack.KitError, match="Metal1"):
+            stack.metal_stack()
+    finally:
+        stack.metal_stack.cache_clear()
+
+
+def test_unknown_rule_fails():
+    assert stack.rule("TM1_b") == 1.64
+    with pytest.raises(stack.KitError, match="TM9_a"):
+        stack.rule("TM9_a")

@@ -1,0 +1,28 @@
+# runtap
+
+Layout primitives and a 4-tap FIR image-reject filter for a D-band heterodyne receiver on IHP SG13G2. The filter is a tapped delay line of 50 ohm microstrip feeding four weighting amplifiers, whose outputs a tree of Wilkinson combiners adds. The taps add in phase at 140 GHz and cancel at the image, 105 GHz. The specification is in `signoff/fir4.limits.toml`.
+
+The Python package `runtap` draws every cell with the kit's own device PCells (library SG13_dev) through `klayout.db`, and writes each cell's schematic from the same parameters. The cells drawn so far are listed below.
+
+| cell | contents | document |
+|---|---|---|
+| npn13g2_ring | one npn13G2 in a closed ptap guard ring tied to gnd | doc/tap_row.rst |
+| tap_row | the four weighting amplifiers' transistors, series MIMs and base feeds in one matched row | doc/tap_row.rst |
+
+## Use
+
+The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayout must be on the path. Install the package and its dependencies into a virtual environment with `pip install -e .`, then run:
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout (build/gds) and schematic (cells/) and runs the benches that exist |
+| `make test` | runs the tests and `signoff run signoff/fir4.toml` |
+| `make check-rings` | the guard-ring check on every drawn layout |
+
+`.ci/run` does all of this from a clean clone.
+
+## Sign-off
+
+The project needs the tool `signoff`, which is installed on the design machines and is not part of this repository. It runs the kit's DRC, Magic and Netgen LVS, the RC extraction, the specification's benches over corners and mismatch, and the planted faults. A block is signed off only when its last line reads `SIGNOFF PASS`. The items not met yet are listed in `signoff/pending`, which `make test` prints.
+
+Every Python package that the project names (klayout, numpy, scipy, scikit-rf, optuna, pymoo, pytest) is served by PyPI.
