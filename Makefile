@@ -18,6 +18,7 @@ benches: gds netlists
 	signoff sim signoff/fir4.toml row_op
 	signoff sim signoff/fir4.toml row_op --schematic
 	signoff sim signoff/fir4.toml unit_mismatch --corner typical --samples 40
+	signoff sim signoff/fir4.toml stage_wiring
 
 check-rings: gds
 	$(PYTHON) -m runtap.check_rings $(GDS)

@@ -96,7 +96,55 @@ The extracted row draws slightly less, and its first stages fall by 0.06 % along
 
 At the slow and fast corners the row draws 12.20 mA and 24.51 mA at the same fixed bias. The second figure is the collectors alone, before any reference branch, so the provisional sizing does not fit the plan's current budget. The sizing study must cut it.
 
+The bench ``unit_mismatch`` mirrors one ``npn13g2_ring`` reference, fed 0.75 mA, into two taps of one unit and two taps of four units, and prints the current ratio of each pair. It was run with ``signoff sim signoff/fir4.toml unit_mismatch --corner typical --samples 40``, which draws the kit's mismatch with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sigma, 40 samples
+     - from the kit's 10 % area sigma
+   * - mirror_one, one unit over the reference
+     - 14.7 %
+     - 14.1 %
+   * - ratio_one, one unit over one unit
+     - 12.9 %
+     - 14.1 %
+   * - ratio_four, four units over four units
+     - 6.2 %
+     - 7.1 %
+
+A sigma estimated from 40 samples is itself uncertain by about 11 %, so the figures agree with the kit's model, in which every unit has its own area error whatever its size. A tap's last stage gains the 1/√n of its unit count, and the single-unit first stages gain nothing.
+
 Limitations
 -----------
 
 The RF wiring inside the row is longer than a few micrometres, and the extraction gives it resistance and capacitance but no inductance. The base path from the MIM to the first unit is about 11 um and to the farthest unit of the five-unit tap about 40 um. The collector path from a unit to its collector via stack is 18 to 20 um. The emitters return through their rings to a Metal1 rail along each stage row, which reaches gnd through straps at the two ends of the row, up to about 170 um away. Magic also extracts no resistance in the wires that touch an npn13G2. These runs are listed as open in the design review table.
+
+The bench ``stage_wiring`` shows the size of the effect on one last stage. Five ``npn13g2_ring`` units in parallel are biased at 0.86 V through ideal chokes and run through ngspice's ``sp`` analysis between 50 ohm ports, once without wiring and once with shared series inductances that stand for the runs above (12 pH in the base, 6 pH in the collector and 3 pH in the emitter, estimated at 0.3 pH/um). The figures below are from ``signoff sim signoff/fir4.toml stage_wiring`` on the extracted unit. The maximum gain is the maximum stable gain where K is below 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at 140 GHz
+     - typical
+     - slow
+     - fast
+   * - maximum gain, no wiring
+     - 9.28 dB (K 0.99)
+     - 5.17 dB
+     - 10.79 dB (K 0.80)
+   * - maximum gain, with wiring
+     - 7.11 dB
+     - 4.68 dB
+     - 10.85 dB (K 1.00)
+   * - S21 in 50 ohm, no wiring / with wiring
+     - 3.35 / 3.75 dB
+     - 1.45 / 1.95 dB
+     - 5.32 / 5.59 dB
+   * - least mu, 100 to 200 GHz, no wiring / with wiring
+     - 0.81 / 0.88
+     - 0.93 / 0.98
+     - 0.69 / 0.80
+
+In runs with one inductance at a time, which are not kept in the repository, the emitter term alone gave the whole change in maximum gain and K at typical, and the base and collector terms only shifted the match. The shared 3 pH is a worst case, since each unit has its own ring. An ``.ac`` run of the same circuit between 50 ohm resistors gave the same S21 to the printed digits, and a hybrid-pi nodal calculation from the operating point came within 0.07 dB of it at typical; neither of those two scripts is kept in the repository. The least mu of the bare stage is below 1 at every corner, as the plan expects of an unstabilised stage.

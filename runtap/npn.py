@@ -7,6 +7,8 @@ from runtap import draw, kit, stack
 DBU = 0.001
 EMITTER_LENGTH_UM = 0.9
 EMITTER_WIDTH_UM = 0.07
+RING_WIDTH_UM = 0.5
+STRAP_UM = 0.6
 
 
 @dataclass(frozen=True)
@@ -39,9 +41,6 @@ def _ring_box(device_cell):
     return rings[0].bbox().to_dtype(DBU)
 
 
-RING_WIDTH_UM = 0.5
-
-
 def place(cell, x, y, nx=1):
     """an npn13G2 with its collector and base brought out of the ring on Metal2, up and down"""
     layout = cell.layout()
@@ -52,14 +51,14 @@ def place(cell, x, y, nx=1):
     if len(metal1) != 2 or len(metal2) != 1:
         raise stack.KitError("npn13G2 PCell pins are not one collector, one base and one emitter")
     base, collector = (item.moved(db.DVector(x, y)) for item in metal1)
-    emitter = [item for item in _boxes(part, "Metal2.drawing")][0].moved(db.DVector(x, y))
+    emitter = _boxes(part, "Metal2.drawing")[0].moved(db.DVector(x, y))
     ring = _ring_box(part).moved(db.DVector(x, y))
 
     # collector up, base down, through the ring on Metal2, clear of the emitter's wide Metal2 (M2.e)
     space = stack.rule("Mn_e")
     collector = db.DBox(collector.left, max(collector.bottom, emitter.top + space), collector.right, collector.top)
     base = db.DBox(base.left, base.bottom, base.right, min(base.top, emitter.bottom - space))
-    for pad, edge in ((collector, ring.top + 0.6), (base, ring.bottom - 0.6)):
+    for pad, edge in ((collector, ring.top + STRAP_UM), (base, ring.bottom - STRAP_UM)):
         draw.box(cell, "Metal2.drawing", pad.left, pad.bottom, pad.right, pad.top)
         draw.via1(cell, pad.left, pad.bottom, pad.right, pad.top)
         draw.box(cell, "Metal2.drawing", pad.center().x - 0.4, pad.center().y, pad.center().x + 0.4, edge)
@@ -113,8 +112,8 @@ def npn13g2_ring(layout, nx=1, name="npn13g2_ring"):
     guard_ring(cell, unit)
     ring = unit.ring
     draw.pin(cell, "Metal2", "c", unit.collector.center().x - 0.4, ring.top, unit.collector.center().x + 0.4,
-             ring.top + 0.6)
-    draw.pin(cell, "Metal2", "b", unit.base.center().x - 0.4, ring.bottom - 0.6, unit.base.center().x + 0.4,
+             ring.top + STRAP_UM)
+    draw.pin(cell, "Metal2", "b", unit.base.center().x - 0.4, ring.bottom - STRAP_UM, unit.base.center().x + 0.4,
              ring.bottom)
     draw.pin(cell, "Metal2", "e", unit.emitter.left, unit.emitter.bottom, unit.emitter.right, unit.emitter.top)
     draw.pin(cell, "Metal1", "gnd", ring.left, ring.bottom, ring.left + RING_WIDTH_UM, ring.top)

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from runtap import design, draw, kit, npn
+from runtap import design, draw, kit, npn, stack
 
 UNIT_GAP_UM = 0.6
 COLUMN_GAP_UM = 1.5
@@ -17,7 +17,6 @@ class Geometry:
     """the unit's extent, measured once from the kit's PCell"""
     ring: db.DBox
     pitch: float
-    strap: float
 
     @classmethod
     def measure(cls, nx):
@@ -25,7 +24,7 @@ class Geometry:
         probe = layout.create_cell("probe")
         unit = npn.place(probe, 0, 0, nx)
         implant = draw.shapes_of(probe, "pSD.drawing").bbox().to_dtype(layout.dbu)
-        return cls(unit.ring, implant.width() + UNIT_GAP_UM, 0.6)
+        return cls(unit.ring, implant.width() + UNIT_GAP_UM)
 
 
 def _mim(cell, side, x, y):
@@ -36,11 +35,15 @@ def _stack(cell, bottom, top, x, y):
     draw.instance(cell, draw.via_stack(cell.layout(), bottom, top), x, y)
 
 
+# the kit's rppd has its head contacts centred 0.28 um beyond each end of the body
+RPPD_HEAD_UM = 0.28
+
+
 def _feed(cell, length, width, x, y):
     """rppd laid along x with its near head at (x, y); returns the far head's centre"""
     resistor = kit.pcell(cell.layout(), "rppd", w=kit.um(width), l=kit.um(length), b=0)
-    draw.instance(cell, resistor, x + 0.28, y + width / 2, rotation=3)
-    return x + length + 0.56, y
+    draw.instance(cell, resistor, x + RPPD_HEAD_UM, y + width / 2, rotation=3)
+    return x + length + 2 * RPPD_HEAD_UM, y
 
 
 def _head_to_metal2(cell, x, y):
@@ -50,14 +53,15 @@ def _head_to_metal2(cell, x, y):
 
 def _head_to_metal3(cell, x, y):
     _head_to_metal2(cell, x, y)
-    draw.via_row(cell, "Via2.drawing", 0.19, 0.22, x - 0.15, y - 0.23, x + 0.15, y + 0.23, 0.005, 0.05)
+    draw.via_row(cell, "Via2.drawing", stack.rule("Vn_a"), stack.rule("Vn_b"), x - 0.15, y - 0.23, x + 0.15,
+                 y + 0.23, stack.rule("Vn_c"), stack.rule("Vn_c1"))
 
 
 def _pin_on_stack(cell, text, x, y):
     draw.pin(cell, "TopMetal2", text, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
 
-def tap_row(layout, parameters=design.DEFAULT, ringed=None):
+def tap_row(layout, parameters=design.DEFAULT):
     parameters.validate()
     geometry = Geometry.measure(parameters.unit_nx)
     ring = geometry.ring
@@ -106,8 +110,8 @@ def tap_row(layout, parameters=design.DEFAULT, ringed=None):
 
         feed_y = band + side + 2 * MIM_MARGIN_UM + 1.5
         base_bus = feed_y + 1.0
-        unit_y = base_bus + BUS_UM / 2 + geometry.strap - ring.bottom
-        collector_bus = unit_y + ring.top + geometry.strap - BUS_UM / 2
+        unit_y = base_bus + BUS_UM / 2 + npn.STRAP_UM - ring.bottom
+        collector_bus = unit_y + ring.top + npn.STRAP_UM - BUS_UM / 2
         rail = (unit_y + ring.bottom - 0.9, unit_y + ring.bottom + npn.RING_WIDTH_UM)
         rails.append(rail)
         draw.box(cell, "Metal1.drawing", left_edge, rail[0], right_edge, rail[1])
@@ -144,7 +148,8 @@ def tap_row(layout, parameters=design.DEFAULT, ringed=None):
             far_heads.append(far_x)
             if stage == parameters.stages - 1:
                 pin_x = mim_x + parameters.mim_um(stage) + PIN_OFFSET_UM + 2.0
-                draw.box(cell, "Metal3.drawing", far_x - 0.3, feed_y - BUS_UM / 2, pin_x, feed_y + BUS_UM / 2)
+                draw.box(cell, "Metal3.drawing", min(far_x - 0.3, pin_x), feed_y - BUS_UM / 2, max(far_x + 0.3, pin_x),
+                         feed_y + BUS_UM / 2)
                 _stack(cell, "Metal3", "TopMetal2", pin_x, feed_y)
                 _pin_on_stack(cell, f"vb{stage + 1}_{tap + 1}", pin_x, feed_y)
         if stage < parameters.stages - 1:

@@ -84,3 +84,20 @@ def test_impossible_sizes_fail(change, message):
 def test_npn_emitters_out_of_range():
     with pytest.raises(ValueError, match="nx"):
         npn.device(kit.new_layout(), 0)
+
+
+@pytest.mark.parametrize("units", [(6, 1, 1, 1), (1, 1, 1, 6)])
+def test_largest_stage_sets_the_feed_limit(units):
+    with pytest.raises(ValueError, match="unit_feed_ohm"):
+        replace(design.DEFAULT, last_units=units).validate()
+
+
+@pytest.mark.parametrize("units", [(6, 1, 2, 1), (1, 2, 1, 6)])
+def test_widest_tap_sets_the_column(tmp_path, units):
+    parameters = replace(design.DEFAULT, last_units=units, unit_feed_ohm=12000.0)
+    layout = kit.new_layout()
+    tap_row.tap_row(layout, parameters)
+    path = tmp_path / "row.gds"
+    layout.write(str(path))
+    assert devices(path) == 2 * 4 + sum(units) + 2 * parameters.stages
+    assert check_rings.check(path) == []
