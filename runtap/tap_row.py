@@ -7,7 +7,9 @@ from runtap import design, draw, kit, npn, stack
 UNIT_GAP_UM = 0.6
 COLUMN_GAP_UM = 1.5
 MIM_MARGIN_UM = 0.6
+MIM_INSET_UM = 4.0
 STACK_OFFSET_UM = 1.2
+OUTPUT_OFFSET_UM = 2.6
 PIN_OFFSET_UM = 6.0
 BUS_UM = 0.6
 
@@ -87,7 +89,7 @@ def tap_row(layout, parameters=design.DEFAULT):
         side = parameters.mim_um(stage)
         middle = band + MIM_MARGIN_UM + side / 2
         for tap in range(parameters.taps):
-            mim_x = column_x(tap) + 4.0
+            mim_x = column_x(tap) + MIM_INSET_UM
             _mim(cell, side, mim_x, band + MIM_MARGIN_UM)
             right = mim_x + side + STACK_OFFSET_UM
             draw.box(cell, "TopMetal1.drawing", mim_x + side - 0.5, middle - 1.0, right, middle + 1.0)
@@ -101,10 +103,11 @@ def tap_row(layout, parameters=design.DEFAULT):
                 low = collector_stack[tap]
                 draw.box(cell, "Metal2.drawing", right - 0.3, low, right + 0.3, middle)
             if stage == parameters.stages:
-                _stack(cell, "Metal5", "TopMetal2", mim_x - 2.6, middle)
-                _pin_on_stack(cell, f"out{tap + 1}", mim_x - 2.6, middle)
+                # the output stack's TopMetal1 keeps TM1.b from the top plate
+                _stack(cell, "Metal5", "TopMetal2", mim_x - OUTPUT_OFFSET_UM, middle)
+                _pin_on_stack(cell, f"out{tap + 1}", mim_x - OUTPUT_OFFSET_UM, middle)
             else:
-                _stack(cell, "Metal2", "Metal5", mim_x - 1.2, middle)
+                _stack(cell, "Metal2", "Metal5", mim_x - STACK_OFFSET_UM, middle)
         if stage == parameters.stages:
             break
 
@@ -124,8 +127,8 @@ def tap_row(layout, parameters=design.DEFAULT):
 
         far_heads = []
         for tap in range(parameters.taps):
-            mim_x = column_x(tap) + 4.0
-            base_x = mim_x - 1.2
+            mim_x = column_x(tap) + MIM_INSET_UM
+            base_x = mim_x - STACK_OFFSET_UM
             units = parameters.units(stage, tap)
             centres = [column_x(tap) + first_centre + index * geometry.pitch for index in range(units)]
             for x in centres:
