@@ -13,17 +13,7 @@ has 4, 3, 5 and 4 units, the ratio that nulls 105 GHz on a lossless line with M 
 study replaces it. The row passes the kit's KLayout DRC, LVS and RC extraction in ``signoff run signoff/fir4.toml``,
 and the project's own check ``make check-rings`` catches the planted fault guard_ring_removed in signoff's faults check.
 
-The testbench row_op (``benches/row_op.sp``) biases every bias pin of the extracted row at an ideal 0.87 V and feeds
-the collectors from VCC through ammeters. The schematic gives 17.42 mA at typical, 0.2% above the extracted row.
-
-=============================  ==========================  =====  =====
-row_op figure, mA              Typical                     Slow   Fast
-=============================  ==========================  =====  =====
-Row total                      17.39                       12.20  24.51
-Stages 1 and 2, a unit         0.729
-Stage 3, taps 1 to 4           2.89, 2.17, 3.60, 2.89
-Stage 3 a unit, taps 1 to 4    0.723, 0.725, 0.721, 0.723
-=============================  ==========================  =====  =====
+The figures of the testbenches row_op, unit_mismatch and stage_wiring cited below are given once, with the runs that made them, in the tap row's document (Results and Limitations).
 
 Rows 1 to 12 below are the findings of the plan's review. Rows 13 to 16 are the cases of the second review, a reading of
 the plan in which nothing was simulated and no severity was given. Pending rows are named by their key.
@@ -45,10 +35,8 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
        current. In the budget model 18 to 21 of 40 samples fall below 30 dB (worst 21.5 dB), 7 with forced current.
      - About eight separate units per weighting device and reference (3.5% effective sigma), with the attempts
        recorded. A per-tap trim over ±4σ of the measured spread and a calibration search add the calibrated row.
-     - Not built yet. Only the last stage has separately drawn units (3 to 5 per tap). The testbench
-       unit_mismatch (40 samples at typical) gives a 12.9% sigma in the current ratio of two one-unit taps on one
-       reference and 6.2% for two four-unit taps, against 14.1% and 7.1% from the kit's 10% area sigma (a sigma from 40
-       samples is itself uncertain by about 11%), so averaging acts on the averaged stage as 1/√n. Held by
+     - Not built yet. Only the last stage has separately drawn units (3 to 5 per tap). unit_mismatch
+       shows the kit's 10% unit sigma and averaging as 1/√n on the averaged stage. Held by
        ``plan:bench:mismatch``, ``plan:study:sizing`` and ``fir4:spec:*``.
    * - 2
      - Gain row fails at the slow corner
@@ -168,10 +156,8 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
      - Open, and present in the drawn row. Base runs from the MIM are about 11 µm to the first unit and 40 µm to the
        farthest unit of the five-unit tap, collector runs to the via stack 18 to 20 µm. Emitters return through the
        ring and a Metal1 rail along the row (about 170 µm) to ground straps at its ends, and Magic extracts no
-       resistance in wires to an npn13G2. The testbench stage_wiring puts 12 pH in the base, 6 pH in the collector
-       and 3 pH in the emitter of a five-unit last stage (estimates at 0.3 pH/µm). At 140 GHz its maximum gain moves
-       from 9.28 to 7.11 dB at typical and from 5.17 to 4.68 dB at slow, almost all of it from the emitter term.
-       The fix is held by ``plan:cell:fir4`` and ``plan:study:sizing``.
+       resistance in wires to an npn13G2. stage_wiring shows estimated wiring inductance taking about 2 dB of a
+       last stage's maximum gain at typical, almost all of it through the emitter. The fix is held by ``plan:cell:fir4`` and ``plan:study:sizing``.
    * - 16
      - An ideal VCC source hides supply coupling
      - not graded
