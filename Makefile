@@ -2,9 +2,9 @@ PYTHON ?= python3
 GDS := build/gds/npn13g2_ring.gds build/gds/tap_row.gds
 SOURCES := $(wildcard runtap/*.py)
 
-.PHONY: all gds netlists benches test check-rings clean
+.PHONY: all gds netlists reference benches test check-rings clean
 
-all: gds netlists benches
+all: gds netlists reference benches
 
 gds: $(GDS)
 
@@ -13,6 +13,12 @@ $(GDS) &: $(SOURCES)
 
 netlists:
 	$(PYTHON) -m runtap.netlist cells
+
+# hand analysis against ngspice on the dissertation's reference case
+reference:
+	$(PYTHON) -m runtap.reference decks benches/reference
+	$(PYTHON) -m runtap.reference report tests/fixtures/dissertation_chapter4.toml benches/reference build/reference doc/hand_analysis_tables.rst
+	$(PYTHON) -m runtap.distributed build/reference/distributed > build/reference/distributed_amplifier_tables.rst
 
 benches: gds netlists
 	signoff sim signoff/fir4.toml row_op

@@ -165,3 +165,10 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
        near 2 GHz with twelve 1 pF bypasses.
      - Every RF testbench puts a stated supply-lead inductance and resistance in series with VCC.
      - Not built yet (``plan:bench:sp``, ``plan:bench:noise``, ``plan:bench:startup``). The DC row_op is not affected.
+
+The hand analysis (Hand analysis document) bears on two points of the plan. On a lossless constant-Z0 line with M = 4,
+equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so
+the null is finite and the plan's tap weights must differ. The dissertation's W-amp model has an available gain of
+g_m² R_o/(4 r_b ω² C_be²) whatever its matching networks, unchanged when n units scale g_m, R_o, r_b and C_be
+together. This is the hand form of the revised plan's finding 17 (a W-amp matched at both ports has the same gain at
+every size), whose row is not in this table yet.

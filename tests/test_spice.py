@@ -1,0 +1,72 @@
+import pytest
+
+from runtap import spice
+
+DECK = """spice test
+vsource in 0 dc 1
+rone in out 1k
+rtwo out 0 1k
+.control
+op
+let half = v(out)
+echo "figure half $&half"
+.endc
+.end
+"""
+
+
+def test_parse_reads_figures():
+    text = "note: something\nfigure gain 1.5E-10\nfigure phase -3\n"
+    assert spice.parse(text, ["gain", "phase"]) == {"gain": 1.5e-10, "phase": -3.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("figure gain 1.5\n", "phase"),
+    ("", "gain"),
+    ("figure gain abc\nfigure phase 1\n", "not a number"),
+    ("figure gain nan\nfigure phase 1\n", "nan"),
+    ("figure gain inf\nfigure phase 1\n", "inf"),
+    ("figure gain 1 2\nfigure phase 1\n", "unparsed"),
+    ("figure gain 1\nfigure gain 2\nfigure phase 1\n", "twice"),
+])
+def test_garbled_output_fails(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.parse(text, ["gain", "phase"])
+
+
+def test_run_gives_the_printed_figures(tmp_path):
+    (tmp_path / "divider.sp").write_text(DECK)
+    figures = spice.run(tmp_path / "divider.sp", tmp_path / "run", ["half"])
+    assert figures["half"] == pytest.approx(0.5)
+    assert (tmp_path / "run" / "ngspice.log").is_file()
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="not found"):
+        spice.run(tmp_path / "absent.sp", tmp_path / "run", [])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    (tmp_path / "divider.sp").write_text(DECK)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run(tmp_path / "divider.sp", tmp_path / "run", ["half"])
+
+
+def test_deck_error_fails(tmp_path):
+    (tmp_path / "broken.sp").write_text(DECK.replace("rtwo out 0 1k", "xtwo out 0 nosuchcell"))
+    with pytest.raises(spice.SpiceError, match="exited with"):
+        spice.run(tmp_path / "broken.sp", tmp_path / "run", ["half"])
+
+
+def test_missing_vector_fails(tmp_path):
+    (tmp_path / "wrong.sp").write_text(DECK.replace("v(out)", "v(nowhere)"))
+    with pytest.raises(spice.SpiceError, match="invalid"):
+        spice.run(tmp_path / "wrong.sp", tmp_path / "run", ["half"])
+
+
+def test_time_out_fails(tmp_path):
+    slow = DECK.replace("op\n", "tran 1p 10u\n")
+    (tmp_path / "slow.sp").write_text(slow)
+    with pytest.raises(spice.SpiceError, match="no answer"):
+        spice.run(tmp_path / "slow.sp", tmp_path / "run", ["half"], timeout_s=0.5)

@@ -9,6 +9,8 @@ The Python package `runtap` draws every cell with the kit's own device PCells (l
 | npn13g2_ring | one npn13G2 in a closed ptap guard ring tied to gnd | doc/tap_row.rst |
 | tap_row | the four weighting amplifiers' transistors, series MIMs and base feeds in one matched row | doc/tap_row.rst |
 
+The filter's hand analysis after the reference dissertation (response, delay line and tap noise model) is in `runtap.analysis`, and doc/hand_analysis.rst compares it with the dissertation's reference case and with ngspice. doc/distributed_amplifier.rst recomputes the distributed-amplifier worked example and compares it with an ideal ngspice artificial line.
+
 ## Use
 
 The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayout must be on the path. Install the package and its dependencies into a virtual environment with `pip install -e .`, then run:
@@ -18,6 +20,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayou
 | `make` | builds every layout (build/gds) and schematic (cells/) and runs the benches that exist |
 | `make test` | runs the tests and `signoff run signoff/fir4.toml` |
 | `make check-rings` | the guard-ring check on every drawn layout |
+| `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
 `.ci/run` does all of this from a clean clone.
 
