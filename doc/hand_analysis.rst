@@ -120,7 +120,8 @@ dissertation's printed results in ``tests/fixtures/dissertation_chapter4.toml``.
      - the same
 
 The same filters are written as ngspice decks by ``runtap.reference`` (``benches/reference/noise_constant.sp`` and
-``noise_scaled.sp``). The lines are ideal lossless T elements, each W-amp is the model above, and the combiners are
+``noise_scaled.sp``). The deck takes its source resistance and section impedances as the dissertation gives them,
+not from the hand model's formulas. The lines are ideal lossless T elements, each W-amp is the model above, and the combiners are
 Wilkinsons of ideal λ/4 lines of 70.7 Ω with a noiseless 100 Ω resistor. Noiseless resistors carry ``noisy=0``.
 ngspice has no shot noise source for .noise, so the collector's 2qI_c is the short-circuit noise current of a
 resistor 2kT/(qI_c) (16.66 Ω at 3 mA), copied into the collector by a noiseless current-controlled current source.

@@ -15,9 +15,14 @@ TOLERANCE = 0.10
 
 @dataclass(frozen=True)
 class Case:
+    """the hand model's inputs, and the deck's source and sections from the source end as the dissertation gives
+    them, so that ngspice shares no formula with the model"""
+
     name: str
     line: str
     wamp: analysis.Wamp
+    source_resistance: float
+    sections: tuple
     taps: int = 4
     m: float = 6.0
     z0: float = 50.0
@@ -28,20 +33,16 @@ class Case:
         return analysis.tap_noise(self.wamp, line=self.line, taps=self.taps, m=self.m, z0=self.z0,
                                   z_load=self.z_load, frequency=self.f0)
 
-    def impedances(self):
-        if self.line == "constant":
-            return [self.z0] * (self.taps - 1)
-        return [self.z0 / (self.taps - k) for k in range(1, self.taps)]
 
-
-# appendix B, Fig. B-1 and Fig. B-6
+# appendix B, Fig. B-1 and Fig. B-6; the 30 ohm source is M Z0/(M + N) of section 4.2.1
 CONSTANT = Case("noise_constant", "constant",
                 analysis.Wamp(l_in=134e-12, c_in=14.3e-15, r_b=40.0, c_be=50e-15, g_m=0.07, r_o=500.0,
-                              c_o=15e-15, l_out=59e-12, c_out=7.7e-15, i_c=3e-3))
+                              c_o=15e-15, l_out=59e-12, c_out=7.7e-15, i_c=3e-3),
+                source_resistance=30.0, sections=(50.0, 50.0, 50.0))
 SCALED = Case("noise_scaled", "scaled",
               analysis.Wamp(l_in=91e-12, c_in=65e-15, r_b=40.0, c_be=50e-15, g_m=0.07, r_o=500.0,
                             c_o=15e-15, l_out=59e-12, c_out=7.7e-15, i_c=3e-3),
-              m=1.0, z0=80.0)
+              source_resistance=20.0, sections=(80 / 3, 40.0, 80.0), m=1.0, z0=80.0)
 CASES = (CONSTANT, SCALED)
 
 
@@ -66,8 +67,9 @@ def _combiner(taps):
 
 def deck(case):
     """the ideal netlist of Appendix B for ngspice .noise at f0"""
-    noise = case.noise()
     wamp = case.wamp.validate()
+    if len(case.sections) != case.taps - 1:
+        raise analysis.AnalysisError(f"sections = {case.sections}: {case.taps - 1} for {case.taps} taps")
     kelvin = analysis.REFERENCE_KELVIN
     frequency = _si(case.f0)
     lines = [
@@ -77,9 +79,9 @@ def deck(case):
         "",
         "* source and delay line",
         "vsource in 0 dc 0 ac 1",
-        f"rsource in tap1 {_si(noise.source_resistance)}",
+        f"rsource in tap1 {_si(case.source_resistance)}",
     ]
-    for section, impedance in enumerate(case.impedances(), start=1):
+    for section, impedance in enumerate(case.sections, start=1):
         lines.append(f"t{section} tap{section} 0 tap{section + 1} 0 z0={_si(impedance)} f={frequency} nl=1")
     if case.line == "constant":
         lines.append(f"rterm tap{case.taps} 0 {_si(case.z0)}")

@@ -138,4 +138,14 @@ def test_missing_printed_figures_fail(tmp_path):
 
 def test_combiner_needs_a_power_of_two():
     with pytest.raises(analysis.AnalysisError, match="power of two"):
-        reference.deck(reference.Case("three", "constant", reference.CONSTANT.wamp, taps=3))
+        reference.deck(reference.Case("three", "constant", reference.CONSTANT.wamp, 30.0, (50.0, 50.0), taps=3))
+
+
+def test_sections_must_join_every_tap():
+    with pytest.raises(analysis.AnalysisError, match="sections"):
+        reference.deck(reference.Case("short", "constant", reference.CONSTANT.wamp, 30.0, (50.0, 50.0)))
+
+
+@pytest.mark.parametrize("case", reference.CASES, ids=lambda case: case.line)
+def test_printed_source_is_the_model_source(case):
+    assert case.noise().source_resistance == pytest.approx(case.source_resistance)
