@@ -1,10 +1,10 @@
 PYTHON ?= python3
-GDS := build/gds/npn13g2_ring.gds build/gds/tap_row.gds
+GDS := build/gds/npn13g2_ring.gds build/gds/tap_row.gds build/gds/gallery.gds
 SOURCES := $(wildcard runtap/*.py)
 
-.PHONY: all gds netlists reference benches test check-rings clean
+.PHONY: all gds netlists reference lines line-proofs benches test check-rings clean
 
-all: gds netlists reference benches
+all: gds netlists reference lines benches
 
 gds: $(GDS)
 
@@ -19,6 +19,13 @@ reference:
 	$(PYTHON) -m runtap.reference decks benches/reference
 	$(PYTHON) -m runtap.reference report tests/fixtures/dissertation_chapter4.toml benches/reference build/reference doc/hand_analysis_tables.rst
 	$(PYTHON) -m runtap.distributed build/reference/distributed > build/reference/distributed_amplifier_tables.rst
+
+# line model against ngspice, a quasi-static solve and scikit-rf
+lines: line-proofs
+	$(PYTHON) tests/line_model_table.py doc/line_model_table.rst
+
+line-proofs:
+	$(PYTHON) -m runtap.line_proofs build/line_proofs doc/line_proofs_table.rst doc/line_figures_table.rst
 
 benches: gds netlists
 	signoff sim signoff/fir4.toml row_op

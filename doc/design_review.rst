@@ -97,13 +97,16 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
        lands near 99.5 GHz and rejection at 105 GHz is 17 dB.
      - A closed-form cover correction. The uncovered case is compared with MLine to 2%, the covered case with a
        test-side quasi-static solve at one width. 50 Ω is then about 14.3 µm and 70.7 Ω about 5.6 µm.
-     - Not built yet. Held by ``plan:cell:microstrip`` and ``plan:proof:ltra_line``.
+     - The cover correction of ``runtap.line_model``. From 2 to 17 µm it lies within 0.52% in Z0 and 0.93% in εeff
+       of a test-side quasi-static solve, and the uncovered model equals scikit-rf's MLine. At 140 GHz 50 Ω is
+       15.58 µm and 70.7 Ω 6.38 µm (the lines document, ``make lines``).
    * - 9
      - A constant line resistance moves the null
      - moderate
      - A flat 1.1 dB/mm in place of the √f skin-effect shape moves the null depth from 44 dB to 39 dB.
      - An R–L skin-effect branch in the RLGC ladder, fitted from 90 to 200 GHz.
-     - Not built yet (``plan:cell:microstrip``, ``plan:proof:ltra_line``, ``plan:proof:meander_ladder``).
+     - The R–L skin branch of every emitted ladder, fitted within 2% in R from 90 to 200 GHz, and the ladder and
+       meander cases of ``make line-proofs`` (the lines document). The null itself is not rerun here.
    * - 10
      - A fault whose build fails counts as no catch
      - moderate

@@ -1,14 +1,15 @@
 import sys
 from pathlib import Path
 
-from runtap import design, kit, npn, tap_row
+from runtap import design, gallery, kit, npn, tap_row
 
 
 def write(folder, parameters=design.DEFAULT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, draw in (("npn13g2_ring", lambda layout: npn.npn13g2_ring(layout)),
-                       ("tap_row", lambda layout: tap_row.tap_row(layout, parameters))):
+                       ("tap_row", lambda layout: tap_row.tap_row(layout, parameters)),
+                       ("gallery", lambda layout: gallery.gallery(layout))):
         layout = kit.new_layout()
         draw(layout)
         layout.write(str(folder / f"{name}.gds"))

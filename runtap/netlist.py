@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 from runtap import design, npn
+from runtap.gallery import LINES
 
 NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
 
@@ -63,11 +64,28 @@ def tap_row(parameters=design.DEFAULT):
     return "\n".join(lines)
 
 
+def gallery_ports():
+    return [line.name for line in LINES] + ["c", "b", "e", "gnd"]
+
+
+def gallery():
+    """the lines are wires, each a net with its one pin"""
+    return "\n".join([
+        "* gallery",
+        "* written by runtap.netlist from runtap.gallery; edit that, not this file",
+        ".subckt gallery " + " ".join(gallery_ports()),
+        _npn("q1", "c", "b", "e", "gnd", 1),
+        ".ends",
+        "",
+    ])
+
+
 def write(folder, parameters=design.DEFAULT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "npn13g2_ring.spice").write_text(npn13g2_ring())
     (folder / "tap_row.spice").write_text(tap_row(parameters))
+    (folder / "gallery.spice").write_text(gallery())
 
 
 if __name__ == "__main__":

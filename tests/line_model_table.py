@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).parent))
+
+import quasistatic  # noqa: E402
+from runtap import line_model, stack  # noqa: E402
+from runtap.rst import list_table  # noqa: E402
+
+WIDTHS_UM = (2.0, 6.38, 10.0, 15.58, 17.0)
+
+
+def rows():
+    covered = line_model.cross_section()
+    uncovered = covered.uncovered()
+    table = []
+    for width_um in WIDTHS_UM:
+        width = width_um * stack.MICRON
+        for section, is_covered in ((covered, True), (uncovered, False)):
+            model = line_model.quasi_static(width, section)
+            solve = quasistatic.converged(width_um, is_covered)
+            solution = solve.solution
+            table.append([f"{width_um:g}", "covered" if is_covered else "uncovered",
+                          f"{model.impedance:.2f}", f"{solution.z0_ohm:.2f}",
+                          f"{100 * (model.impedance / solution.z0_ohm - 1):+.2f}",
+                          f"{model.permittivity:.3f}", f"{solution.eps_eff:.3f}",
+                          f"{100 * (model.permittivity / solution.eps_eff - 1):+.2f}",
+                          f"{100 * solve.worst_change:.2f}"])
+    return table
+
+
+def table():
+    header = ["width (um)", "stack", "model Z0 (ohm)", "solve Z0 (ohm)", "Z0 error (%)", "model eps_eff",
+              "solve eps_eff", "eps_eff error (%)", "solve's own change (%)"]
+    return list_table(header, rows())
+
+
+if __name__ == "__main__":
+    np.seterr(all="raise")
+    Path(sys.argv[1]).write_text(table() + "\n")

@@ -8,6 +8,9 @@ The Python package `runtap` draws every cell with the kit's own device PCells (l
 |---|---|---|
 | npn13g2_ring | one npn13G2 in a closed ptap guard ring tied to gnd | doc/tap_row.rst |
 | tap_row | the four weighting amplifiers' transistors, series MIMs and base feeds in one matched row | doc/tap_row.rst |
+| gallery | microstrips and meanders at several widths and lengths beside an npn13g2_ring, for DRC and LVS of the primitives | doc/lines.rst |
+
+The line primitives `microstrip` and `meander` (`runtap.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, and its comparisons with ngspice, a quasi-static solve and scikit-rf.
 
 The filter's hand analysis after the reference dissertation (response, delay line and tap noise model) is in `runtap.analysis`, and doc/hand_analysis.rst compares it with the dissertation's reference case and with ngspice. doc/distributed_amplifier.rst recomputes the distributed-amplifier worked example and compares it with an ideal ngspice artificial line.
 
@@ -20,6 +23,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayou
 | `make` | builds every layout (build/gds) and schematic (cells/) and runs the benches that exist |
 | `make test` | runs the tests and `signoff run signoff/fir4.toml` |
 | `make check-rings` | the guard-ring check on every drawn layout |
+| `make lines` | runs the line model's proofs against ngspice (`make line-proofs`) and its comparison with a quasi-static solve, and writes their tables in doc/ |
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
 `.ci/run` does all of this from a clean clone.
