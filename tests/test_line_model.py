@@ -46,7 +46,7 @@ def test_stack_is_read_from_the_kit():
 
 
 def test_wide_strip_resistance_by_hand():
-    # Wheeler's rule by hand on a wide strip's L = mu0 h / (W + h k(u)) with the
+    # a second calculation: Wheeler's rule on a wide strip's L = mu0 h / (W + h k(u)) with the
     # fringe term k of the parallel-plate limit, surfaces receding by dn
     section = line_model.cross_section()
     width, height, frequency = 60 * section.height, section.height, 140e9
