@@ -100,3 +100,16 @@
      - 2.941
      - -0.10
      - 0.14
+
+.. list-table::
+   :header-rows: 1
+
+   * - Z0 (ohm)
+     - static model width (um)
+     - quasi-static solve width (um)
+   * - 50
+     - 15.09
+     - 15.08
+   * - 70.7
+     - 6.03
+     - 5.99

@@ -67,12 +67,13 @@ with validity up to millimetre-wave frequencies"), with the covered static value
 disperses as Hammerstad and Jensen give it. Conductor loss comes from Wheeler's incremental inductance rule applied to
 the strip's and the ground's surfaces, with the surface impedance of each metal from its RPSQ and its thickness.
 Metal1 is 1.45 skin depths thick at 140 GHz, so its surface impedance is taken for a metal of finite thickness. The
-same rule gives the internal inductance, which raises εeff from β by about 2.7% over the dispersed value at 140 GHz
-(3.454 against 3.364 at 15.58 µm).
+same rule gives the internal inductance, which raises εeff from β above the static value (3.454 against 3.357 at
+15.58 µm and 140 GHz, in the tables under Widths).
 
 The dielectric loss tangent is not in the kit's files. The model takes 0.005 for oxide and nitride, the upper bound
 measured on fused silica with planar on-wafer lines from 320 MHz to 325 GHz ("Measuring the permittivity of fused
-silica with planar on-wafer structures up to 325 GHz", NIST, abstract). It adds about 0.11 dB/mm at 140 GHz.
+silica with planar on-wafer structures up to 325 GHz", NIST, abstract). At 140 GHz it adds 0.11 dB/mm to a 50 Ω
+line (the difference of the two loss columns under Widths).
 
 Discontinuities use closed-form models:
 
@@ -104,34 +105,18 @@ A line is emitted as a ladder of symmetric T-sections with at least 40 sections 
 Each series branch is R and L in series with a parallel R–L skin branch, and each shunt branch is C in parallel with a
 series R–C loss branch. The elements are fitted to the model's R, L, G and C at 23 frequencies from 90 to 200 GHz,
 with L and C weighted 30 times above R and G because the null depends on phase. The ladder's resistors carry the
-line's thermal noise. Each subcircuit states the largest fit error of R, L, G and C over the band. At 2.0, 6.38 and
-15.58 µm these are at most 1.4% in R, 0.1% in L, 5.7% in G and 0.2% in C. A meander is emitted as ladders of its straights joined by the tees of its bends. Every
+line's thermal noise. Each subcircuit states the largest fit error of R, L, G and C over the band. In the
+subcircuits that the gallery's primitives return and that ``make line-proofs`` writes (2.0, 6.38 and 15.58 µm) these
+are at most 1.4% in R, 0.1% in L, 5.7% in G and 0.2% in C. A meander is emitted as ladders of its straights joined by the tees of its bends. Every
 subcircuit states that no field solver was used.
 
 Widths
 ------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Z0
-     - model at 140 GHz
-     - model, static
-     - quasi-static solve, static
-     - design review, finding 8
-   * - 50 Ω
-     - 15.58 µm
-     - 15.09 µm
-     - 15.08 µm
-     - about 14.3 µm, and 15 µm by a finer solve
-   * - 70.7 Ω
-     - 6.38 µm
-     - 6.03 µm
-     - 5.99 µm
-     - about 5.6 µm, and 6 µm by a finer solve
-
-The widths at 140 GHz are for \|Z0\| with the skin effect's internal inductance, which the static solves leave out.
-The figures below were written by ``make line-proofs``.
+At 140 GHz the model gives 50 Ω at 15.58 µm and 70.7 Ω at 6.38 µm, for \|Z0\| with the skin effect's internal
+inductance. The static widths, which leave that out, are compared with the quasi-static solve in the last table of
+this document (15.09 and 6.03 µm against 15.08 and 5.99 µm). Design review finding 8 gave about 14.3 µm and 5.6 µm,
+and 15 µm and 6 µm by a finer solve. The figures below were written by ``make line-proofs``.
 
 .. include:: line_figures_table.rst
 
@@ -186,8 +171,8 @@ The uncovered model equals scikit-rf's MLine (Hammerstad and Jensen with Kirschn
 and 40 µm, and the test holds it to 2% in Z0 and εeff at 105, 140 and 200 GHz. The covered model is held to 1% of a
 test-side quasi-static solve at 15 µm (finite differences on the ITF cross-section, half domain, grounded box). The
 solve checks itself by a grid refinement and a doubling of its box, each of which must move Z0 and εeff by less than
-0.5%. The table below was written by ``make lines`` (``python tests/line_model_table.py``), and the last column is the
-larger of the solve's two changes.
+0.5%. The tables below were written by ``make lines`` (``python tests/line_model_table.py``). The last column of the
+first is the larger of the solve's two changes, and the second gives the static widths by bisection on each.
 
 .. include:: line_model_table.rst
 
@@ -240,6 +225,6 @@ Limitations
 - The model takes an unbounded solid ground plane. The drawn ground strip reaches two substrate heights beyond each
   edge and is slit beyond its solid band, and the effect of neither has been computed.
 - The T-junction has a model but no emission to ngspice yet. For three 50 Ω arms the side arm's reference plane lies
-  4.3 µm inside the main line (a negative length), which that emission must take from the side line.
+  4.3 µm inside the main line at 140 GHz (a negative length, from ``runtap.line_model.tee``), which that emission must take from the side line.
 - The loss tangent is an upper bound for fused silica, not a figure of the kit's oxide.
 - The cover correction was checked against the quasi-static solve at the widths in the table only.

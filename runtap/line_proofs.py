@@ -28,7 +28,8 @@ class ProofError(RuntimeError):
 
 @dataclass(frozen=True)
 class Case:
-    """a two-port netlist between nodes a and b with ground 0, and the model's ABCD at each frequency"""
+    """a two-port netlist, its instance line with the fields direction, a and b (ground 0), and the model's
+    ABCD at each frequency"""
     name: str
     kind: str
     netlist: str
@@ -59,7 +60,7 @@ def ltra_cases(width_um, length_um=LINE_LENGTH_UM):
         name = f"ltra{_ghz(frequency)}"
         netlist = (f".model {name}_line ltra r={model.resistance:.9e} l={model.inductance:.9e} g=0 "
                    f"c={model.capacitance:.9e} len={length:.9e}")
-        cases.append(Case(name, "ltra", netlist, f"o{name} {{a}} 0 {{b}} 0 {name}_line",
+        cases.append(Case(name, "ltra", netlist, f"o{name}{{direction}} {{a}} 0 {{b}} 0 {name}_line",
                           {frequency: model.abcd(length)}))
     return cases
 
@@ -68,14 +69,14 @@ def ladder_case(width_um, length_um=LINE_LENGTH_UM):
     width, length = width_um * stack.MICRON, length_um * stack.MICRON
     name = "ladder"
     netlist = line_model.subcircuit(name, width, length)
-    return Case(name, "ladder", netlist, f"x{name} {{a}} {{b}} 0 {name}",
+    return Case(name, "ladder", netlist, f"x{name}{{direction}} {{a}} {{b}} 0 {name}",
                 {frequency: line_model.line(width, frequency).abcd(length) for frequency in FREQUENCIES})
 
 
 def meander_case(width_um):
     plan = lines.meander_plan(width_um, **MEANDER)
     name = "meander"
-    return Case(name, "meander", lines.meander_spice(name, plan), f"x{name} {{a}} {{b}} 0 {name}",
+    return Case(name, "meander", lines.meander_spice(name, plan), f"x{name}{{direction}} {{a}} {{b}} 0 {name}",
                 {frequency: lines.meander_abcd(plan, frequency) for frequency in FREQUENCIES})
 
 
@@ -84,14 +85,13 @@ def deck(cases):
     text = ["line model proofs", f"* {line_model.NO_SOLVER}"]
     for case in cases:
         text.append(case.netlist)
-        for direction, (near, far) in (("f", ("1", "2")), ("r", ("2", "1"))):
+        for direction in ("f", "r"):
             a, b = f"{case.name}_{direction}1", f"{case.name}_{direction}2"
             drive, load = (a, b) if direction == "f" else (b, a)
             text += [f"v{case.name}{direction} {case.name}_{direction}s 0 dc 0 ac 2",
                      f"r{case.name}{direction}s {case.name}_{direction}s {drive} {REFERENCE_OHM:g}",
                      f"r{case.name}{direction}l {load} 0 {REFERENCE_OHM:g}",
-                     case.instance.format(a=a, b=b).replace(f"o{case.name} ", f"o{case.name}{direction} ", 1)
-                     .replace(f"x{case.name} ", f"x{case.name}{direction} ", 1)]
+                     case.instance.format(direction=direction, a=a, b=b)]
     text.append(".control")
     frequencies = sorted({frequency for case in cases for frequency in case.abcd})
     for frequency in frequencies:

@@ -108,13 +108,8 @@ class Meander:
 
     def straights(self):
         """straight lengths in um between bend reference planes, which lie half a width from each corner"""
-        half = self.width / 2
-        pieces = [self.leads[0] - half]
-        for index in range(self.legs):
-            pieces.append(self.leg - self.width)
-            pieces.append(self.pitch - self.width if index < self.legs - 1 else None)
-        pieces[-1] = self.leads[1] - half
-        return pieces
+        joints = [self.leg - self.width, self.pitch - self.width] * (self.legs - 1) + [self.leg - self.width]
+        return [self.leads[0] - self.width / 2] + joints + [self.leads[1] - self.width / 2]
 
 
 def meander_plan(width, length, spacing, legs=2, leads=None):

@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).parent))
 
@@ -31,10 +32,21 @@ def rows():
     return table
 
 
+def widths():
+    section = line_model.cross_section()
+    table = []
+    for impedance in (50.0, 70.7):
+        model = brentq(lambda width: line_model.quasi_static(width, section).impedance - impedance, 1e-6, 60e-6)
+        table.append([f"{impedance:g}", f"{model / stack.MICRON:.2f}",
+                      f"{quasistatic.width_for(impedance, covered=True):.2f}"])
+    return table
+
+
 def table():
     header = ["width (um)", "stack", "model Z0 (ohm)", "solve Z0 (ohm)", "Z0 error (%)", "model eps_eff",
               "solve eps_eff", "eps_eff error (%)", "solve's own change (%)"]
-    return list_table(header, rows())
+    width_header = ["Z0 (ohm)", "static model width (um)", "quasi-static solve width (um)"]
+    return list_table(header, rows()) + "\n\n" + list_table(width_header, widths())
 
 
 if __name__ == "__main__":
