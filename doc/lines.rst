@@ -107,8 +107,8 @@ series R–C loss branch. The elements are fitted to the model's R, L, G and C a
 with L and C weighted 30 times above R and G because the null depends on phase. The ladder's resistors carry the
 line's thermal noise. Each subcircuit states the largest fit error of R, L, G and C over the band. In the
 subcircuits that the gallery's primitives return and that ``make line-proofs`` writes (2.0, 6.38 and 15.58 µm) these
-are at most 1.4% in R, 0.1% in L, 5.7% in G and 0.2% in C. A meander is emitted as ladders of its straights joined by the tees of its bends. Every
-subcircuit states that no field solver was used.
+are at most 1.4% in R, 0.1% in L, 5.7% in G and 0.2% in C. A meander is emitted as ladders of its straights
+joined by the tees of its bends. Every subcircuit states that no field solver was used.
 
 Widths
 ------
