@@ -1,10 +1,11 @@
 PYTHON ?= python3
-GDS := build/gds/npn13g2_ring.gds build/gds/tap_row.gds build/gds/gallery.gds
+RINGED := $(addprefix build/gds/,npn13g2_ring.gds tap_row.gds gallery.gds)
+GDS := $(RINGED) $(addprefix build/gds/,rterm.gds riso.gds cmim_array.gds)
 SOURCES := $(wildcard runtap/*.py)
 
-.PHONY: all gds netlists reference lines line-proofs benches test check-rings clean
+.PHONY: all gds netlists reference lines line-proofs passives benches test check-rings clean
 
-all: gds netlists reference lines benches
+all: gds netlists reference lines passives benches
 
 gds: $(GDS)
 
@@ -27,14 +28,21 @@ lines: line-proofs
 line-proofs:
 	$(PYTHON) -m runtap.line_proofs build/line_proofs doc/line_proofs_table.rst doc/line_figures_table.rst
 
+# the divider, the array and the termination models against a hand calculation
+passives:
+	$(PYTHON) -m runtap.passive_proofs build/passive_proofs doc/passive_proofs_table.rst
+
 benches: gds netlists
 	signoff sim signoff/fir4.toml row_op
 	signoff sim signoff/fir4.toml row_op --schematic
 	signoff sim signoff/fir4.toml unit_mismatch --corner typical --samples 40
 	signoff sim signoff/fir4.toml stage_wiring
+	signoff sim signoff/fir4.toml rterm_dc
+	signoff sim signoff/fir4.toml riso_dc
+	signoff sim signoff/fir4.toml cmim_ac
 
 check-rings: gds
-	$(PYTHON) -m runtap.check_rings $(GDS)
+	$(PYTHON) -m runtap.check_rings $(RINGED)
 
 test: gds
 	$(PYTHON) -m pytest -q

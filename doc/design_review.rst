@@ -114,7 +114,10 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
        signoff scores no catch. delay_short has the same risk if the shortened section misses its tap.
      - termination_open cuts the rppd contact inside rterm with the pins unchanged and remakes only the GDS.
        delay_short keeps its end points. The tracer's refusal has its own test.
-     - Not built yet (``plan:fault:termination_open``, ``plan:fault:delay_short``, ``plan:check:composition``).
+     - termination_open is built: it stops rterm's Metal1 on the a side at the stacks with the pins unchanged, its
+       build is ``make -B gds``, and signoff's faults check sees LVS of rterm fail on it (the lumped primitives
+       document, Extraction). delay_short and the tracer are not built yet (``plan:fault:delay_short``,
+       ``plan:check:composition``).
    * - 11
      - delay_short on the first section is barely caught
      - moderate

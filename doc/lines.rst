@@ -181,7 +181,8 @@ Gallery
 
 The cell ``gallery`` holds every primitive at several sizes beside one npn13G2 in its ring, so that LVS has a device.
 signoff runs its DRC, LVS and extraction in ``signoff run signoff/fir4.toml``. Each line is labelled once on TopMetal2
-at its port a, and the ground strips join the ring's ptap in Metal1 as the net gnd.
+at its port a, and the ground strips join the ring's ptap in Metal1 as the net gnd. The lumped primitives and the
+dividers sit in a row above the lines ("Lumped primitives and the combiner").
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +225,7 @@ Limitations
   primitive refuses less. The coupling at three widths has not been computed.
 - The model takes an unbounded solid ground plane. The drawn ground strip reaches two substrate heights beyond each
   edge and is slit beyond its solid band, and the effect of neither has been computed.
-- The T-junction has a model but no emission to ngspice yet. For three 50 Ω arms the side arm's reference plane lies
-  4.3 µm inside the main line at 140 GHz (a negative length, from ``runtap.line_model.tee``), which that emission must take from the side line.
+- The T-junction is emitted to ngspice only inside the Wilkinson model ("Lumped primitives and the combiner"), as
+  its susceptance at the centre frequency and its reference-plane lengths, with the turns ratios taken as one.
 - The loss tangent is an upper bound for fused silica, not a figure of the kit's oxide.
 - The cover correction was checked against the quasi-static solve at the widths in the table only.

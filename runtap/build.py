@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from runtap import design, gallery, kit, npn, tap_row
+from runtap import design, gallery, kit, netlist, npn, tap_row
 
 
 def write(folder, parameters=design.DEFAULT):
@@ -10,6 +10,10 @@ def write(folder, parameters=design.DEFAULT):
     for name, draw in (("npn13g2_ring", lambda layout: npn.npn13g2_ring(layout)),
                        ("tap_row", lambda layout: tap_row.tap_row(layout, parameters)),
                        ("gallery", lambda layout: gallery.gallery(layout))):
+        layout = kit.new_layout()
+        draw(layout)
+        layout.write(str(folder / f"{name}.gds"))
+    for name, draw in netlist.LUMPED.items():
         layout = kit.new_layout()
         draw(layout)
         layout.write(str(folder / f"{name}.gds"))

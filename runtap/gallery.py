@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from runtap import draw, lines, npn
+from runtap import draw, kit, lines, npn, passives, wilkinson
 
 GAP_UM = 2.0
 BUS_UM = 3.0
@@ -35,6 +35,32 @@ LINES = (
 )
 
 
+@dataclass(frozen=True)
+class Part:
+    """a lumped primitive or a divider, its pins in the gallery named after it"""
+    name: str
+    make: object
+    pins: tuple
+
+    def nets(self):
+        if self.pins == ("p1",):
+            return [self.name] * 3 + ["gnd"]
+        return [f"{self.name}_{pin}" for pin in self.pins] + ["gnd"] * (self.pins[-1] != "gnd")
+
+
+PARTS = (
+    Part("ca1", lambda layout: passives.cmim_array(layout, 2, 2, 5.0), ("a", "b")),
+    Part("ca2", lambda layout: passives.cmim_array(layout, 3, 3, 3.0), ("a", "b")),
+    Part("rt1", lambda layout: passives.rppd_termination(layout, 50.0), ("a",)),
+    Part("rt2", lambda layout: passives.rppd_termination(layout, 25.0), ("a",)),
+    Part("ri1", lambda layout: passives.rppd_termination(layout, 100.0, grounded=False, span=wilkinson.SPAN_UM),
+         ("a", "b")),
+    # the arms join the ports in LVS, so a divider shows one net
+    Part("wk1", lambda layout: wilkinson.wilkinson(layout, 50.0, 140e9), ("p1",)),
+    Part("wk2", lambda layout: wilkinson.wilkinson(layout, 50.0, 105e9), ("p1",)),
+)
+
+
 def _pins(cell, metal):
     """a child's pin boxes by label"""
     layout = cell.layout()
@@ -54,6 +80,20 @@ def _line_pin(cell, text, port, offset):
     draw.box(cell, f"{port.layer}.pin", centre.x - half, centre.y - half, centre.x + half, centre.y + half)
     label = db.DText(text, db.DTrans(centre.to_v()))
     cell.shapes(draw.index(cell.layout(), f"{port.layer}.text")).insert(label)
+
+
+def _lumped_pin(cell, text, port, offset):
+    """a label on a part's own pad"""
+    centre = db.DPoint(port.x, port.y) + offset
+    half = port.width / 2
+    draw.box(cell, f"{port.layer}.pin", centre.x - half, centre.y - half, centre.x + half, centre.y + half)
+    cell.shapes(draw.index(cell.layout(), f"{port.layer}.text")).insert(db.DText(text, db.DTrans(centre.to_v())))
+
+
+def schematics():
+    """each part's own subcircuits, drawn in a scratch layout"""
+    layout = kit.new_layout()
+    return [part.make(layout).schematic for part in PARTS]
 
 
 def gallery(layout, name="gallery"):
@@ -82,6 +122,29 @@ def gallery(layout, name="gallery"):
         draw.box(cell, f"{lines.GROUND}.drawing", bus.right, middle - STRAP_UM / 2, ground.left + STRAP_UM,
                  middle + STRAP_UM / 2)
     draw.pin(cell, lines.GROUND, "gnd", bus.left, bus.top - BUS_UM, bus.left + BUS_UM, bus.top)
+
+    # lumped parts and dividers in a row above the lines, each strapped down to a ground bus
+    row = bottom + 3 * GAP_UM + BUS_UM
+    x = 0.0
+    feet = []
+    for part in PARTS:
+        primitive = part.make(layout)
+        box = primitive.cell.dbbox()
+        offset = db.DVector(x - box.left, row - primitive.foot.bottom)
+        draw.instance(cell, primitive.cell, offset.x, offset.y)
+        for pin in part.pins:
+            port = primitive.port(pin)
+            text = part.name if pin == "p1" else f"{part.name}_{pin}"
+            _line_pin(cell, text, port, offset) if pin == "p1" else _lumped_pin(cell, text, port, offset)
+        feet.append(primitive.foot.moved(offset))
+        x += box.width() + 4 * GAP_UM
+    top = db.DBox(bus.left, row - GAP_UM - BUS_UM, x, row - GAP_UM)
+    draw.box(cell, f"{lines.GROUND}.drawing", top.left, top.bottom, top.right, top.top)
+    draw.box(cell, f"{lines.GROUND}.drawing", bus.left, bus.top, bus.right, top.top)
+    for foot in feet:
+        middle = foot.center().x
+        half = min(STRAP_UM, foot.width()) / 2
+        draw.box(cell, f"{lines.GROUND}.drawing", middle - half, top.top, middle + half, foot.bottom + 0.1)
 
     # npn ring with its east side under the bus
     ring = npn.npn13g2_ring(layout)

@@ -148,12 +148,15 @@ def meander_abcd(plan, frequency, section=None):
     return result
 
 
-def _ground(cell, region, ties, line, clearance):
+def _ground(cell, region, ties, line, clearance, clear=None, unslit=None):
     """the Metal1 ground under a line, tied to the substrate along its long edges and slit in rows that
-    follow the line from clearance um beyond its edges"""
+    follow the line from clearance um beyond its edges; a clear box in um is left open for a device,
+    and an unslit box keeps slits away from its vias and ties"""
     dbu = layout_dbu(cell)
     box = region.bbox().to_dtype(dbu)
-    draw.box(cell, f"{GROUND}.drawing", box.left, box.bottom, box.right, box.top)
+    hole = db.Region() if clear is None else db.Region(clear.to_itype(dbu))
+    solid = hole if unslit is None else hole + db.Region(unslit.to_itype(dbu))
+    draw.region(cell, f"{GROUND}.drawing", db.Region(box.to_itype(dbu)) - hole)
     inset = 0.3
     for edge in ties:
         if edge in ("bottom", "top"):
@@ -196,7 +199,8 @@ def _ground(cell, region, ties, line, clearance):
 
     # pieces under Slt.a's width go
     least = reach // 2 - 2
-    draw.region(cell, f"{GROUND}.slit", slits.merged().sized(-least).sized(least))
+    slits = slits.merged() - solid.sized(round(SLIT_EDGE_UM / dbu))
+    draw.region(cell, f"{GROUND}.slit", slits.sized(-least).sized(least))
 
 
 def layout_dbu(cell):

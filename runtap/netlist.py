@@ -1,8 +1,8 @@
 import sys
 from pathlib import Path
 
-from runtap import design, npn
-from runtap.gallery import LINES
+from runtap import design, gallery as gallery_cell, kit, npn, passives, wilkinson
+from runtap.gallery import LINES, PARTS
 
 NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
 
@@ -65,19 +65,40 @@ def tap_row(parameters=design.DEFAULT):
 
 
 def gallery_ports():
-    return [line.name for line in LINES] + ["c", "b", "e", "gnd"]
+    nets = [net for part in PARTS for net in part.nets() if net != "gnd"]
+    return [line.name for line in LINES] + list(dict.fromkeys(nets)) + ["c", "b", "e", "gnd"]
 
 
 def gallery():
     """the lines are wires, each a net with its one pin"""
+    parts = []
+    for part, schematic in zip(PARTS, gallery_cell.schematics()):
+        subcircuit = [row for row in schematic.splitlines() if row.startswith(".subckt ")][-1].split()[1]
+        parts.append(f"x{part.name} {' '.join(part.nets())} {subcircuit}")
     return "\n".join([
         "* gallery",
         "* written by runtap.netlist from runtap.gallery; edit that, not this file",
+        *[schematic.rstrip() for schematic in gallery_cell.schematics()],
         ".subckt gallery " + " ".join(gallery_ports()),
         _npn("q1", "c", "b", "e", "gnd", 1),
+        *parts,
         ".ends",
         "",
     ])
+
+
+LUMPED = {
+    "rterm": lambda layout: passives.rppd_termination(layout, 50.0, name="rterm"),
+    "riso": lambda layout: passives.rppd_termination(layout, 100.0, grounded=False, span=wilkinson.SPAN_UM,
+                                                     name="riso"),
+    "cmim_array": lambda layout: passives.cmim_array(layout, 2, 2, 5.0, name="cmim_array"),
+}
+
+
+def lumped_schematic(name):
+    layout = kit.new_layout()
+    return f"* {name}\n* written by runtap.netlist from runtap.passives; edit that, not this file\n" \
+           + LUMPED[name](layout).schematic
 
 
 def write(folder, parameters=design.DEFAULT):
@@ -86,6 +107,9 @@ def write(folder, parameters=design.DEFAULT):
     (folder / "npn13g2_ring.spice").write_text(npn13g2_ring())
     (folder / "tap_row.spice").write_text(tap_row(parameters))
     (folder / "gallery.spice").write_text(gallery())
+    for name in LUMPED:
+        (folder / f"{name}.spice").write_text(lumped_schematic(name))
+
 
 
 if __name__ == "__main__":

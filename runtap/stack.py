@@ -117,6 +117,40 @@ def metal_stack(kit=KIT, corner="typ"):
     return tuple(stack)
 
 
+@dataclass(frozen=True)
+class Via:
+    name: str
+    lower: str
+    upper: str
+    ohms: float
+
+
+@lru_cache(maxsize=None)
+def vias(kit=KIT, corner="typ"):
+    """the ITF's via layers with their resistance per via"""
+    path = itf_path(kit, corner)
+    found = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*VIA\s+(\w+)\s*\{(.*)\}", line)
+        if not match:
+            continue
+        fields = {key.upper(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+?)(?=\s|$)", match.group(2))}
+        try:
+            found.append(Via(match.group(1), fields["FROM"], fields["TO"], float(fields["RPV"])))
+        except (KeyError, ValueError) as error:
+            raise KitError(f"unparsed ITF via {match.group(1)!r} in {path}: {error}") from None
+    if not found:
+        raise KitError(f"no via layers in {path}")
+    return tuple(found)
+
+
+def via(name, kit=KIT, corner="typ"):
+    for item in vias(kit, corner):
+        if item.name == name:
+            return item
+    raise KitError(f"via {name!r} is not in the ITF of kit {kit!r}")
+
+
 def conductor(name, kit=KIT, corner="typ"):
     for item in metal_stack(kit, corner):
         if isinstance(item, Conductor) and item.name == name:

@@ -30,8 +30,9 @@ def test_lines_are_paths_of_the_width_asked(drawn):
     shapes = top.begin_shapes_rec(draw.index(layout, f"{lines.LAYER}.drawing"))
     while not shapes.at_end():
         shape = shapes.shape()
-        assert shape.is_path(), f"{shapes.cell().name} has a {lines.LAYER} shape that is no path"
-        paths.append(shape.dpath.transformed(shapes.dtrans()))
+        if shapes.cell().name.startswith(("microstrip", "meander")):
+            assert shape.is_path(), f"{shapes.cell().name} has a {lines.LAYER} shape that is no path"
+            paths.append(shape.dpath.transformed(shapes.dtrans()))
         shapes.next()
     assert len(paths) == len(gallery.LINES)
 
@@ -60,7 +61,8 @@ def test_substrate_ties_join_gnd_in_metal(drawn):
     point = labels(top)["gnd"][0].to_itype(layout.dbu)
     pieces = [polygon for polygon in metal.each() if polygon.inside(point)]
     assert len(pieces) == 1
-    ties = draw.shapes_of(top, "Cont.drawing") & draw.shapes_of(top, "pSD.drawing")
+    # contacts on Activ under pSD; the rppd heads contact GatPoly
+    ties = draw.shapes_of(top, "Cont.drawing") & draw.shapes_of(top, "pSD.drawing") & draw.shapes_of(top, "Activ.drawing")
     assert not ties.is_empty()
     assert (ties - db.Region(pieces[0])).is_empty()
 

@@ -8,9 +8,12 @@ The Python package `runtap` draws every cell with the kit's own device PCells (l
 |---|---|---|
 | npn13g2_ring | one npn13G2 in a closed ptap guard ring tied to gnd | doc/tap_row.rst |
 | tap_row | the four weighting amplifiers' transistors, series MIMs and base feeds in one matched row | doc/tap_row.rst |
-| gallery | microstrips and meanders at several widths and lengths beside an npn13g2_ring, for DRC and LVS of the primitives | doc/lines.rst |
+| rterm | the delay line's 50 ohm rppd termination to ground | doc/passives.rst |
+| riso | the Wilkinson combiner's 100 ohm rppd isolation resistor | doc/passives.rst |
+| cmim_array | 2 x 2 cap_cmim units of 5 um, the series MIM of the RF path | doc/passives.rst |
+| gallery | every primitive at two or more sizes beside an npn13g2_ring, for DRC and LVS of the primitives | doc/lines.rst, doc/passives.rst |
 
-The line primitives `microstrip` and `meander` (`runtap.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, and its comparisons with ngspice, a quasi-static solve and scikit-rf.
+The line primitives `microstrip` and `meander` (`runtap.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, and its comparisons with ngspice, a quasi-static solve and scikit-rf. The lumped primitives `cmim_array` and `rppd_termination` (`runtap.passives`) and the combiner `wilkinson` (`runtap.wilkinson`) write their schematics and their models beside the layout, and doc/passives.rst compares the models with a hand calculation and with extraction.
 
 The filter's hand analysis after the reference dissertation (response, delay line and tap noise model) is in `runtap.analysis`, and doc/hand_analysis.rst compares it with the dissertation's reference case and with ngspice. doc/distributed_amplifier.rst recomputes the distributed-amplifier worked example and compares it with an ideal ngspice artificial line.
 
@@ -24,6 +27,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayou
 | `make test` | runs the tests and `signoff run signoff/fir4.toml` |
 | `make check-rings` | the guard-ring check on every drawn layout |
 | `make lines` | runs the line model's proofs against ngspice (`make line-proofs`) and its comparison with a quasi-static solve, and writes their tables in doc/ |
+| `make passives` | runs the Wilkinson, MIM array and termination models in ngspice against a hand calculation and writes their table in doc/ |
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
 `.ci/run` does all of this from a clean clone.
