@@ -294,7 +294,7 @@ def rppd_termination(layout, ohms, grounded=True, span=None, name=None):
         ports += [Port("b", pads["b"].center().x, pads["b"].center().y, 90, pads["b"].height()),
                   Port("gnd", x, middle, 180, pads["gnd"].height())]
 
-    clear = db.DBox(-0.2, bottom, right + 0.2, top).enlarged(0.6, 0.6)
+    clear = db.DBox(min(-0.2, centres[0] - half_x), bottom, max(right + 0.2, centres[-1] + half_x), top).enlarged(0.6, 0.6)
     tie = db.DBox(tie_right - TIE_UM, bottom, tie_right, bottom + TIE_UM)
     pins = ["a", "gnd"] if grounded else ["a", "b", "gnd"]
     schematic = "\n".join([f".subckt {name} {' '.join(pins)}", *plan.spice("r", "a", far, "gnd"), ".ends", ""])
