@@ -45,7 +45,7 @@ class Part:
     def nets(self):
         if self.pins == ("p1",):
             return [self.name] * 3 + ["gnd"]
-        return [f"{self.name}_{pin}" for pin in self.pins] + ["gnd"] * (self.pins[-1] != "gnd")
+        return [f"{self.name}_{pin}" for pin in self.pins] + ["gnd"]
 
 
 PARTS = (
@@ -133,9 +133,10 @@ def gallery(layout, name="gallery"):
         offset = db.DVector(x - box.left, row - primitive.foot.bottom)
         draw.instance(cell, primitive.cell, offset.x, offset.y)
         for pin in part.pins:
-            port = primitive.port(pin)
-            text = part.name if pin == "p1" else f"{part.name}_{pin}"
-            _line_pin(cell, text, port, offset) if pin == "p1" else _lumped_pin(cell, text, port, offset)
+            if pin == "p1":
+                _line_pin(cell, part.name, primitive.port(pin), offset)
+            else:
+                _lumped_pin(cell, f"{part.name}_{pin}", primitive.port(pin), offset)
         feet.append(primitive.foot.moved(offset))
         x += box.width() + 4 * GAP_UM
     top = db.DBox(bus.left, row - GAP_UM - BUS_UM, x, row - GAP_UM)

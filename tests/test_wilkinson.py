@@ -112,7 +112,7 @@ def test_proof_runs(tmp_path):
     dividers, arrays, terminations = passive_proofs.run(tmp_path)
     assert all(item.passed for item in dividers)
 
-    # by hand: the units behind the stacks' inductance, three stacks a side
+    # closed form: the units behind the stacks' inductance, three stacks a side
     layout = kit.new_layout()
     inductance = sum(passives.rf_stack(layout, bottom)[1].inductance for bottom in ("TopMetal1", "Metal5")) / 3
     nominal = 4 * passives.mim_capacitance(5.0)
@@ -120,7 +120,7 @@ def test_proof_runs(tmp_path):
         omega = 2 * math.pi * frequency
         assert capacitance == pytest.approx(nominal / (1 - omega ** 2 * inductance * nominal), rel=0.01)
 
-    # by hand: 50 ohm and at most the stacks' reactance, which the body's capacitance lowers
+    # closed form: 50 ohm and at most the stacks' reactance, which the body's capacitance lowers
     stack_inductance = passives.rf_stack(layout, "Metal1")[1].inductance
     for frequency, impedance in terminations.items():
         assert impedance.real == pytest.approx(50.0, rel=0.01)
