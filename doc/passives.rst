@@ -34,7 +34,8 @@ Every pin climbs to TopMetal2 through the kit's ``via_stack`` with 6 × 6 vias a
 there, and its inductance is that of a straight bar as wide as its TopVia2 array and as tall as the ITF puts the top
 metal above the bottom one (Ruehli, "Inductance calculations in a complex integrated circuit environment", equation
 15). A stack of the PCell's default 2 × 2 vias adds 14 Ω from Metal1, so the first extraction of a 50 Ω rterm with
-such stacks read 58.7 to 66.6 Ω over the corners.
+such stacks read 58.7 to 66.6 Ω over the corners. The table below is computed by ``runtap.passives.rf_stack`` from
+the drawn PCell and the typical ITF.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +103,7 @@ The span sets the distance between the bars' centres. Its least value keeps the 
 greatest keeps the Metal1 between a head and the foot of its stack within 5 µm, the lateral RF wiring that an
 extracted cell may hold. A resistance below the 5 Ω of four bodies 10 µm wide at the kit's least length (Rppd.e),
 above the 12.9 kΩ of one body 1 µm wide and 50 µm long, or not above the stacks' own resistance, and a span out of
-its range raise ``LayoutError``.
+its range raise ``LayoutError``. The signed-off cells are drawn by ``runtap.netlist.LUMPED`` as follows.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +134,8 @@ towards the x axis. Their ends stop 6 µm apart and turn east into a lead one ar
 its span of 10.8 µm leaves 3.3 µm of Metal1 on each side. The height of the arms is solved so that the arm, from the
 tee's reference plane through two bends to the middle of the last one, where the resistor joins it, is a quarter
 wave at the centre frequency by the line and bend models. The Metal1 ground covers the cell two substrate heights
-beyond the outer arms, with slits as under the lines, and leaves the resistor's Metal1 clear.
+beyond the outer arms, with slits as under the lines, and leaves the resistor's Metal1 clear. The sizes below are
+solved by ``runtap.wilkinson.wilkinson_plan`` and measured on the drawn cells of the gallery.
 
 .. list-table::
    :header-rows: 1
