@@ -242,6 +242,14 @@ def microstrip(layout, width, length, name=None):
     return Primitive(cell, ports, spice)
 
 
+def bend_spice(prefix, left, right, corner):
+    """a bend's L-C-L tee between two nodes, and the name of its middle node"""
+    middle = f"{prefix}m"
+    return [f"l{prefix}a {left} {middle} {corner.inductance:.6e}",
+            f"c{prefix} {middle} g {corner.capacitance:.6e}",
+            f"l{prefix}b {middle} {right} {corner.inductance:.6e}"], middle
+
+
 def meander_spice(name, plan, section=None):
     """the meander as ladders of its straights and tees of its bends"""
     section = section or line_model.cross_section()
@@ -253,9 +261,7 @@ def meander_spice(name, plan, section=None):
         left = "a" if index == 0 else f"p{index}"
         right = "b" if index == len(pieces) - 1 else f"q{index}"
         if index:
-            body += [f"lbend{index}a q{index - 1} m{index} {corner.inductance:.6e}",
-                     f"cbend{index} m{index} g {corner.capacitance:.6e}",
-                     f"lbend{index}b m{index} p{index} {corner.inductance:.6e}"]
+            body += bend_spice(f"bend{index}", f"q{index - 1}", f"p{index}", corner)[0]
         segment = f"{name}_s{index}"
         blocks.append(line_model.subcircuit(segment, width, piece * stack.MICRON, section))
         body.append(f"x{index} {left} {right} g {segment}")

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from runtap import design, gallery as gallery_cell, kit, npn, passives, wilkinson
+from runtap import design, gallery as gallery_cell, kit, npn, passives, spice, wilkinson
 from runtap.gallery import LINES, PARTS
 
 NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
@@ -71,14 +71,13 @@ def gallery_ports():
 
 def gallery():
     """the lines are wires, each a net with its one pin"""
-    parts = []
-    for part, schematic in zip(PARTS, gallery_cell.schematics()):
-        subcircuit = [row for row in schematic.splitlines() if row.startswith(".subckt ")][-1].split()[1]
-        parts.append(f"x{part.name} {' '.join(part.nets())} {subcircuit}")
+    schematics = gallery_cell.schematics()
+    parts = [f"x{part.name} {' '.join(part.nets())} {spice.subcircuit_name(schematic)}"
+             for part, schematic in zip(PARTS, schematics)]
     return "\n".join([
         "* gallery",
         "* written by runtap.netlist from runtap.gallery; edit that, not this file",
-        *[schematic.rstrip() for schematic in gallery_cell.schematics()],
+        *[schematic.rstrip() for schematic in schematics],
         ".subckt gallery " + " ".join(gallery_ports()),
         _npn("q1", "c", "b", "e", "gnd", 1),
         *parts,

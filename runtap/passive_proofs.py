@@ -58,7 +58,7 @@ def deck(networks):
                              f"r{network.name}_d{drive}_{index} {node}_s {node} {REFERENCE_OHM:g}"]
                 else:
                     text.append(f"r{network.name}_d{drive}_{index} {node} 0 {REFERENCE_OHM:g}")
-            text.append(f"x{network.name}_d{drive} {' '.join(nodes)} 0 {network.name}")
+            text.append(f"x{network.name}_d{drive} {' '.join(nodes)} 0 {spice.subcircuit_name(network.netlist)}")
     text.append(".control")
     for frequency in FREQUENCIES:
         text.append(f"ac lin 1 {frequency:.6e} {frequency:.6e}")
@@ -101,9 +101,8 @@ def networks():
     array = passives.cmim_array(layout, name="array", **ARRAY)
     termination = passives.rppd_termination(layout, 50.0, name="termination")
     return (Network("divider", divider.spice, ("p1", "p2", "p3")),
-            Network("array", array.spice.replace(".subckt array_model", ".subckt array"), ("a", "b")),
-            Network("termination", termination.spice.replace(".subckt termination_model", ".subckt termination"),
-                    ("a",)))
+            Network("array", array.spice, ("a", "b")),
+            Network("termination", termination.spice, ("a",)))
 
 
 def hand(frequency, plan=None):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from runtap import design, draw, kit, stack
-from runtap.lines import LayoutError, Port, Primitive
+from runtap.lines import LayoutError, Port, Primitive, _name
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -208,10 +208,6 @@ def _tie(cell, x0, y0, x1, y1):
     draw.box(cell, "Metal1.drawing", x0, y0, x1, y1)
     draw.via_row(cell, "Cont.drawing", stack.rule("Cnt_a"), stack.rule("Cnt_b"), x0, y0, x1, y1,
                  stack.rule("Cnt_c"), stack.rule("Cnt_c"))
-
-
-def _name(kind, **values):
-    return kind + "".join(f"_{key}{value:g}".replace(".", "p") for key, value in values.items())
 
 
 @dataclass(frozen=True)

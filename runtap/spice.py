@@ -40,6 +40,14 @@ def parse(text, names):
     return figures
 
 
+def subcircuit_name(netlist):
+    """the name of a netlist's last subcircuit, the one that the others serve"""
+    headers = [row.split()[1] for row in netlist.splitlines() if row.lower().startswith(".subckt ")]
+    if not headers:
+        raise SpiceError("the netlist defines no subcircuit")
+    return headers[-1]
+
+
 def run(deck, folder, names, timeout_s=300):
     """one batch ngspice run of a deck in a folder of its own, on one thread"""
     if shutil.which("ngspice") is None:

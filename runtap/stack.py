@@ -134,7 +134,7 @@ def vias(kit=KIT, corner="typ"):
         match = re.match(r"\s*VIA\s+(\w+)\s*\{(.*)\}", line)
         if not match:
             continue
-        fields = {key.upper(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+?)(?=\s|$)", match.group(2))}
+        fields = _fields(match.group(2))
         try:
             found.append(Via(match.group(1), fields["FROM"], fields["TO"], float(fields["RPV"])))
         except (KeyError, ValueError) as error:
@@ -142,13 +142,6 @@ def vias(kit=KIT, corner="typ"):
     if not found:
         raise KitError(f"no via layers in {path}")
     return tuple(found)
-
-
-def via(name, kit=KIT, corner="typ"):
-    for item in vias(kit, corner):
-        if item.name == name:
-            return item
-    raise KitError(f"via {name!r} is not in the ITF of kit {kit!r}")
 
 
 def conductor(name, kit=KIT, corner="typ"):

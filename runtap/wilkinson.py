@@ -1,12 +1,12 @@
 import cmath
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 import numpy as np
 from scipy.optimize import brentq
 
-from runtap import draw, line_model, lines, passives, stack
+from runtap import draw, line_model, line_proofs, lines, passives, spice, stack
 from runtap.lines import LayoutError, Port
 
 ISOLATION_OHM_PER_PORT = 2.0
@@ -15,7 +15,6 @@ GAP_UM = 6.0
 # the isolation resistor's pads lie this far inside each arm's end
 PAD_INSET_UM = 2.4
 SPAN_UM = GAP_UM + 2 * PAD_INSET_UM
-DEPTH_WIDTHS = 4
 
 
 def line_width_um(impedance, frequency):
@@ -74,7 +73,7 @@ class Plan:
 def _arm_abcd(plan, frequency, height=None):
     """the arm from the junction to the resistor's node, with the last bend's first inductor"""
     if height is not None:
-        plan = Plan(**{**plan.__dict__, "height": height})
+        plan = replace(plan, height=height)
     section = line_model.cross_section()
     w = plan.arm_width * stack.MICRON
     model = line_model.line(w, frequency, section)
@@ -89,8 +88,7 @@ def _arm_abcd(plan, frequency, height=None):
 
 
 def _phase(abcd, reference):
-    (a, b), (c, d) = abcd
-    return cmath.phase(2 / (a + b / reference + c * reference + d))
+    return cmath.phase(line_proofs.scattering(abcd, reference)["s21"])
 
 
 def wilkinson_plan(impedance=50.0, frequency=140e9):
@@ -125,14 +123,7 @@ def wilkinson_plan(impedance=50.0, frequency=140e9):
         raise LayoutError(f"at {frequency / 1e9:g} GHz a quarter wave of {arm_width} um line is shorter than "
                           f"the arm's bends and its {depth:g} um run")
     height = draw.snap(brentq(error, lowest, highest, xtol=1e-4))
-    return Plan(**{**plan.__dict__, "height": height})
-
-
-def _bend_lines(prefix, left, right, corner):
-    middle = f"{prefix}m"
-    return [f"l{prefix}a {left} {middle} {corner.inductance:.6e}",
-            f"c{prefix} {middle} g {corner.capacitance:.6e}",
-            f"l{prefix}b {middle} {right} {corner.inductance:.6e}"], middle
+    return replace(plan, height=height)
 
 
 def wilkinson_spice(name, plan, isolation):
@@ -159,15 +150,14 @@ def wilkinson_spice(name, plan, isolation):
     for side, port in (("u", "p2"), ("l", "p3")):
         body.append(f"x{side}0 j {side}1 g {name}_arm0")
         for index in (1, 2):
-            bend, _ = _bend_lines(f"{side}bend{index}", f"{side}{2 * index - 1}", f"{side}{2 * index}", corner)
+            bend, _ = lines.bend_spice(f"{side}bend{index}", f"{side}{2 * index - 1}", f"{side}{2 * index}", corner)
             body += bend
             body.append(f"x{side}{index} {side}{2 * index} {side}{2 * index + 1} g {name}_arm{index}")
-        bend, middle = _bend_lines(f"{side}bend3", f"{side}5", f"{side}6", corner)
+        bend, middle = lines.bend_spice(f"{side}bend3", f"{side}5", f"{side}6", corner)
         body += bend
         body.append(f"x{side}3 {side}6 {port} g {name}_arm3")
         ends[side] = middle
-    model = isolation.spice.split()[1]
-    body += [f"xisolation {ends['l']} {ends['u']} g {model}", ".ends", ""]
+    body += [f"xisolation {ends['l']} {ends['u']} g {spice.subcircuit_name(isolation.spice)}", ".ends", ""]
     return "\n".join(blocks + body)
 
 

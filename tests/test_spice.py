@@ -70,3 +70,10 @@ def test_time_out_fails(tmp_path):
     (tmp_path / "slow.sp").write_text(slow)
     with pytest.raises(spice.SpiceError, match="no answer"):
         spice.run(tmp_path / "slow.sp", tmp_path / "run", ["half"], timeout_s=0.5)
+
+
+def test_subcircuit_name_is_the_last():
+    netlist = ".subckt part a b\n.ends\n.SUBCKT whole a b c\nxpart a b part\n.ends\n"
+    assert spice.subcircuit_name(netlist) == "whole"
+    with pytest.raises(spice.SpiceError, match="no subcircuit"):
+        spice.subcircuit_name("r1 a b 50\n")

@@ -62,3 +62,29 @@ def test_unknown_rule_fails():
     assert stack.rule("TM1_b") == 1.64
     with pytest.raises(stack.KitError, match="TM9_a"):
         stack.rule("TM9_a")
+
+
+def test_vias_come_from_the_itf():
+    found = {via.name: via for via in stack.vias()}
+    assert found["TopVia2"].ohms == 1.1
+    assert (found["Via1"].lower, found["Via1"].upper) == ("Metal1", "Metal2")
+    with pytest.raises(stack.KitError, match="nokit"):
+        stack.vias("nokit")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2 AREA=0.81 }\n", "unparsed ITF via"),
+    ("VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2 RPV=low }\n", "unparsed ITF via"),
+    ("CONDUCTOR Metal1 { THICKNESS=0.42 }\n", "no via layers"),
+])
+def test_garbled_itf_vias_fail(tmp_path, monkeypatch, text, message):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_typ.itf").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    stack.vias.cache_clear()
+    try:
+        with pytest.raises(stack.KitError, match=message):
+            stack.vias()
+    finally:
+        stack.vias.cache_clear()
