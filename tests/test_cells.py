@@ -81,6 +81,11 @@ def test_impossible_sizes_fail(change, message):
         tap_row.tap_row(kit.new_layout(), replace(design.DEFAULT, **change))
 
 
+def test_unit_without_emitters_fails():
+    with pytest.raises(ValueError, match="unit_nx = 0"):
+        replace(design.DEFAULT, unit_nx=0).validate()
+
+
 def test_npn_emitters_out_of_range():
     with pytest.raises(ValueError, match="nx"):
         npn.device(kit.new_layout(), 0)

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from runtap import stack
-from runtap.check_rings import check
+from runtap.check_rings import RingCheckError, check, first_line
 
 ROOT = Path(__file__).resolve().parents[1]
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -97,6 +97,26 @@ def test_layout_without_npn_fails(tmp_path):
     sketch.device(0.0)
     sketch.shapes("TRANS.drawing").clear()
     assert check(sketch.save(tmp_path)) == ["no npn13G2 found"]
+
+
+def test_empty_layout_has_no_top_cell(tmp_path):
+    path = tmp_path / "empty.gds"
+    db.Layout().write(str(path))
+    with pytest.raises(RingCheckError, match="no top cell"):
+        check(path)
+
+
+def test_command_counts_nothing_without_npn(tmp_path):
+    sketch = Sketch()
+    sketch.device(0.0)
+    sketch.shapes("TRANS.drawing").clear()
+    result = run(sketch.save(tmp_path))
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "check-rings: 0 npn13G2 in 0 rings, 1 faults"
+
+
+def test_error_is_reported_by_its_first_line():
+    assert first_line(RuntimeError("cannot read\nat byte 12")) == "cannot read"
 
 
 def test_command_passes_good_layout(tmp_path):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from runtap import stack
@@ -88,3 +90,33 @@ def test_garbled_itf_vias_fail(tmp_path, monkeypatch, text, message):
             stack.vias()
     finally:
         stack.vias.cache_clear()
+
+
+def kit_folder(root, *parts):
+    folder = root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / Path(*parts)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def test_kit_without_rule_values_fails(tmp_path, monkeypatch):
+    kit_folder(tmp_path, "drc", "rule_decks")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    stack.rules.cache_clear()
+    try:
+        with pytest.raises(stack.KitError, match="rule values"):
+            stack.rules()
+    finally:
+        stack.rules.cache_clear()
+
+
+def test_layer_file_without_layers_fails(tmp_path, monkeypatch):
+    folder = kit_folder(tmp_path)
+    (folder / "sg13g2.lyp").write_text("<layer-properties>\n <properties><name>Metal1.drawing</name></properties>\n"
+                                       "</layer-properties>\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    stack.layers.cache_clear()
+    try:
+        with pytest.raises(stack.KitError, match="no layers"):
+            stack.layers()
+    finally:
+        stack.layers.cache_clear()
