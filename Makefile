@@ -3,9 +3,9 @@ RINGED := $(addprefix build/gds/,npn13g2_ring.gds tap_row.gds gallery.gds)
 GDS := $(RINGED) $(addprefix build/gds/,rterm.gds riso.gds cmim_array.gds)
 SOURCES := $(wildcard runtap/*.py)
 
-.PHONY: all gds netlists reference lines line-proofs passives benches test check-rings clean
+.PHONY: all gds netlists reference lines line-proofs passives returns benches test check-rings clean
 
-all: gds netlists reference lines passives benches
+all: gds netlists reference lines passives returns benches
 
 gds: $(GDS)
 
@@ -32,9 +32,14 @@ line-proofs:
 passives:
 	$(PYTHON) -m runtap.passive_proofs build/passive_proofs doc/passive_proofs_table.rst
 
-benches: gds netlists
+# the tap row's emitter return from its drawn metal and vias, and the bench that uses it
+returns: gds
+	$(PYTHON) -m runtap.emitter_return build/gds/tap_row.gds benches/row_return.sp doc/tap_row_return_table.rst
+
+benches: gds netlists returns
 	signoff sim signoff/fir4.toml row_op
 	signoff sim signoff/fir4.toml row_op --schematic
+	signoff sim signoff/fir4.toml row_return --corner typical
 	signoff sim signoff/fir4.toml unit_mismatch --corner typical --samples 40
 	signoff sim signoff/fir4.toml stage_wiring
 	signoff sim signoff/fir4.toml rterm_dc

@@ -1,14 +1,12 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from runtap import stack
+from runtap import readback
+from runtap.readback import FlatView, first_line
 
-CONDUCTORS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 GROUND = "gnd"
 
 
@@ -23,75 +21,8 @@ class Survey:
     faults: list = field(default_factory=list)
 
 
-def first_line(error):
-    text = str(error).strip()
-    return text.splitlines()[0] if text else type(error).__name__
-
-
 def load(gds_path, top=None):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise RingCheckError("no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"cannot read: {first_line(error)}") from None
-
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise RingCheckError(f"no cell {top!r}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise RingCheckError("no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise RingCheckError(f"several top cells ({names}), choose one with --top")
-    return layout, tops[0]
-
-
-class FlatView:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-
-    def index(self, name):
-        return self.layout.find_layer(*stack.layer(name))
-
-    def region(self, name):
-        index = self.index(name)
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index))
-
-    def texts(self, name):
-        index = self.index(name)
-        if index is None:
-            return db.Texts()
-        return db.Texts(self.cell.begin_shapes_rec(index))
-
-
-def ground_metal1(view):
-    metals = [view.region(f"{name}.drawing").merged() for name in CONDUCTORS]
-    vias = [view.region(f"{name}.drawing") for name in VIAS]
-
-    # seed from labels
-    net = []
-    for name, metal in zip(CONDUCTORS, metals):
-        labels = view.texts(f"{name}.text") + view.texts(f"{name}.pin")
-        net.append(metal.interacting(labels.with_text(GROUND, False)))
-
-    # flood fill through the vias
-    size = -1
-    while size != sum(piece.count() for piece in net):
-        size = sum(piece.count() for piece in net)
-        for level, via in enumerate(vias):
-            joined = via.overlapping(net[level]) + via.overlapping(net[level + 1])
-            net[level] = net[level] | metals[level].overlapping(joined)
-            net[level + 1] = net[level + 1] | metals[level + 1].overlapping(joined)
-    return net[0]
+    return readback.load(gds_path, top, RingCheckError)
 
 
 def place(polygon, dbu):
@@ -110,7 +41,7 @@ def survey(layout, cell):
 
     ptap = ((view.region("Activ.drawing") & view.region("pSD.drawing"))
             - view.region("nSD.drawing")).merged()
-    ground_contacts = view.region("Cont.drawing").overlapping(ground_metal1(view))
+    ground_contacts = view.region("Cont.drawing").overlapping(readback.net(view, GROUND).metals["Metal1"])
 
     # holes of closed rings
     holes = []

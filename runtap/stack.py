@@ -123,6 +123,7 @@ class Via:
     lower: str
     upper: str
     ohms: float
+    area_um2: float
 
 
 @lru_cache(maxsize=None)
@@ -136,7 +137,8 @@ def vias(kit=KIT, corner="typ"):
             continue
         fields = _fields(match.group(2))
         try:
-            found.append(Via(match.group(1), fields["FROM"], fields["TO"], float(fields["RPV"])))
+            found.append(Via(match.group(1), fields["FROM"], fields["TO"], float(fields["RPV"]),
+                             float(fields["AREA"])))
         except (KeyError, ValueError) as error:
             raise KitError(f"unparsed ITF via {match.group(1)!r} in {path}: {error}") from None
     if not found:

@@ -28,6 +28,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayou
 | `make check-rings` | the guard-ring check on every drawn layout |
 | `make lines` | runs the line model's proofs against ngspice (`make line-proofs`) and its comparison with a quasi-static solve, and writes their tables in doc/ |
 | `make passives` | runs the Wilkinson, MIM array and termination models in ngspice against a hand calculation and writes their table in doc/ |
+| `make returns` | measures the tap row's emitter return from its GDS on a resistive mesh and writes its table in doc/ and the bench deck benches/row_return.sp |
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
 `.ci/run` does all of this from a clean clone.
