@@ -13,10 +13,11 @@ has 4, 3, 5 and 4 units, the ratio that nulls 105 GHz on a lossless line with M 
 study replaces it. The row passes the kit's KLayout DRC, LVS and RC extraction in ``signoff run signoff/fir4.toml``,
 and the project's own check ``make check-rings`` catches the planted fault guard_ring_removed in signoff's faults check.
 
-The figures of the testbenches row_op, unit_mismatch and stage_wiring cited below are given once, with the runs that made them, in the tap row's document (Results and Limitations).
+The figures of the testbenches row_op, row_return, unit_mismatch and stage_wiring cited below are given once, with the runs that made them, in the tap row's document (Results and Limitations).
 
 Rows 1 to 12 below are the findings of the plan's review. Rows 13 to 16 are the cases of the second review, a reading of
-the plan in which nothing was simulated and no severity was given. Pending rows are named by their key.
+the plan in which nothing was simulated and no severity was given. Row 21 is the finding of the same number in the
+plan's second review, from the review of the drawn tap row. Pending rows are named by their key.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +54,9 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
        105 GHz moves with its current. The best current-only set reaches 29.2 dB at typical.
      - Weights by last-stage emitter area at one density, with the matching scaled per tap. The weight solver uses
        ngspice two-ports at the real bias and checks slow and fast.
-     - Drawn by stage 3 unit count. row_op holds its density within 0.6% across taps (typical, no mismatch). The
-       MIMs are equal in every tap and the null is not simulated yet. Held by ``plan:study:sizing``, ``plan:bench:sp``.
+     - Drawn by stage 3 unit count. row_op holds its density within 0.6% across taps (typical, no mismatch), but
+       with the drawn emitter return row_return spreads it by 27% and moves the weights to 4 : 2.60 : 3.93 : 3.18
+       (row 21). The MIMs are equal in every tap and the null is not simulated yet. Held by ``plan:study:sizing``, ``plan:bench:sp``.
    * - 4
      - The composition check cannot see tap order
      - serious
@@ -88,7 +90,9 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
      - serious
      - At fast, k = 0.82 at 140 GHz. One two-stage W-amp shows µ = 0.59 at 132 GHz with the filter's port µ at 1.2.
      - The least µ of the filter and of each W-amp at its own pins, 1 to 300 GHz, with every stage stabilised.
-     - Not built yet. No stability testbench exists. Held by ``plan:study:sizing`` and ``fir4:spec:*`` (stability).
+     - Not built yet. No stability testbench exists. stage_wiring, swept from 0.1 to 300 GHz, puts the least mu of
+       a bare last stage at 0.08 to 0.23 between 2.4 and 6.3 GHz at every corner, so stabilising is needed at low
+       frequency too. Held by ``plan:study:sizing`` and ``fir4:spec:*`` (stability).
    * - 8
      - The line model gives the wrong wavelength
      - serious
@@ -160,10 +164,11 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
        about 9 pH, or 8 Ω at 140 GHz.
      - RF runs inside extracted cells kept to about 5 µm, longer runs drawn as top-level traced lines.
      - Open, and present in the drawn row. Base runs from the MIM are about 11 µm to the first unit and 40 µm to the
-       farthest unit of the five-unit tap, collector runs to the via stack 18 to 20 µm. Emitters return through the
-       ring and a Metal1 rail along the row (about 170 µm) to ground straps at its ends, and Magic extracts no
-       resistance in wires to an npn13G2. stage_wiring shows estimated wiring inductance taking about 2 dB of a
-       last stage's maximum gain at typical, almost all of it through the emitter. The fix is held by ``plan:cell:fir4`` and ``plan:study:sizing``.
+       farthest unit of the five-unit tap. ``make returns`` measures the collector runs of tap 3 at 10.0 to 27.4 µm
+       and the emitters' path to the gnd pin at 141 to 170 µm. In stage_wiring most of the 2.2 dB that 3 pH of
+       emitter takes at typical is the change from MSG to MAG, since abs(S21/S12) rises from 9.28 to 9.40 dB. The
+       drawn rail's 20 to 50 pH takes 4.7 to 6.2 dB. The fix is held by ``plan:cell:tap_row``, ``plan:cell:fir4``
+       and ``plan:check:wiring``.
    * - 16
      - An ideal VCC source hides supply coupling
      - not graded
@@ -171,6 +176,22 @@ the plan in which nothing was simulated and no severity was given. Pending rows 
        near 2 GHz with twelve 1 pF bypasses.
      - Every RF testbench puts a stated supply-lead inductance and resistance in series with VCC.
      - Not built yet (``plan:bench:sp``, ``plan:bench:noise``, ``plan:bench:startup``). The DC row_op is not affected.
+   * - 21
+     - The emitter return of the drawn tap row is invisible to extraction
+     - serious
+     - All emitters return through Metal1 rails 171.6 µm by 1.4 µm and one gnd pin in a corner. A resistive reduction
+       of that Metal1 gives 9.60 mA for the row at typical against 17.42 mA without it, and weights of
+       4 : 2.59 : 3.90 : 3.16 for 4 : 3 : 5 : 4. Magic extracts no wire resistance to an npn13G2, so the extracted
+       row_op shows the drawn currents.
+     - A pending row whose reason starts with 'tool:' names the missing resistance, and ``make check-wiring`` stands
+       in for it with an emitter return resistance limit. Every emitter ties to the ground plane beside its device,
+       and the row is redrawn in build step 6.
+     - Measured, not fixed. ``runtap.emitter_return`` (``make returns``) reduces a mesh of the drawn gnd net to
+       each emitter, 20.2 to 23.3 Ω to the gnd pin and 7.8 to 10.9 Ω to the Metal1 under it for the last stage,
+       with the pin's stack compared with its closed form in the project's tests. row_return at typical gives
+       9.54 mA with the rails (4 : 2.60 : 3.93 : 3.18) and 4.01 mA with the pin's stack as well (the tap row
+       document, Emitter return). Held by ``plan:tool:npn_wire_resistance``, ``plan:check:wiring`` and
+       ``plan:cell:tap_row``.
 
 The hand analysis (Hand analysis document) bears on two points of the plan. On a lossless constant-Z0 line with M = 4,
 equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so
