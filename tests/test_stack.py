@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from runtap import stack
@@ -47,17 +45,30 @@ def test_cover_above_topmetal2():
     assert above[2].permittivity == 6.6
 
 
-def test_garbled_itf_fails(tmp_path, monkeypatch):
-    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf"
-    kit.mkdir(parents=True)
-    (kit / "sg13g2_typ.itf").write_text("CONDUCTOR Metal1 {THICKNESS=abc WMIN=0.16}\n")
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    """a kit folder of the project's own under a PDK_ROOT of this test only"""
+    caches = (stack.layers, stack.metal_stack, stack.vias, stack.rules)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    stack.metal_stack.cache_clear()
-    try:
-        with pytest.raises(stack.KitError, match="Metal1"):
-            stack.metal_stack()
-    finally:
-        stack.metal_stack.cache_clear()
+    for cache in caches:
+        cache.cache_clear()
+    yield tmp_path / "ihp-sg13g2" / "libs.tech"
+    for cache in caches:
+        cache.cache_clear()
+
+
+def kit_file(folder, *parts, text=None):
+    path = folder.joinpath(*parts)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if text is not None:
+        path.write_text(text)
+    return path
+
+
+def test_garbled_itf_fails(fake_kit):
+    kit_file(fake_kit, "parasitics", "itf", "sg13g2_typ.itf", text="CONDUCTOR Metal1 {THICKNESS=abc WMIN=0.16}\n")
+    with pytest.raises(stack.KitError, match="Metal1"):
+        stack.metal_stack()
 
 
 def test_unknown_rule_fails():
@@ -79,44 +90,20 @@ def test_vias_come_from_the_itf():
     ("VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2 RPV=low }\n", "unparsed ITF via"),
     ("CONDUCTOR Metal1 { THICKNESS=0.42 }\n", "no via layers"),
 ])
-def test_garbled_itf_vias_fail(tmp_path, monkeypatch, text, message):
-    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf"
-    folder.mkdir(parents=True)
-    (folder / "sg13g2_typ.itf").write_text(text)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    stack.vias.cache_clear()
-    try:
-        with pytest.raises(stack.KitError, match=message):
-            stack.vias()
-    finally:
-        stack.vias.cache_clear()
+def test_garbled_itf_vias_fail(fake_kit, text, message):
+    kit_file(fake_kit, "parasitics", "itf", "sg13g2_typ.itf", text=text)
+    with pytest.raises(stack.KitError, match=message):
+        stack.vias()
 
 
-def kit_folder(root, *parts):
-    folder = root / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / Path(*parts)
-    folder.mkdir(parents=True)
-    return folder
+def test_kit_without_rule_values_fails(fake_kit):
+    kit_file(fake_kit, "klayout", "tech", "drc", "rule_decks", "other.json", text="{}")
+    with pytest.raises(stack.KitError, match="rule values"):
+        stack.rules()
 
 
-def test_kit_without_rule_values_fails(tmp_path, monkeypatch):
-    kit_folder(tmp_path, "drc", "rule_decks")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    stack.rules.cache_clear()
-    try:
-        with pytest.raises(stack.KitError, match="rule values"):
-            stack.rules()
-    finally:
-        stack.rules.cache_clear()
-
-
-def test_layer_file_without_layers_fails(tmp_path, monkeypatch):
-    folder = kit_folder(tmp_path)
-    (folder / "sg13g2.lyp").write_text("<layer-properties>\n <properties><name>Metal1.drawing</name></properties>\n"
-                                       "</layer-properties>\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    stack.layers.cache_clear()
-    try:
-        with pytest.raises(stack.KitError, match="no layers"):
-            stack.layers()
-    finally:
-        stack.layers.cache_clear()
+def test_layer_file_without_layers_fails(fake_kit):
+    kit_file(fake_kit, "klayout", "tech", "sg13g2.lyp",
+             text="<layer-properties>\n <properties><name>Metal1.drawing</name></properties>\n</layer-properties>\n")
+    with pytest.raises(stack.KitError, match="no layers"):
+        stack.layers()
