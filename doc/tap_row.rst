@@ -161,14 +161,14 @@ The bench ``row_return`` repeats row_op on the schematic row, built from ``npn13
      - 4.006 mA
      - 9.544 mA
 
-The first copy equals row_op on the schematic to the printed digits. A separate resistive reduction of the rails alone, made in the review of the tap row, gave 9.60 mA and weights of 4 : 2.59 : 3.90 : 3.16, within 0.6 % in current and 0.7 % in weight of the last column. Series returns alone understate the loss by about a factor of three, because the rails carry the whole stage's current. The drawn row therefore holds neither its density nor its weights once its ground is resistive. It keeps 9.5 of its 17.4 mA through the rails and 4.0 mA through the rails and the pin's stack. The redrawn row ties every emitter to the ground plane beside its device, and the own check ``make check-wiring`` that stands in for the missing extraction comes with it.
+The first copy equals row_op on the schematic to the printed digits. A separate resistive reduction of the rails alone, made in the review of the tap row, gave 9.60 mA and weights of 4 : 2.59 : 3.90 : 3.16, within 0.6 % in current and 0.7 % in weight of the last column. Series returns to the pin cost the row 3.6 mA and the mesh to the pin 13.4 mA, because the rails and the stack carry the whole stage's current. The drawn row therefore holds neither its density nor its weights once its ground is resistive. It keeps 9.5 of its 17.4 mA through the rails and 4.0 mA through the rails and the pin's stack. The redrawn row ties every emitter to the ground plane beside its device, and the own check ``make check-wiring`` that stands in for the missing extraction comes with it.
 
 Limitations
 -----------
 
 The RF wiring inside the row is longer than a few micrometres, and the extraction gives it resistance and capacitance but no inductance. The base path from the MIM to the first unit is about 11 um and to the farthest unit of the five-unit tap about 40 um (not measured again). The collector paths and the emitter returns are those of the table above. Magic extracts no resistance in the wires that touch an npn13G2. These runs are listed as open in the design review table.
 
-The bench ``stage_wiring`` shows the size of the effect on one last stage. Five ``npn13g2_ring`` units in parallel are biased at 0.86 V through ideal bias tees and run through ngspice's ``sp`` analysis between 50 ohm ports from 0.1 to 300 GHz in steps of 0.1 GHz. It runs four cases: no wiring, and shared series inductances of 12 pH in the base and 6 pH in the collector (40 um and 20 um at 0.3 pH/um) with 3, 20 or 50 pH in the emitter. 3 pH stands for one ring and strap. 20 and 50 pH bracket the drawn rail, whose path from tap 3's emitters to the gnd pin is 141 to 170 um, or 42 to 51 pH at 0.3 pH/um. The figures below are from ``signoff sim signoff/fir4.toml stage_wiring`` on the extracted unit. The maximum gain is the maximum available gain (MAG) where K is above 1 and the maximum stable gain (MSG, equal to abs(S21/S12)) where K is below 1.
+The bench ``stage_wiring`` shows the size of the effect on one last stage. Five ``npn13g2_ring`` units in parallel are biased at 0.86 V through ideal bias tees and run through ngspice's ``sp`` analysis between 50 ohm ports from 0.1 to 300 GHz in steps of 0.1 GHz. It runs four cases: no wiring, and shared series inductances of 12 pH in the base and 6 pH in the collector (40 um and 20 um at 0.3 pH/um) with 3, 20 or 50 pH in the emitter. 3 pH stands for one ring and strap. 20 and 50 pH are the range that the review of the tap row gave for the drawn rail. At 0.3 pH/um the measured path from tap 3's emitters to the gnd pin, 141 to 170 um, is 42 to 51 pH. The figures below are from ``signoff sim signoff/fir4.toml stage_wiring`` on the extracted unit. The maximum gain is the maximum available gain (MAG) where K is above 1 and the maximum stable gain (MSG, equal to abs(S21/S12)) where K is below 1.
 
 .. list-table::
    :header-rows: 1
@@ -210,4 +210,4 @@ The bench ``stage_wiring`` shows the size of the effect on one last stage. Five 
      - 6.3 / 6.1 / 4.9 / 3.9 GHz
      - 5.1 / 4.8 / 3.4 / 2.4 GHz
 
-At typical, most of the 2.2 dB between the first two rows is the change of formula from MSG to MAG, as the 3 pH emitter lifts K above 1. abs(S21/S12) itself rises from 9.28 to 9.40 dB. The drawn rail's 20 to 50 pH does cost gain. Against no wiring it takes 4.7 to 6.2 dB of the maximum gain and 1.2 to 3.9 dB of abs(S21/S12) at typical. The least mu of the bare stage lies between 2.4 and 6.3 GHz at every corner and in every case, far below 1, where the device's low-frequency gain meets 50 ohm terminations. The earlier sweep from 100 to 200 GHz found its least mu at its lower edge and missed this. The stab bench must therefore start at 0.1 GHz, as the plan asks, and every stage needs stabilising at low frequency as well as at 140 GHz. An ``.ac`` run of the same circuit between 50 ohm resistors gave the same S21 to the printed digits, and a hybrid-pi nodal calculation from the operating point came within 0.07 dB of it at typical, both for the case without wiring; neither of those two scripts is kept in the repository.
+At typical, most of the 2.2 dB between the first two rows is the change of formula from MSG to MAG, as the 3 pH emitter lifts K above 1. abs(S21/S12) itself rises from 9.28 to 9.40 dB. The drawn rail's 20 to 50 pH does cost gain. Against no wiring it takes 4.7 to 6.2 dB of the maximum gain and 1.2 to 3.9 dB of abs(S21/S12) at typical. The least mu of the bare stage lies between 2.4 and 6.3 GHz at every corner and in every case, far below 1, where the device's low-frequency gain meets 50 ohm terminations. The earlier sweep from 100 to 200 GHz found its least mu at its lower edge and missed this. The stab bench must therefore start at 0.1 GHz, as the plan asks, and every stage needs stabilising at low frequency as well as at 140 GHz. With the earlier deck (1 uH chokes, 100 to 200 GHz), an ``.ac`` run of the same circuit between 50 ohm resistors gave the same S21 to the printed digits, and a hybrid-pi nodal calculation from the operating point came within 0.07 dB of it at typical. Neither of those two scripts is kept in the repository, and neither was repeated for the emitter cases added here.
