@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from runtap import design, mesh, readback
+from runtap import design, mesh, netlist, readback
 from runtap.rst import list_table
 
 GROUND = "gnd"
@@ -124,11 +124,9 @@ def deck(returns, parameters=design.DEFAULT):
         lines.append(f"* {case}")
         for tap in range(1, parameters.taps + 1):
             for stage in range(1, parameters.stages + 1):
-                bias = f"vb{stage}_{tap}" if stage == parameters.stages else f"vb{stage}"
-                length = parameters.feed_length_um(stage - 1, tap - 1)
                 node = f"{stage}_{tap}_{case}"
                 lines.append(f"vc{node} vcc c{node} 0")
-                lines.append(f"xfeed{node} b{node} {bias} 0 rppd w={parameters.feed_width_um:g}u l={length:g}u b=0")
+                lines.append(netlist.feed(f"xfeed{node}", f"b{node}", "0", parameters, stage, tap))
                 for unit in range(1, parameters.units(stage - 1, tap - 1) + 1):
                     emitter = "0" if case == "plain" else f"eq{stage}_{tap}_{unit}_{case}"
                     lines.append(f"xq{node}_{unit} c{node} b{node} {emitter} 0 npn13g2_ring")

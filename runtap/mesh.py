@@ -158,9 +158,11 @@ class Mesh:
         return sparse.coo_matrix((np.concatenate([values, values]), (rows, columns)),
                                  shape=(self.size, self.size)).tocsr()
 
-    def _reachable(self, reference):
+    def _reachable(self, matrix, reference):
+        if reference not in self.names:
+            raise MeshError(f"no terminal {reference!r}")
         start = self.names.index(reference)
-        _, labels = csgraph.connected_components(self._matrix(self.edges[2]), directed=False)
+        _, labels = csgraph.connected_components(matrix, directed=False)
         for number, name in enumerate(self.names):
             if labels[number] != labels[start]:
                 raise MeshError(f"terminal {name} has no metal path to {reference}")
@@ -168,10 +170,8 @@ class Mesh:
 
     def conductances(self, reference):
         """the conductance matrix in S of the other terminals with reference as ground, in their order"""
-        if reference not in self.names:
-            raise MeshError(f"no terminal {reference!r}")
-        nodes = self._reachable(reference)
         laplacian = self._matrix(self.edges[2])
+        nodes = self._reachable(laplacian, reference)
         laplacian = sparse.diags(np.asarray(laplacian.sum(axis=1)).ravel()) - laplacian
         laplacian = laplacian.tocsr()[nodes][:, nodes].tocsc()
 
@@ -192,8 +192,8 @@ class Mesh:
 
     def lengths(self, reference):
         """each terminal's shortest lateral path through the metal to reference, in um"""
-        self._reachable(reference)
-        distances = csgraph.dijkstra(self._matrix(self.edges[3]), directed=False,
-                                     indices=self.names.index(reference))
+        graph = self._matrix(self.edges[3])
+        self._reachable(graph, reference)
+        distances = csgraph.dijkstra(graph, directed=False, indices=self.names.index(reference))
         return {name: float(distances[number]) for number, name in enumerate(self.names) if name != reference}
 

@@ -34,6 +34,13 @@ def tap_row_ports(parameters=design.DEFAULT):
     return ports + ["gnd"]
 
 
+def feed(name, base, ground, parameters, stage, tap):
+    """the rppd base feed of a stage (1 first) in a tap (1 first), from its bias pin"""
+    bias = f"vb{stage}_{tap}" if stage == parameters.stages else f"vb{stage}"
+    length = parameters.feed_length_um(stage - 1, tap - 1)
+    return f"{name} {base} {bias} {ground} rppd w={parameters.feed_width_um:g}u l={length:g}u b=0"
+
+
 def tap_row(parameters=design.DEFAULT):
     parameters.validate()
     nx = parameters.unit_nx
@@ -52,10 +59,7 @@ def tap_row(parameters=design.DEFAULT):
             source = f"in{tap}" if stage == 1 else f"c{stage - 1}_{tap}"
             side = parameters.mim_um(stage - 1)
             lines.append(f"xmim{stage - 1}_{tap} {source} {base} cap_cmim w={side:g}u l={side:g}u")
-            bias = f"vb{stage}_{tap}" if stage == last else f"vb{stage}"
-            length = parameters.feed_length_um(stage - 1, tap - 1)
-            lines.append(f"xfeed{stage}_{tap} {base} {bias} gnd rppd w={parameters.feed_width_um:g}u "
-                         f"l={length:g}u b=0")
+            lines.append(feed(f"xfeed{stage}_{tap}", base, "gnd", parameters, stage, tap))
             for unit in range(1, parameters.units(stage - 1, tap - 1) + 1):
                 lines.append(_npn(f"q{stage}_{tap}_{unit}", f"c{stage}_{tap}", base, "gnd", "gnd", nx))
         side = parameters.mim_um(last)

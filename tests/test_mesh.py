@@ -96,8 +96,11 @@ def test_bad_terminals_fail(terminals, message):
 
 
 def test_unknown_reference_fails():
+    mesh = Mesh(bar_net((0, 0, 20, 1)), ends(20))
     with pytest.raises(MeshError, match="no terminal 'c'"):
-        Mesh(bar_net((0, 0, 20, 1)), ends(20)).resistances("c")
+        mesh.resistances("c")
+    with pytest.raises(MeshError, match="no terminal 'c'"):
+        mesh.lengths("c")
 
 
 def test_open_return_fails():
