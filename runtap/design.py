@@ -61,3 +61,74 @@ class TapRow:
 
 
 DEFAULT = TapRow()
+
+
+@dataclass(frozen=True)
+class Weighting:
+    """the four weighting amplifiers, each one held-current common-emitter stage; the networks are
+    drawn for the mean unit count and impedance-scaled by mean/units to every tap"""
+
+    units: tuple = (1, 6, 6, 2)
+    # each tap's held current against its units times the unit current; sets the weight's fraction
+    fractions: tuple = (0.9591, 0.8323, 1.2378, 1.0016)
+    loading: float = 4.0
+    # each delay section's electrical length at 140 GHz, set so that the null falls on 105 GHz
+    delay_degrees: float = 360.073
+    # "resistor": the base is fed from the sense node; "amplifier": an error amplifier holds the
+    # sense drop to a reference drop
+    feedback: str = "amplifier"
+    # sense resistor of one unit at fraction 1, and the base feed of one unit
+    unit_sense_ohm: float = 440.0
+    unit_feed_ohm: float = 40000.0
+    amplifier_unit_sense_ohm: float = 176.0
+    amplifier_unit_feed_ohm: float = 41600.0
+    amplifier_unit_base_ohm: float = 16800.0
+    # networks at the mean unit count, 140 GHz
+    input_mim_ff: float = 60.0
+    input_stub_ohm: float = 40.0
+    input_stub_degrees: float = 57.0
+    output_mim_ff: float = 150.0
+    output_stub_ohm: float = 40.0
+    output_stub_degrees: float = 58.0
+    bypass_pf: float = 1.0
+    # series damping of each stub's bypass
+    input_damping_ohm: float = 0.0
+    output_damping_ohm: float = 8.0
+    # a shunt at the output port, which the series MIM leaves lossless at low frequencies, where mu
+    # would otherwise fall to 1; it costs about 0.1 dB at 140 GHz
+    output_shunt_ohm: float = 2000.0
+
+    @property
+    def taps(self):
+        return len(self.units)
+
+    @property
+    def mean_units(self):
+        return sum(self.units) / len(self.units)
+
+    def scale(self, tap):
+        """impedance scale of tap (0 first) against the mean design"""
+        return self.mean_units / self.units[tap]
+
+    def load_ohm(self, tap, z0=50.0):
+        return self.loading * z0 * self.scale(tap)
+
+    def validate(self):
+        if len(self.fractions) != len(self.units):
+            raise ValueError(f"{len(self.fractions)} fractions for {len(self.units)} taps")
+        for units in self.units:
+            if units < 1:
+                raise ValueError(f"units = {units}: at least one unit per tap")
+        for fraction in self.fractions:
+            if not 0.6 <= fraction <= 1.4:
+                raise ValueError(f"fraction {fraction}: the held current sets only the weight's fraction, 0.6 to 1.4")
+        if self.feedback not in ("resistor", "amplifier"):
+            raise ValueError(f"feedback {self.feedback!r}: resistor or amplifier")
+        if not 2 <= self.loading <= 6:
+            raise ValueError(f"loading M = {self.loading}: 2 to 6")
+        if self.unit_feed_ohm / max(self.units) < 2000:
+            raise ValueError(f"unit_feed_ohm = {self.unit_feed_ohm}: the largest tap's feed falls under 2 kohm")
+        return self
+
+
+WEIGHTING = Weighting()

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from runtap import design, gallery as gallery_cell, kit, npn, passives, spice, wilkinson
+from runtap import chain, design, gallery as gallery_cell, kit, npn, passives, spice, wamp, wilkinson
 from runtap.gallery import LINES, PARTS
 
 NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
@@ -112,6 +112,12 @@ def write(folder, parameters=design.DEFAULT):
     (folder / "gallery.spice").write_text(gallery())
     for name in LUMPED:
         (folder / f"{name}.spice").write_text(lumped_schematic(name))
+    (folder / "wamp.spice").write_text(wamp.schematic(design.WEIGHTING))
+    # imported here, because both read this module's notice
+    from runtap import out_amp, tap_bias
+    (folder / "out_amp.spice").write_text(out_amp.schematic())
+    (folder / "tap_bias.spice").write_text(tap_bias.schematic())
+    (folder / "chain_lines.spice").write_text(chain.schematic(design.WEIGHTING))
 
 
 

@@ -48,6 +48,16 @@ def subcircuit_name(netlist):
     return headers[-1]
 
 
+def kit_init(folder):
+    """a .spiceinit in the run folder that loads the kit's compiled Verilog-A models, which the MOS need"""
+    from runtap import stack
+    models = sorted((stack.kit_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    if not models:
+        raise SpiceError("the kit has no compiled OSDI models")
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text("\n".join(["set num_threads=1", *[f"osdi {path}" for path in models], ""]))
+
+
 def run(deck, folder, names, timeout_s=300):
     """one batch ngspice run of a deck in a folder of its own, on one thread"""
     if shutil.which("ngspice") is None:
