@@ -1,9 +1,11 @@
 PYTHON ?= python3
+# the kit's Monte Carlo of the schematic filter
+SAMPLES ?= 40
 RINGED := $(addprefix build/gds/,npn13g2_ring.gds tap_row.gds gallery.gds)
 GDS := $(RINGED) $(addprefix build/gds/,rterm.gds riso.gds cmim_array.gds)
 SOURCES := $(wildcard runtap/*.py)
 
-.PHONY: all gds netlists reference lines line-proofs passives returns benches test check-rings clean
+.PHONY: all gds netlists reference lines line-proofs passives returns benches weights test check-rings clean
 
 all: gds netlists reference lines passives returns benches
 
@@ -14,6 +16,11 @@ $(GDS) &: $(SOURCES)
 
 netlists:
 	$(PYTHON) -m runtap.netlist cells
+	$(PYTHON) -m runtap.benches benches
+
+# the fractions of the tap weights and the delay sections' length that null 105 GHz in the filter as built
+weights: netlists
+	$(PYTHON) -m runtap.weights build/weights
 
 # hand analysis against ngspice on the dissertation's reference case
 reference:
@@ -45,6 +52,22 @@ benches: gds netlists returns
 	signoff sim signoff/fir4.toml rterm_dc
 	signoff sim signoff/fir4.toml riso_dc
 	signoff sim signoff/fir4.toml cmim_ac
+	signoff sim signoff/fir4.toml wamp_forms
+	signoff sim signoff/fir4.toml wamp_forms_startup
+	signoff sim signoff/fir4.toml wamp_sp_tap1
+	signoff sim signoff/fir4.toml wamp_sp_tap2
+	signoff sim signoff/fir4.toml wamp_sp_tap3
+	signoff sim signoff/fir4.toml wamp_sp_tap4
+	signoff sim signoff/fir4.toml wamp_area --corner typical
+	signoff sim signoff/fir4.toml unit_vbe --corner typical
+	signoff sim signoff/fir4.toml out_amp_sp
+	signoff sim signoff/fir4.toml out_amp_op
+	signoff sim signoff/fir4.toml chain_sp
+	signoff sim signoff/fir4.toml chain_noise
+	signoff sim signoff/fir4.toml chain_op
+	signoff sim signoff/fir4.toml bias_startup
+	signoff sim signoff/fir4.toml chain_mc --corner typical --samples $(SAMPLES)
+	$(PYTHON) -m runtap.report build/signoff doc/wamp_tables.rst $(SAMPLES)
 
 check-rings: gds
 	$(PYTHON) -m runtap.check_rings $(RINGED)

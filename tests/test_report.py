@@ -1,0 +1,36 @@
+import pytest
+
+from runtap import report
+from runtap.report import ReportError
+
+
+def test_figures_come_from_the_run_and_the_post_script(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\nicc_ma = 1.8e+01\nnoise = garbled\n")
+    (tmp_path / "post.log").write_text("gain_db = 5.5\n")
+    assert report.figures(tmp_path) == {"icc_ma": 18.0, "gain_db": 5.5}
+
+
+def test_a_run_without_a_log_fails(tmp_path):
+    with pytest.raises(ReportError, match="no run.log"):
+        report.figures(tmp_path)
+
+
+def test_a_figure_missing_from_the_run_fails(tmp_path):
+    folder = tmp_path / "fir4.sim.chain_sp" / "spec" / "chain_sp" / "slow"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("icc_ma = 12.0\n")
+    with pytest.raises(ReportError, match="no figure gain_db"):
+        report.Runs(tmp_path).get("chain_sp", "slow", "gain_db")
+
+
+def test_the_monte_carlo_summary_counts_the_samples_at_the_limit(tmp_path):
+    for sample, value in enumerate((29.99, 30.0, 45.0), start=1):
+        folder = tmp_path / "fir4.sim.chain_mc" / "spec" / "chain_mc" / f"typical_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"rejection_db = {value}\n")
+    summary = report.mc_summary(report.Runs(tmp_path), 3)
+    assert summary["held"] == 2
+    assert summary["worst"] == 29.99
+    assert summary["median"] == 30.0
+    with pytest.raises(ReportError, match="no run.log"):
+        report.mc_summary(report.Runs(tmp_path), 4)
