@@ -16,8 +16,10 @@ and the project's own check ``make check-rings`` catches the planted fault guard
 The figures of the testbenches row_op, row_return, unit_mismatch and stage_wiring cited below are given once, with the runs that made them, in the tap row's document (Results and Limitations).
 
 Rows 1 to 12 below are the findings of the plan's review. Rows 13 to 16 are the cases of the second review, a reading of
-the plan in which nothing was simulated and no severity was given. Row 21 is the finding of the same number in the
-plan's second review, from the review of the drawn tap row. Pending rows are named by their key.
+the plan in which nothing was simulated and no severity was given. Rows 17 to 21 are the findings of the same numbers
+in the plan's second review, the review of the revised plan and of the drawn tap row. Figures of the schematic
+filter name their testbench, whose runs are given in the weighting amplifier document (Results). Pending rows are
+named by their key.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +38,10 @@ plan's second review, from the review of the drawn tap row. Pending rows are nam
        current. In the budget model 18 to 21 of 40 samples fall below 30 dB (worst 21.5 dB), 7 with forced current.
      - About eight separate units per weighting device and reference (3.5% effective sigma), with the attempts
        recorded. A per-tap trim over ±4σ of the measured spread and a calibration search add the calibrated row.
-     - Not built yet. Only the last stage has separately drawn units (3 to 5 per tap). unit_mismatch
-       shows the kit's 10% unit sigma and averaging as 1/√n on the averaged stage. Held by
-       ``plan:bench:mismatch``, ``plan:study:sizing`` and ``fir4:spec:*``.
+     - On schematic, after the plan's revision to one held stage per tap (row 13). In chain_mc, the kit's
+       40-sample Monte Carlo of the schematic filter, all 40 samples hold 30 dB untrimmed (worst 32.63 dB). The
+       drawn tap row still has three stages. The trim is not sized and the calibration search is not written. Held by
+       ``plan:bench:mismatch``, ``plan:bench:trim``, ``plan:cell:tap_row`` and ``fir4:spec:*``.
    * - 2
      - Gain row fails at the slow corner
      - serious
@@ -46,7 +49,8 @@ plan's second review, from the review of the drawn tap row. Pending rows are nam
        slow before extraction and 2.2 dB with the base-feed drop. A lower M gives only 2.8 to 3.0 dB.
      - At least 5 dB at slow before extraction, after stabilising losses. Three stages per W-amp (6.6 dB slow,
        12.6 dB typical in the budget model) unless the study shows that two suffice.
-     - Not built yet. Three stages are drawn and no gain is simulated. Held by ``plan:study:sizing``, ``plan:bench:sp``.
+     - Replaced by the shared output amplifier of the revised plan (row 18). chain_sp gives 5.21 dB at slow on
+       schematic, after the stabilising losses. Held by ``plan:bench:sp`` and ``fir4:spec:*`` (gain).
    * - 3
      - Weights set by bias current do not give the null
      - serious
@@ -56,7 +60,10 @@ plan's second review, from the review of the drawn tap row. Pending rows are nam
        ngspice two-ports at the real bias and checks slow and fast.
      - Drawn by stage 3 unit count. row_op holds its density within 0.6% across taps (typical, no mismatch), but
        with the drawn emitter return row_return spreads it by 27% and moves the weights to 4 : 2.60 : 3.93 : 3.18
-       (row 21). The MIMs are equal in every tap and the null is not simulated yet. Held by ``plan:study:sizing``, ``plan:bench:sp``.
+       (row 21). On schematic the weights are set by unit count with impedance-scaled networks, and only each
+       weight's fraction by its held current (0.83 to 1.24 of one current per unit). ``make weights`` solves the
+       fractions from the filter as built, and chain_sp gives 43.06, 39.19 and 36.94 dB of rejection at typical,
+       slow and fast. Held by ``plan:study:sizing``, ``plan:bench:sp``.
    * - 4
      - The composition check cannot see tap order
      - serious
@@ -73,8 +80,10 @@ plan's second review, from the review of the drawn tap row. Pending rows are nam
        base feeds cut stage current by 10 to 18%, unequally across taps.
      - NMOS reference and mirror, PMOS turnaround at most 0.15 V overdrive at ss, npn references at stage density.
        Feeds, the reference's included, scale inversely with area. Headroom at slow is listed here before layout.
-     - The feeds are scaled inversely with unit count as the fix asks. The bias chain is not drawn and the headroom
-       table is not made yet. Held by ``plan:cell:tap_bias``, ``plan:bench:startup`` and ``fir4:spec:*``.
+     - On schematic in tap_bias and out_amp (the weighting amplifier document). The PMOS turnaround has 0.144 V of
+       headroom at slow and runs at 0.129 V of overdrive there (out_amp_op), the only branch of the bias that nears
+       its limit. bias_startup settles 1.30 µs after the ramp at slow. Not drawn yet. Held by
+       ``plan:cell:tap_bias``, ``plan:cell:out_amp``, ``plan:bench:startup`` and ``fir4:spec:*``.
    * - 6
      - Supply current exceeds 24 mA
      - serious
@@ -82,17 +91,18 @@ plan's second review, from the review of the drawn tap row. Pending rows are nam
        to about 29 mA typical and 33 mA fast, and the rppd-fed reference runs 15% high at fast.
      - Budget held at fast with every reference and mirror branch, against a 20 mA target. Stages of equal current
        share one reference, and small devices run near 0.75 mA per emitter.
-     - Open. At fixed bias the provisional row alone draws 17.4 mA typical and 24.5 mA fast, before any reference or
-       mirror branch. That misses the 20 mA target and exceeds the specification's 24 mA supply limit at fast. The
-       sizing study must cut it. Held by ``plan:study:sizing`` and ``fir4:spec:*`` (supply_current).
+     - On schematic, with every branch: chain_op gives 17.03 mA at typical and 19.25 mA at fast, within the 20 mA
+       target. The drawn three-stage row alone draws 24.5 mA at fast (row_op) and is redrawn in step 6. Held by
+       ``plan:bench:op``, ``plan:cell:tap_row`` and ``fir4:spec:*`` (supply_current).
    * - 7
      - Filter port µ hides an unstable W-amp
      - serious
      - At fast, k = 0.82 at 140 GHz. One two-stage W-amp shows µ = 0.59 at 132 GHz with the filter's port µ at 1.2.
      - The least µ of the filter and of each W-amp at its own pins, 1 to 300 GHz, with every stage stabilised.
-     - Not built yet. No stability testbench exists. stage_wiring, swept from 0.1 to 300 GHz, puts the least mu of
-       a bare last stage at 0.08 to 0.23 between 2.4 and 6.3 GHz at every corner, so stabilising is needed at low
-       frequency too. Held by ``plan:study:sizing`` and ``fir4:spec:*`` (stability).
+     - On schematic. The least µ of each W-amp at its own pins (wamp_sp_tap1 to 4), of the output amplifier
+       (out_amp_sp) and of the filter (chain_sp) is 1.04 to 1.06 from 0.1 to 300 GHz at every corner, with and
+       without the supply lead. The stab bench on extracted cells is not written. Held by ``plan:bench:stab`` and
+       ``fir4:spec:*`` (stability).
    * - 8
      - The line model gives the wrong wavelength
      - serious
@@ -146,10 +156,10 @@ plan's second review, from the review of the drawn tap row. Pending rows are nam
        stages at 10% sigma the tap variance still falls only to 71%.
      - A suggested fix sets each stage's collector current by DC feedback from a sense resistor in its VCC feed. It
        changes the plan and needs its own design review first.
-     - Open. row_op supports the current half, since the provisional row of 24 units already draws 17.4 mA typical.
-       unit_mismatch shows the 10% unit sigma and the 1/√n averaging at DC (row 1), but how much of a tap's weight
-       error the single-unit earlier stages carry at 140 GHz is not simulated yet. Held by ``plan:study:sizing`` and
-       ``plan:bench:mismatch``.
+     - Fixed on schematic by the revised plan: one stage per tap of 1, 6, 6 and 2 units, its current held by an
+       error amplifier on a sense resistor. chain_mc holds 30 dB in 40 of 40 samples (worst 32.63 dB) and chain_op
+       draws 19.25 mA at fast, so the two rows hold together before extraction. Held by ``plan:bench:mismatch``,
+       ``plan:bench:op`` and ``plan:cell:tap_row``.
    * - 14
      - Touching same-net lines pass every check
      - not graded
@@ -176,6 +186,44 @@ plan's second review, from the review of the drawn tap row. Pending rows are nam
        near 2 GHz with twelve 1 pF bypasses.
      - Every RF testbench puts a stated supply-lead inductance and resistance in series with VCC.
      - Not built yet (``plan:bench:sp``, ``plan:bench:noise``, ``plan:bench:startup``). The DC row_op is not affected.
+   * - 17
+     - W-amp weights do not follow the unit count when both ports are matched
+     - serious
+     - A W-amp matched to M·Z0 and 50 Ω has a gain near its MAG whatever its size, and 8 : 6 : 10 : 8 built so
+       gives 20.2 dB on a lossless line.
+     - Networks impedance-scaled by n̄/n, tap k loading the line with M·Z0·n̄/n_k, weights solved from the
+       W-amps as built.
+     - On schematic (runtap.wamp). The weights at 105 GHz rise with the unit counts of 1, 6, 6 and 2, from about
+       −9.4 dB to −0.8, +1.6 and −5.5 dB in the samples of chain_mc, and ``make weights`` solves their fractions
+       from the whole filter as built. Tap 1's stubs are held at 80 Ω,
+       so its network is not an exact scaled copy. The planted fault emitter_halved is not added. Held by
+       ``plan:fault:emitter_halved`` and ``fir4:spec:*``.
+   * - 18
+     - The slow-corner gain budget assumed the wrong bias
+     - serious
+     - MAG at hbt_wcs falls to 4.0 dB at 0.375 mA and VCE 0.85 V, where the simplest feedback leaves it, so the
+       core and two output stages give about 4.8 dB at slow.
+     - Fewer units near 0.75 mA, an error-amplifier feedback that keeps VCE near 1.0 to 1.1 V, or a third output
+       stage, weighed with the Monte Carlo rerun.
+     - On schematic: 15 units at 0.65 to 0.67 mA for a fraction of 1 and the error amplifier at a VCE of 1.07 V
+       (wamp_forms) with two output stages give 5.21 dB at slow in chain_sp. Not extracted. Held by
+       ``plan:bench:sp`` and ``fir4:spec:*`` (gain).
+   * - 19
+     - The 5 µm wiring rule cannot hold vertically and a 2D check cannot see it
+     - moderate
+     - TopMetal2 lies 9.73 µm above Metal1, so every port climbs about 10 µm, and a tap of many units cannot lie
+       within 5 µm of one port.
+     - The rule is lateral, to the foot of a declared via stack, each stack gets a closed-form inductance, and each
+       unit has its own ports joined by traced buses.
+     - Not built yet. Held by ``plan:check:wiring``, ``plan:cell:tap_row`` and ``plan:check:composition``.
+   * - 20
+     - The output amplifier's base feeds lost their matched drop
+     - moderate
+     - With β of 370 at slow, a 2 mA stage on a 2 kΩ feed from an unloaded diode reference runs 28% low.
+     - Each reference diode fed through the same scaled resistance as the stage it biases.
+     - On schematic in out_amp: each stage of two units is fed through 2 kΩ and its one-unit reference through
+       4 kΩ, and runs at twice the reference's current plus 3 to 6% of Early effect at the three corners
+       (out_amp_op, the weighting amplifier document). Held by ``plan:cell:out_amp``.
    * - 21
      - The emitter return of the drawn tap row is invisible to extraction
      - serious
@@ -197,5 +245,4 @@ The hand analysis (Hand analysis document) bears on two points of the plan. On a
 equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so
 the null is finite and the plan's tap weights must differ. The dissertation's W-amp model has an available gain of
 g_m² R_o/(4 r_b ω² C_be²) whatever its matching networks, unchanged when n units scale g_m, R_o, r_b and C_be
-together. This is the hand form of the revised plan's finding 17 (a W-amp matched at both ports has the same gain at
-every size), whose row is not in this table yet.
+together. This is the hand form of row 17 (a W-amp matched at both ports has the same gain at every size).

@@ -13,6 +13,15 @@ The Python package `runtap` draws every cell with the kit's own device PCells (l
 | cmim_array | 2 x 2 cap_cmim units of 5 um, the series MIM of the RF path | doc/passives.rst |
 | gallery | every primitive at two or more sizes beside an npn13g2_ring, for DRC and LVS of the primitives | doc/lines.rst, doc/passives.rst |
 
+The cells below exist on schematic only (cells/), and the filter's benches join them with the line network written from the same design parameters.
+
+| cell | contents | document |
+|---|---|---|
+| wamp | the four weighting amplifiers, each one held-current common-emitter stage with its matching networks | doc/wamp.rst |
+| out_amp | the two-stage output amplifier after the combiner tree, with its PMOS turnaround and reference diodes | doc/wamp.rst |
+| tap_bias | the rppd master current and the sg13_lv_nmos mirrors to the output amplifier and the trims | doc/wamp.rst |
+| chain_lines | the transformer, delay sections, vcc rail and Wilkinson tree as line ladders | doc/wamp.rst |
+
 The line primitives `microstrip` and `meander` (`runtap.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, and its comparisons with ngspice, a quasi-static solve and scikit-rf. The lumped primitives `cmim_array` and `rppd_termination` (`runtap.passives`) and the combiner `wilkinson` (`runtap.wilkinson`) write their schematics and their models beside the layout, and doc/passives.rst compares the models with a hand calculation and with extraction.
 
 The filter's hand analysis after the reference dissertation (response, delay line and tap noise model) is in `runtap.analysis`, and doc/hand_analysis.rst compares it with the dissertation's reference case and with ngspice. doc/distributed_amplifier.rst recomputes the distributed-amplifier worked example and compares it with an ideal ngspice artificial line.
@@ -23,12 +32,13 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayou
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout (build/gds) and schematic (cells/) and runs the benches that exist |
+| `make` | builds every layout (build/gds), schematic (cells/) and generated bench (benches/), runs the benches that exist and writes doc/wamp_tables.rst |
 | `make test` | runs the tests and `signoff run signoff/fir4.toml` |
 | `make check-rings` | the guard-ring check on every drawn layout |
 | `make lines` | runs the line model's proofs against ngspice (`make line-proofs`) and its comparison with a quasi-static solve, and writes their tables in doc/ |
 | `make passives` | runs the Wilkinson, MIM array and termination models in ngspice against a hand calculation and writes their table in doc/ |
 | `make returns` | measures the tap row's emitter return from its GDS on a resistive mesh and writes its table in doc/ and the bench deck benches/row_return.sp |
+| `make weights` | solves the tap weights' fractions and the delay sections' length that null 105 GHz in the schematic filter at the three corners |
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
 `.ci/run` does all of this from a clean clone.
