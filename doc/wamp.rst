@@ -127,7 +127,7 @@ diode-connected sg13_lv_pmos (two 8 µm fingers, L = 0.3 µm). A mirror of 41 fi
 a one-unit npn13G2 reference diode, whose base is fed from its collector through 4 kΩ, while the stage of two units is
 fed from the same node through 2 kΩ. The stage and its reference see the same base-feed drop, so the stage runs at
 twice the reference's current, 3 to 6% more from the Early effect (the reference sits at a VCE of 0.87 V, the stage
-at 1.15 to 1.19 V). The PMOS has 0.144 V of headroom at the slow corner and runs at 0.129 V of overdrive there.
+at 1.15 to 1.19 V). At the slow corner the PMOS mirror runs at 0.129 V of overdrive, with 0.144 V between its drain-source voltage and its saturation voltage (out_amp_op).
 
 tap_bias makes its master current with a 14.9 kΩ rppd from vcc into a diode-connected sg13_lv_nmos of two 2 µm
 fingers (L = 1 µm), about 0.046 mA at typical. Mirror fingers of 25 µA each sink the output amplifier's bias
@@ -178,11 +178,11 @@ rppd, cap_cmim and MOS mismatch that the Monte Carlo includes, and its largest g
 
 wamp_area moves one unit's area through the instance's own ``area`` parameter (``alter``), the parameter that the
 kit's mismatch library draws with a 10% sigma, and no copy of the kit's model is made. The error amplifier holds
-the tap's current to a few hundredths of a percent, so the current change is compared with the hand figure
+the tap's current to a few hundredths of a percent, so the current change is compared with the closed form
 ΔVBE/(sense drop) on form A, in the table Feedback forms. The ideal ΔVBE = VT·ln(1 + 0.1/4) of one unit in four
 gives about 0.6 of the simulated change. unit_vbe shows why: one unit at 0.75 mA needs 1.81 times VT·ln(1.1) less
 base-emitter voltage for 10% more area, because the area also scales the junction's series resistances and its
-high-injection knee. With that shift, the hand figure lies within 10 to 15% of the simulation.
+high-injection knee. With that shift, the closed form lies within 10 to 15% of the simulation.
 
 Limitations
 -----------

@@ -1,7 +1,7 @@
 import math
 from functools import lru_cache
 
-from runtap import design, kit, line_model, wamp, wilkinson
+from runtap import design, kit, line_model, spice, wilkinson
 
 FREQUENCY_HZ = 140e9
 Z0_OHM = 50.0
@@ -63,7 +63,7 @@ def line_network(parameters):
         body.append(f"xrail{tap} rail{tap} rail{tap + 1} gnd chain_rail")
 
     # combiner tree, equal paths from every amplifier
-    combiner_name = "wilkinson_z50_f140"
+    combiner_name = spice.subcircuit_name(combiner())
     body.append(f"xcombine12 pair12 out1 out2 gnd {combiner_name}")
     body.append(f"xcombine34 pair34 out3 out4 gnd {combiner_name}")
     body.append(f"xcombine combined pair12 pair34 gnd {combiner_name}")

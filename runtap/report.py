@@ -40,6 +40,8 @@ def figures(folder):
 def pick(table, name, where):
     if name not in table:
         raise ReportError(f"{where}: no figure {name}")
+    if not math.isfinite(table[name]):
+        raise ReportError(f"{where}: {name} is {table[name]}")
     return table[name]
 
 
@@ -127,14 +129,14 @@ def form_a_sense_ohm(deck=FORMS_DECK):
     return passives.rppd_ohms(float(match[1]), float(match[2]))
 
 
-def hand_rows(runs):
+def closed_form_rows(runs):
     """form A's current change for one of four units moved by 10%: VT ln(1 + 0.1/4) over the collector
     current's drop on the sense resistor, and the same with the unit's measured VBE shift"""
     ideal = THERMAL_VOLTAGE * math.log(1 + 0.1 / 4)
     ratio = runs.get("unit_vbe", "typical", "ratio")
     rows = []
-    for label, scale in (("form A by hand, ideal VBE shift (%)", 1.0),
-                         ("form A by hand, VBE shift of unit_vbe (%)", ratio)):
+    for label, scale in (("form A in closed form, ideal VBE shift (%)", 1.0),
+                         ("form A in closed form, VBE shift of unit_vbe (%)", ratio)):
         values = [100 * ideal * scale / (runs.get("wamp_forms", corner, "a_ic_ma") * 1e-3 * form_a_sense_ohm())
                   for corner in CORNERS]
         rows.append(_row([label, *values, "n/a", "n/a", "n/a"]))
@@ -183,7 +185,7 @@ def forms_table(runs):
                                ("settling from the ramp's start (us)", "wamp_forms_startup", "settle_us")):
         rows.append(_row([label, *[runs.get(bench, corner, f"{form}_{name}") for form in ("a", "b")
                                    for corner in CORNERS]]))
-    rows[5:5] = hand_rows(runs)
+    rows[5:5] = closed_form_rows(runs)
     return _table(header, rows)
 
 

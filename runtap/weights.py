@@ -94,7 +94,7 @@ def filter_cells(parameters, rterm):
 
 def image_residual(parameters, corner, folder, rterm):
     """S21 at the image over S21 at the signal, from one ngspice run"""
-    deck = Path(folder) / "core.sp"
+    deck = Path(folder) / "image.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(image_deck(parameters, corner, filter_cells(parameters, rterm)))
     spice.kit_init(folder)
@@ -147,7 +147,7 @@ def solve(parameters, residual, corner_names, iterations=3, delta=0.02, workers=
 def main(arguments):
     folder = Path(arguments[0] if arguments else "build/weights")
     rterm = (Path(__file__).resolve().parent.parent / "cells" / "rterm.spice").read_text()
-    parameters = dataclasses.replace(design.WEIGHTING, **dict(eval(argument) for argument in arguments[1:]))
+    parameters = design.WEIGHTING
     chain.combiner()
     names = ("typical", "slow", "fast")
     solved = solve(parameters, lambda p, corner, label: image_residual(p, corner, folder / label, rterm), names)

@@ -1,19 +1,15 @@
 import math
-import shutil
 import subprocess
 
 import pytest
 
 from runtap import benches, design
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 def control_block(deck):
     return deck[deck.index(".control"):]
 
 
-@needs_ngspice
 def test_noise_figure_of_a_matched_pad_against_the_closed_form(tmp_path):
     """a matched resistive pad of loss L at 27 C has F = 1 + (L - 1) T / 290 K"""
     series, shunt = 8.549, 141.9

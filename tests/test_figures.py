@@ -186,3 +186,18 @@ def test_a_current_still_moving_at_the_end_fails():
 def test_a_missing_startup_file_fails(tmp_path):
     with pytest.raises(FigureError, match="no such file"):
         figures.startup_main(tmp_path)
+
+
+def test_area_figures_keep_the_larger_change_of_the_two_variants_in_either_order(tmp_path, capsys):
+    frequency = np.linspace(105e9, 140e9, 36)
+    nominal = np.full(len(frequency), 1.0 + 0j)
+    for first, second in ((1.02, 1.01), (1.01, 1.02)):
+        for variant, gain in (("lead", first), ("bare", second)):
+            for stem in ("area", "weight"):
+                write(tmp_path / f"{stem}1_nominal_{variant}.txt", frequency, [nominal])
+                write(tmp_path / f"{stem}1_plus_{variant}.txt", frequency, [nominal * gain])
+                write(tmp_path / f"{stem}1_minus_{variant}.txt", frequency, [nominal / gain])
+        figures.area_main(tmp_path, 1)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["tap1_plus_image_db"]) == pytest.approx(20 * math.log10(1.02), rel=1e-5)
+        assert float(printed["tap1_minus_image_db"]) == pytest.approx(-20 * math.log10(1.02), rel=1e-5)

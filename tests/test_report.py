@@ -23,6 +23,14 @@ def test_a_figure_missing_from_the_run_fails(tmp_path):
         report.Runs(tmp_path).get("chain_sp", "slow", "gain_db")
 
 
+def test_a_figure_that_is_not_finite_fails(tmp_path):
+    folder = tmp_path / "fir4.sim.chain_op" / "spec" / "chain_op" / "fast"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("icc_ma = nan\n")
+    with pytest.raises(ReportError, match="icc_ma is nan"):
+        report.Runs(tmp_path).get("chain_op", "fast", "icc_ma")
+
+
 def test_the_monte_carlo_summary_counts_the_samples_at_the_limit(tmp_path):
     for sample, value in enumerate((29.99, 30.0, 45.0), start=1):
         folder = tmp_path / "fir4.sim.chain_mc" / "spec" / "chain_mc" / f"typical_sample_{sample}"
