@@ -67,6 +67,8 @@ benches: gds netlists returns
 	signoff sim signoff/fir4.toml chain_op
 	signoff sim signoff/fir4.toml bias_startup
 	signoff sim signoff/fir4.toml chain_mc --corner typical --samples $(SAMPLES)
+	signoff sim signoff/fir4.toml chain_mc_slow --corner slow --samples $(SAMPLES)
+	signoff sim signoff/fir4.toml chain_mc_fast --corner fast --samples $(SAMPLES)
 	$(PYTHON) -m runtap.report build/signoff doc/wamp_tables.rst $(SAMPLES)
 
 check-rings: gds

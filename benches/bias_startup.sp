@@ -1,8 +1,9 @@
-bias_startup: supply current of the schematic filter after a 1 us ramp of vcc through the supply lead
+bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and without the supply lead
 * written by runtap.benches from runtap.design; edit those, not this file
+.param lead=1
 vsupply supply 0 pwl(0 0 1u {vdd})
-rlead supply lead_end 0.5
-llead lead_end vcc 1n
+rlead supply lead_end {lead ? 0.5 : 1u}
+llead lead_end vcc {lead ? 1n : 1f}
 rsource rf_in 0 50
 rload rf_out 0 50
 xlines rf_in tap1 tap2 tap3 tap4 out1 out2 out3 out4 combined vcc rail1 rail2 rail3 rail4 0 chain_lines
@@ -13,6 +14,11 @@ xoutput combined rf_out vcc bias1 bias2 0 out_amp
 .control
 tran 5n 20u
 let icc = -i(vsupply)
-wrdata startup.txt icc
+wrdata startup_lead.txt icc
+alterparam lead = 0
+reset
+tran 5n 20u
+let icc = -i(vsupply)
+wrdata startup_bare.txt icc
 .endc
 .end

@@ -157,7 +157,8 @@ named by their key.
      - A suggested fix sets each stage's collector current by DC feedback from a sense resistor in its VCC feed. It
        changes the plan and needs its own design review first.
      - Fixed on schematic by the revised plan: one stage per tap of 1, 6, 6 and 2 units, its current held by an
-       error amplifier on a sense resistor. chain_mc holds 30 dB in 40 of 40 samples (worst 32.63 dB) and chain_op
+       error amplifier on a sense resistor. The kit's 40-sample Monte Carlo holds 30 dB in every sample at typical,
+       slow and fast (worst 32.63, 31.97 and 30.51 dB in chain_mc, chain_mc_slow and chain_mc_fast), and chain_op
        draws 19.25 mA at fast, so the two rows hold together before extraction. Held by ``plan:bench:mismatch``,
        ``plan:bench:op`` and ``plan:cell:tap_row``.
    * - 14

@@ -163,10 +163,11 @@ it.
 
 .. include:: wamp_tables.rst
 
-The untrimmed Monte Carlo row and the supply current row hold together on schematic. In the kit's 40-sample Monte
-Carlo of the schematic filter (chain_mc at typical, HBT, rppd, cap_cmim and MOS mismatch together, trims nominal),
-every sample holds at least 30 dB, and the supply current at the fast corner (chain_op) is well under the
-specification's 24 mA supply limit. The gain at the slow corner meets the plan's 5 dB target before extraction, and
+The untrimmed Monte Carlo row and the supply current row hold together on schematic, at the fast corner too. In
+the kit's 40-sample Monte Carlo of the schematic filter (HBT, rppd, cap_cmim and MOS mismatch together, trims
+nominal), every sample holds at least 30 dB at each corner, with the kit's mismatch sections of that corner
+(chain_mc, chain_mc_slow and chain_mc_fast). The fast corner is the thinnest, and the supply current there
+(chain_op) is well under the specification's 24 mA supply limit. The gain at the slow corner meets the plan's 5 dB target before extraction, and
 noise figure, input match, bandwidth, µ and start-up meet their rows at every corner on schematic. None of these
 is a sign-off figure. The layout, the extraction and the traced lines are not built, and every row stays in
 signoff/pending.
@@ -199,7 +200,6 @@ Limitations
   spread of the plan's delay budget, and the calibration search and its bench are not written
   (``plan:bench:trim``).
 * Each W-amp has its own master current and comparator, so tap_bias feeds only the trims and the output amplifier.
-* The Monte Carlo runs at the typical corner only, as signoff's samples do.
 * Every sp run passes ngspice's last argument 0, which leaves out the noise correlation that sp computes by default
   and which made a run with the bias's MOS about ten times slower. chain_noise runs a separate .noise analysis.
 * The W-amp's two-port µ and the filter's µ approach 1 at low frequencies wherever a port is a series MIM, and the

@@ -161,11 +161,16 @@ def chain_noise(parameters=design.WEIGHTING):
 
 
 def bias_startup(parameters=design.WEIGHTING):
-    lines = _filter("bias_startup: supply current of the schematic filter after a 1 us ramp of vcc through "
-                    "the supply lead",
-                    ["vsupply supply 0 pwl(0 0 1u {vdd})", "rlead supply lead_end 0.5", "llead lead_end vcc 1n",
+    lines = _filter("bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and "
+                    "without the supply lead",
+                    [".param lead=1", "vsupply supply 0 pwl(0 0 1u {vdd})", *LEAD[2:],
                      "rsource rf_in 0 50", "rload rf_out 0 50"], lead=False)
-    lines += [".control", "tran 5n 20u", "let icc = -i(vsupply)", "wrdata startup.txt icc", ".endc", ".end", ""]
+    lines.append(".control")
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        lines += ["tran 5n 20u", "let icc = -i(vsupply)", f"wrdata startup_{variant}.txt icc"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -12,7 +12,8 @@ STABILITY_BAND_HZ = (1e9, 300e9)
 LOWEST_HZ = 0.1e9
 # the figures of each variant of a bench, and whether the worse is the least or the greatest
 WORSE = {"gain_db": min, "rejection_db": min, "s11_worst_db": max, "s22_worst_db": max,
-         "bw3db_ghz": min, "mu_min": min, "mu_min_low": min}
+         "bw3db_ghz": min, "mu_min": min, "mu_min_low": min, "settle_us": max, "icc_final_ma": max,
+         "icc_peak_ma": max}
 
 
 class FigureError(ValueError):
@@ -200,11 +201,18 @@ def settle_us(time, current, ramp_end=1e-6, band=0.01):
     return float(max(time[min(last + 1, len(time) - 1)] - ramp_end, 0.0) * 1e6)
 
 
-def startup_main(folder):
-    table = load(folder / "startup.txt", 2)
+def startup_figures(path):
+    table = load(path, 2)
     time, current = table[:, 0], table[:, 1]
-    show({"settle_us": settle_us(time, current), "icc_final_ma": 1000 * current[-1],
-          "icc_peak_ma": 1000 * current.max()})
+    return {"settle_us": settle_us(time, current), "icc_final_ma": 1000 * current[-1],
+            "icc_peak_ma": 1000 * current.max()}
+
+
+def startup_main(folder):
+    measured = {variant: startup_figures(folder / f"startup_{variant}.txt") for variant in ("lead", "bare")}
+    for variant, figures in measured.items():
+        show(figures, f"_{variant}")
+    show(worse(measured))
 
 
 KINDS = {"filter": filter_figures, "amplifier": amplifier_figures, "area": None, "startup": None}

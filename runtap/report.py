@@ -57,10 +57,10 @@ class Runs:
     def get(self, bench, point, name):
         return pick(figures(self.folder(bench, point)), name, f"{bench} at {point}")
 
-    def samples(self, bench, name, count):
+    def samples(self, bench, name, count, corner="typical"):
         values = []
         for sample in range(1, count + 1):
-            values.append(self.get(bench, f"typical_sample_{sample}", name))
+            values.append(self.get(bench, f"{corner}_sample_{sample}", name))
         return values
 
 
@@ -143,8 +143,11 @@ def closed_form_rows(runs):
     return rows
 
 
-def mc_summary(runs, count):
-    values = runs.samples("chain_mc", "rejection_db", count)
+MONTE_CARLO = {"typical": "chain_mc", "slow": "chain_mc_slow", "fast": "chain_mc_fast"}
+
+
+def mc_summary(runs, count, corner="typical"):
+    values = runs.samples(MONTE_CARLO[corner], "rejection_db", count, corner)
     return {"worst": min(values), "held": sum(value >= LIMIT_DB for value in values), "count": count,
             "median": statistics.median(values), "values": values}
 
@@ -213,11 +216,13 @@ def main(arguments):
              "Filter", "------", "", *[filter_table(runs, corner) for corner in CORNERS],
              "Weighting amplifiers", "--------------------", "", amplifier_table(runs),
              "Area of one unit", "----------------", "", area_table(runs)]
-    summary = mc_summary(runs, int(arguments[2]) if len(arguments) > 2 else 40)
+    count = int(arguments[2]) if len(arguments) > 2 else 40
+    summaries = {corner: mc_summary(runs, count, corner) for corner in CORNERS}
     parts += ["Monte Carlo", "-----------", "",
-              _table(["samples", "at 30 dB or more", "worst (dB)", "median (dB)"],
-                     [_row([summary["count"], summary["held"], summary["worst"], summary["median"]])]),
-              "Weight spread", "-------------", "", weight_spread_table(runs, summary["count"])]
+              _table(["corner", "samples", "at 30 dB or more", "worst (dB)", "median (dB)", "run"],
+                     [_row([corner, item["count"], item["held"], item["worst"], item["median"], MONTE_CARLO[corner]])
+                      for corner, item in summaries.items()]),
+              "Weight spread", "-------------", "", weight_spread_table(runs, count)]
     output.write_text("\n".join(parts))
 
 
