@@ -127,7 +127,8 @@ diode-connected sg13_lv_pmos (two 8 µm fingers, L = 0.3 µm). A mirror of 41 fi
 a one-unit npn13G2 reference diode, whose base is fed from its collector through 4 kΩ, while the stage of two units is
 fed from the same node through 2 kΩ. The stage and its reference see the same base-feed drop, so the stage runs at
 twice the reference's current, 3 to 6% more from the Early effect (the reference sits at a VCE of 0.87 V, the stage
-at 1.15 to 1.19 V). At the slow corner the PMOS mirror runs at 0.129 V of overdrive, with 0.144 V between its drain-source voltage and its saturation voltage (out_amp_op).
+at 1.15 to 1.19 V). At the slow corner the PMOS mirror runs at 0.129 V of overdrive, with 0.144 V between its
+drain-source voltage and its saturation voltage (out_amp_op).
 
 tap_bias makes its master current with a 14.9 kΩ rppd from vcc into a diode-connected sg13_lv_nmos of two 2 µm
 fingers (L = 1 µm), about 0.046 mA at typical. Mirror fingers of 25 µA each sink the output amplifier's bias
@@ -166,9 +167,10 @@ it.
 The untrimmed Monte Carlo row and the supply current row hold together on schematic, at the fast corner too. In
 the kit's 40-sample Monte Carlo of the schematic filter (HBT, rppd, cap_cmim and MOS mismatch together, trims
 nominal), every sample holds at least 30 dB at each corner, with the kit's mismatch sections of that corner
-(chain_mc, chain_mc_slow and chain_mc_fast). The fast corner is the thinnest, and the supply current there
-(chain_op) is well under the specification's 24 mA supply limit. The gain at the slow corner meets the plan's 5 dB target before extraction, and
-noise figure, input match, bandwidth, µ and start-up meet their rows at every corner on schematic. None of these
+(chain_mc, chain_mc_slow and chain_mc_fast). The fast corner has the least margin, and the supply current there
+(chain_op) is well under the specification's 24 mA supply limit. The gain at the slow corner meets the plan's 5 dB
+target before extraction, and noise figure, input match, bandwidth, µ and start-up meet their rows at every corner
+on schematic. None of these
 is a sign-off figure. The layout, the extraction and the traced lines are not built, and every row stays in
 signoff/pending.
 
@@ -183,13 +185,15 @@ the tap's current to a few hundredths of a percent, so the current change is com
 ΔVBE/(sense drop) on form A, in the table Feedback forms. The ideal ΔVBE = VT·ln(1 + 0.1/4) of one unit in four
 gives about 0.6 of the simulated change. unit_vbe shows why: one unit at 0.75 mA needs 1.81 times VT·ln(1.1) less
 base-emitter voltage for 10% more area, because the area also scales the junction's series resistances and its
-high-injection knee. With that shift, the closed form lies within 10 to 15% of the simulation.
+high-injection knee. With that shift, the closed form lies 7 to 14% above the simulation.
 
 Limitations
 -----------
 
 * Everything here is schematic. No cell of this document is drawn, so no figure includes extraction, the wiring
   inside the cells or the 5 µm wiring rule.
+* The forms study (wamp_forms, wamp_forms_startup) runs on an ideal vcc, and out_amp_sp and out_amp_op have the
+  supply lead but no estimate of the on-chip rail. Every other bench here has both.
 * The lines between the W-amps and the Wilkinsons, and between the Wilkinsons, have zero length in chain_lines. The
   vcc rail is an estimate: a 20 µm TopMetal1 line over the Metal1 ground, 500 µm from the pin to the row and 300 µm
   between amplifiers, until the floor plan gives the drawn one.
@@ -200,6 +204,7 @@ Limitations
   spread of the plan's delay budget, and the calibration search and its bench are not written
   (``plan:bench:trim``).
 * Each W-amp has its own master current and comparator, so tap_bias feeds only the trims and the output amplifier.
+* The temperature rows, the scikit-rf cross-check of the sp bench and the trim search are not run.
 * Every sp run passes ngspice's last argument 0, which leaves out the noise correlation that sp computes by default
   and which made a run with the bias's MOS about ten times slower. chain_noise runs a separate .noise analysis.
 * The W-amp's two-port µ and the filter's µ approach 1 at low frequencies wherever a port is a series MIM, and the
