@@ -1,11 +1,10 @@
 import math
 from functools import lru_cache
 
-from runtap import design, kit, line_model, spice, wilkinson
+from runtap import design, kit, line_model, netlist, spice, wilkinson
 
 FREQUENCY_HZ = 140e9
 Z0_OHM = 50.0
-NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
 
 # estimated vcc routing: a TopMetal1 rail over the Metal1 ground along the row, until the floor plan
 # gives the drawn one
@@ -72,7 +71,7 @@ def line_network(parameters):
 
 def schematic(parameters=design.WEIGHTING):
     parameters.validate()
-    return "\n".join(["* chain_lines", NOTICE, *lines(parameters), combiner(), *line_network(parameters)])
+    return "\n".join(["* chain_lines", netlist.NOTICE, *lines(parameters), combiner(), *line_network(parameters)])
 
 
 def composition(ground="0"):

@@ -1,10 +1,11 @@
 import math
 
-from runtap import design, line_model, npn, passives
+from scipy.optimize import brentq
+
+from runtap import design, line_model, netlist, passives
 
 FREQUENCY_HZ = 140e9
-NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
-# about 60 um and 2.5 um of TopMetal2
+# 67 um and 4 um of TopMetal2
 STUB_LOWEST_OHM = 20.0
 STUB_HIGHEST_OHM = 80.0
 FEED_OHM = 2000.0
@@ -15,9 +16,7 @@ PORTS = ("tap", "out", "vcc", "sense", "gnd")
 
 def mim_side_um(farads):
     """side of a square cap_cmim of that capacitance, by the kit's area and perimeter terms"""
-    a, b = 1.5e-15, 160e-18
-    side = (-b + math.sqrt(b * b + 4 * a * farads)) / (2 * a)
-    return round(side, 2)
+    return round(brentq(lambda side: passives.mim_capacitance(side) - farads, 0.01, 1000.0), 2)
 
 
 def mim(name, top, bottom, farads):
@@ -48,11 +47,6 @@ def rppd(name, a, b, ohms):
             return passives.Resistor(ohms, bodies, WIDEST_UM, length).spice(name, a, b, "gnd")
     length = round(passives._length_for(ohms, FEED_WIDTH_UM) / 0.005) * 0.005
     return [f"x{name} {a} {b} gnd rppd w={FEED_WIDTH_UM:g}u l={length:g}u b=0"]
-
-
-def unit(name, collector, base):
-    return (f"x{name} {collector} {base} gnd gnd npn13G2 Nx=1 "
-            f"le={npn.EMITTER_LENGTH_UM}u we={npn.EMITTER_WIDTH_UM}u")
 
 
 def sense_ohm(parameters, tap):
@@ -89,7 +83,7 @@ def subcircuit(parameters, tap):
 
     # stage of separately drawn units
     for index in range(parameters.units[tap]):
-        body.append(unit(f"q{index + 1}", "collector", "base"))
+        body.append(netlist._npn(f"q{index + 1}", "collector", "base", "gnd", "gnd", 1))
 
     # output network
     body.append(f"xoutput_stub collector sense gnd {name}_output_stub")
@@ -143,7 +137,7 @@ def schematic(parameters=design.WEIGHTING):
     parameters.validate()
     taps = range(parameters.taps)
     ports = [f"{port}{tap + 1}" for port in ("tap", "out", "vcc", "sense") for tap in taps] + ["gnd"]
-    body = ["* wamp", NOTICE]
+    body = ["* wamp", netlist.NOTICE]
     body += [subcircuit(parameters, tap) for tap in taps]
     body.append(".subckt wamp " + " ".join(ports))
     for tap in taps:
