@@ -142,7 +142,7 @@ Weights
 The weight of a tap is the voltage transfer from its tap to its combiner port. Its integer part is the unit count.
 Its fraction is the tap's held current against n units at one current per unit, and is set by the sense resistor.
 ``make weights`` (``runtap.weights``) runs the whole filter as built in ngspice at 105 and 140 GHz at the three
-corners, moves each fraction and the delay sections' length by a small step to find their effect on the residual
+corners, on vcc without the supply lead, moves each fraction and the delay sections' length by a small step to find their effect on the residual
 S21(105 GHz)/S21(140 GHz), and takes the least change that nulls the corners' mean residual, three times. The
 solver never uses a lossless model, and the per-tap loads, the W-amps' own networks and the output amplifier's
 slope are all in the runs. The residual moves almost alike at the three corners, so fitting each corner apart would

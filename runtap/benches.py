@@ -9,11 +9,10 @@ NOTICE = "* written by runtap.benches from runtap.design; edit those, not this f
 SWEEP = "sp lin 600 0.5G 300G 0"
 LOW_SWEEP = "sp dec 10 100meg 1G 0"
 
-# the supply lead of every bench, and a bare variant: 1 nH and 0.5 ohm
-LEAD = [".param lead=1",
-        "vsupply supply 0 {vdd}",
-        "rlead supply lead_end {lead ? 0.5 : 1u}",
-        "llead lead_end vcc {lead ? 1n : 1f}"]
+def lead(source="{vdd}"):
+    """the supply lead of every bench, 1 nH and 0.5 ohm, and its bare variant after alterparam lead = 0"""
+    return [".param lead=1", f"vsupply supply 0 {source}", "rlead supply lead_end {lead ? 0.5 : 1u}",
+            "llead lead_end vcc {lead ? 1n : 1f}"]
 
 
 def _rail(parameters):
@@ -49,7 +48,7 @@ def wamp_sp(parameters, tap):
     """one weighting amplifier as a two-port; ngspice's sp takes about twenty times longer with
     eight ports than with two, so each tap has its own deck"""
     lines = [f"wamp_sp_tap{tap}: weighting amplifier {tap} as a two-port from its tap to its combiner port",
-             NOTICE, *LEAD, *_rail(parameters), *_amplifiers(parameters), *_ports(parameters, tap),
+             NOTICE, *lead(), *_rail(parameters), *_amplifiers(parameters), *_ports(parameters, tap),
              ".control"]
     for variant in ("lead", "bare"):
         if variant == "bare":
@@ -71,7 +70,7 @@ def wamp_area(parameters=design.WEIGHTING):
     transfer from the tap to the output"""
     taps = parameters.taps
     lines = ["wamp_area: one unit's area moved by 10% in each weighting amplifier, op and ac at 105 and 140 GHz",
-             NOTICE, *LEAD, *_rail(parameters), *_amplifiers(parameters),
+             NOTICE, *lead(), *_rail(parameters), *_amplifiers(parameters),
              "* every tap driven through its line load, outputs at the combiner's 50 ohm"]
     for tap in range(1, taps + 1):
         lines += [f"vsource{tap} source{tap} 0 dc 0 ac 1",
@@ -101,9 +100,8 @@ def wamp_area(parameters=design.WEIGHTING):
     return "\n".join(lines)
 
 
-def _filter(title, body, lead=True):
-    lines = [title, NOTICE, *(LEAD if lead else []), *body, *chain.composition()]
-    return lines
+def _filter(title, body, source="{vdd}"):
+    return [title, NOTICE, *lead(source), *body, *chain.composition()]
 
 
 def chain_sp(parameters=design.WEIGHTING):
@@ -163,8 +161,7 @@ def chain_noise(parameters=design.WEIGHTING):
 def bias_startup(parameters=design.WEIGHTING):
     lines = _filter("bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and "
                     "without the supply lead",
-                    [".param lead=1", "vsupply supply 0 pwl(0 0 1u {vdd})", *LEAD[2:],
-                     "rsource rf_in 0 50", "rload rf_out 0 50"], lead=False)
+                    ["rsource rf_in 0 50", "rload rf_out 0 50"], source="pwl(0 0 1u {vdd})")
     lines.append(".control")
     for variant in ("lead", "bare"):
         if variant == "bare":

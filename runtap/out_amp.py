@@ -106,14 +106,11 @@ DEFAULT = OutAmp()
 
 
 def rppd_length_um(ohms, width_um):
-    """the body length for a resistance at the typical sheet, heads included, on a 5 nm grid"""
-    length = (ohms - 2 * passives.RPPD_HEAD_OHM_UM / width_um) * (width_um + passives.RPPD_WIDTH_GROWTH_UM) \
-        / design.RPPD_SHEET_OHM
-    return round(length / 0.005) * 0.005
+    return passives.body_length_um(ohms, width_um)
 
 
 def rppd(name, a, b, ohms, width_um):
-    return f"x{name} {a} {b} gnd rppd w={width_um:g}u l={rppd_length_um(ohms, width_um):g}u b=0"
+    return passives.body(name, a, b, ohms, width_um)
 
 
 def wide_rppd(name, a, b, ohms):

@@ -61,6 +61,15 @@ def _length_for(ohms, width, sheet=design.RPPD_SHEET_OHM):
     return (ohms - 2 * RPPD_HEAD_OHM_UM / width) * (width + RPPD_WIDTH_GROWTH_UM) / sheet
 
 
+def body_length_um(ohms, width):
+    """the length of one straight body of that width, heads included, on the kit's 5 nm grid"""
+    return round(_length_for(ohms, width) / draw.GRID_UM) * draw.GRID_UM
+
+
+def body(name, a, b, ohms, width):
+    return f"x{name} {a} {b} gnd rppd w={width:g}u l={body_length_um(ohms, width):g}u b=0"
+
+
 def _width_for(ohms, length, sheet=design.RPPD_SHEET_OHM):
     # ohms w (w + g) = sheet l w + 2 head (w + g), a quadratic in w
     growth, head = RPPD_WIDTH_GROWTH_UM, RPPD_HEAD_OHM_UM

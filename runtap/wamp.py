@@ -43,10 +43,9 @@ def rppd(name, a, b, ohms):
             return passives.resistor_plan(ohms).spice(name, a, b, "gnd")
         except passives.LayoutError:
             bodies = math.ceil(passives.rppd_ohms(WIDEST_UM, 1.0) / ohms)
-            length = round(passives._length_for(ohms * bodies, WIDEST_UM) / 0.005) * 0.005
+            length = passives.body_length_um(ohms * bodies, WIDEST_UM)
             return passives.Resistor(ohms, bodies, WIDEST_UM, length).spice(name, a, b, "gnd")
-    length = round(passives._length_for(ohms, FEED_WIDTH_UM) / 0.005) * 0.005
-    return [f"x{name} {a} {b} gnd rppd w={FEED_WIDTH_UM:g}u l={length:g}u b=0"]
+    return [passives.body(name, a, b, ohms, FEED_WIDTH_UM)]
 
 
 def sense_ohm(parameters, tap):
