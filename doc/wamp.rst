@@ -126,15 +126,15 @@ Each stage is biased as the plan asks. tap_bias sinks 0.05 mA from the pin biasN
 diode-connected sg13_lv_pmos (two 8 µm fingers, L = 0.3 µm). A mirror of 41 fingers turns it into about 0.9 mA into
 a one-unit npn13G2 reference diode, whose base is fed from its collector through 4 kΩ, while the stage of two units is
 fed from the same node through 2 kΩ. The stage and its reference see the same base-feed drop, so the stage runs at
-twice the reference's current, 3 to 6% more from the Early effect (the reference sits at a VCE of 0.87 V, the stage
-at 1.15 to 1.19 V). At the slow corner the PMOS mirror runs at 0.129 V of overdrive, with 0.144 V between its
+twice the reference's current, and 3 to 6% more over the corners in out_amp_op, which the Early effect of the
+stage's higher VCE accounts for (not separated by a run). At the slow corner the PMOS mirror runs at 0.129 V of overdrive, with 0.144 V between its
 drain-source voltage and its saturation voltage (out_amp_op).
 
 tap_bias makes its master current with a 14.9 kΩ rppd from vcc into a diode-connected sg13_lv_nmos of two 2 µm
-fingers (L = 1 µm), about 0.046 mA at typical. Mirror fingers of 25 µA each sink the output amplifier's bias
+fingers (L = 1 µm), 0.046 mA at typical in out_amp_op. Mirror fingers of 25 µA each sink the output amplifier's bias
 (two fingers per pin) and the trim currents (0.05 mA for each unit of the tap). The master has no zero-current
 state. Every current of tap_bias follows the rppd sheet and the NMOS threshold, about −13% at the slow corner and
-+16% at the fast corner.
++16% at the fast corner in out_amp_op.
 
 Weights
 -------
