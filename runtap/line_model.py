@@ -268,13 +268,17 @@ def line(width, frequency, section=None, tangent=None):
 def width_for(impedance, frequency=140e9, section=None):
     """the width in m whose |Z0| at the frequency is the given impedance"""
     section = section or cross_section()
-    if not 10 <= impedance <= 150:
-        raise ModelError(f"impedance {impedance!r} ohm is outside 10 to 150 ohm")
+
+    # the range stops at 125 ohm because the narrowest width searched, 0.02 h, gives only 127.8 ohm at 300 GHz
+    if not 10 <= impedance <= 125:
+        raise ModelError(f"impedance {impedance!r} ohm is outside 10 to 125 ohm")
 
     def error(width):
         return abs(line(width, frequency, section).impedance) - impedance
 
     low, high = 0.02 * section.height, 50 * section.height
+    if error(low) * error(high) > 0:
+        raise ModelError(f"no width from {low:.3e} to {high:.3e} m gives {impedance:g} ohm at {frequency / 1e9:g} GHz")
     return brentq(error, low, high, xtol=1e-12)
 
 

@@ -72,8 +72,8 @@ class OutAmp:
             if not LEAST_MIM_UM <= side <= LARGEST_MIM_UM:
                 raise ValueError(f"{name} = {side}: a MIM side is {LEAST_MIM_UM} to {LARGEST_MIM_UM:g} um")
         for ohms in self.base_stub_ohm + self.collector_stub_ohm:
-            if not 20 <= ohms <= 150:
-                raise ValueError(f"stub of {ohms} ohm is outside 20 to 150 ohm")
+            if not 20 <= ohms <= 125:
+                raise ValueError(f"stub of {ohms} ohm is outside 20 to 125 ohm")
             if self.stub_width_um(ohms) < LEAST_STUB_WIDTH_UM:
                 raise ValueError(f"stub of {ohms} ohm is {self.stub_width_um(ohms):.2f} um wide, under "
                                  f"TopMetal2's {LEAST_STUB_WIDTH_UM:g} um")

@@ -69,7 +69,8 @@ def deck(case):
     """the ideal netlist of Appendix B for ngspice .noise at f0"""
     wamp = case.wamp.validate()
     if len(case.sections) != case.taps - 1:
-        raise analysis.AnalysisError(f"sections = {case.sections}: {case.taps - 1} for {case.taps} taps")
+        raise analysis.AnalysisError(f"the delay line has {len(case.sections)} sections, but it needs "
+                                     f"{case.taps - 1} sections for {case.taps} taps")
     kelvin = analysis.REFERENCE_KELVIN
     frequency = _si(case.f0)
     lines = [

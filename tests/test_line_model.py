@@ -97,6 +97,26 @@ def test_widths_for_50_and_70_ohm():
     assert abs(line_model.line(fifty, 140e9).impedance) == pytest.approx(50.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("frequency", [105e9, 140e9])
+@pytest.mark.parametrize("impedance", [10.0, 125.0])
+def test_width_for_reaches_both_ends_of_its_range(impedance, frequency):
+    width = line_model.width_for(impedance, frequency)
+    assert abs(line_model.line(width, frequency).impedance) == pytest.approx(impedance, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [105e9, 140e9])
+@pytest.mark.parametrize("impedance", [9.0, 126.0])
+def test_width_for_refuses_one_ohm_past_its_range(impedance, frequency):
+    with pytest.raises(line_model.ModelError, match="outside 10 to 125 ohm"):
+        line_model.width_for(impedance, frequency)
+
+
+def test_width_for_without_a_width_names_impedance_and_frequency():
+    # at 1 THz the narrowest width searched gives only 124.5 ohm
+    with pytest.raises(line_model.ModelError, match="125 ohm at 1000 GHz"):
+        line_model.width_for(125.0, 1e12)
+
+
 def test_open_end_against_hammerstad():
     # Hammerstad's simpler open-end formula as a second calculation
     section = line_model.cross_section()

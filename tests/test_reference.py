@@ -142,7 +142,7 @@ def test_combiner_needs_a_power_of_two():
 
 
 def test_sections_must_join_every_tap():
-    with pytest.raises(analysis.AnalysisError, match="sections"):
+    with pytest.raises(analysis.AnalysisError, match="3 sections for 4 taps"):
         reference.deck(reference.Case("short", "constant", reference.CONSTANT.wamp, 30.0, (50.0, 50.0)))
 
 
