@@ -24,7 +24,7 @@ solver was used.
      - vertical legs of equal length, joined alternately at the top and the bottom, with a lead along y = 0 at
        each end
 
-Each line is a GDS path on TopMetal2 with flush ends, so that a later tracer reads its spine and width directly.
+Each line is a GDS path on TopMetal2 with flush ends, so that its spine and width can be read back.
 The Metal1 ground strip under it reaches two substrate heights (19.46 µm) beyond each edge of the strip and is tied
 to the substrate by ptap rows along its long edges. Metal1 wider than 30 µm needs slits (Slt.c), so the ground keeps
 a solid band 26 µm wide centred on the line, and beyond it carries rows of 2.8 µm slits every 14 µm that follow the
@@ -49,6 +49,22 @@ subcircuit (ports ``a b g``).
 A width below TopMetal2's minimum of 2.0 µm (TM2.a), a width or length off the 0.005 µm grid, a meander spacing
 below three widths, an odd number of legs, or a length too short to give every leg two widths between its bends is
 refused with ``LayoutError``, which names the parameter and the limit.
+
+Geometry read back
+------------------
+
+A primitive's model is written from its drawing, not from its plan. After drawing, ``runtap.tracer`` writes the
+cell and its children to a GDS stream, loads it again with klayout.db and reads every TopMetal2 path (spine in µm,
+width, ends). The read paths are matched to the plan's: each planned path must have a read path of the same number
+of points whose points and width lie within one grid step (0.005 µm) of it, and no read path may be left over.
+Every port must lie on its own end of a read path of its width. A mismatch is refused with ``LayoutError``, which
+names the offset and both paths. The microstrip's ladder takes the read path's width and length. The meander's
+ladders and bend tees take the read spine's straights, which are its segments less half a width at each bend. The
+Wilkinson combiner reads its feed and each arm separately, in the same way. A path with extended or round ends is
+refused, because no line model takes it.
+
+This is the first part of the tracer. The filter's top-level lines, and lines that touch or come closer than the
+models assume, are not read yet.
 
 Model
 -----
@@ -108,7 +124,7 @@ with L and C weighted 30 times above R and G because the null depends on phase. 
 line's thermal noise. Each subcircuit states the largest fit error of R, L, G and C over the band. In the
 subcircuits that the gallery's primitives return and that ``make line-proofs`` writes (2.0, 6.38 and 15.58 µm) these
 are at most 1.4% in R, 0.1% in L, 5.7% in G and 0.2% in C. A meander is emitted as ladders of its straights
-joined by the tees of its bends. Every subcircuit states that no field solver was used.
+joined by the tees of its bends, both from the read spine. Every subcircuit states that no field solver was used.
 
 Widths
 ------
@@ -140,8 +156,8 @@ S11, S21, S12 and S22 and the phase error of S21 are compared with the model's e
      - the same line as its emitted ladder
      - 5e-3, 0.3°
    * - meander
-     - a 70.7 Ω meander of 1200 µm, four legs, spacing 20 µm, leads of 10 and 30 µm, as the emitted ladders and bend
-       tees
+     - a 70.7 Ω meander of 1200 µm, four legs, spacing 20 µm, leads of 10 and 30 µm, drawn and read back, as the
+       emitted ladders and bend tees
      - 5e-3, 0.3°
 
 ngspice's LTRA refuses a line with R, L, G and C all nonzero ("Nonzero G (except RG) line not supported yet"), so

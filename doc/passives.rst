@@ -181,9 +181,9 @@ lumped cells are not simulated as Magic's extraction in the filter, because the 
      - the kit's rppd per body between the two bars' stacks as R and L
    * - ``wilkinson``
      - ``NAME p1 p2 p3 g``
-     - RLGC ladders for the feed and each arm piece, bends as L-C-L tees, the tee's susceptance at the centre
-       frequency as a capacitance at the junction, and the isolation resistor's model between the middle nodes of the
-       last bends
+     - RLGC ladders for the feed and each piece of each arm as read back from the GDS, bends as L-C-L tees, the
+       tee's susceptance at the centre frequency as a capacitance at the junction, and the isolation resistor's model
+       between the middle nodes of the last bends
 
 At 140 GHz the tee model adds 4.74 µm of arm line between each main port, at the feed's edges, and the junction,
 and its side reference plane lies 8.28 µm inside the main line, so the feed's ladder is 8.28 µm shorter than the
@@ -242,6 +242,12 @@ model at 140 GHz. The slow and fast corners gave 171.72 fF and 141.94 fF between
 The fault termination_open (``tests/faults/termination_open.patch``) stops rterm's Metal1 on the a side at its
 stacks, so that pin a reaches no device while every pin stays where it was. signoff's faults check rebuilds the GDS
 with ``make -B gds`` and LVS of rterm fails on it.
+
+The divider's feed and arms are read back from its written GDS as the lines are (the line document, Geometry read
+back), and each arm's ladders take its own read pieces. The fault wilkinson_arm_moved
+(``tests/faults/wilkinson_arm_moved.patch``) draws the lower arm 1 µm south of its plan, with the ports and the
+isolation resistor where the plan puts them. ``make passives`` then fails with "passive proof failed" and names the
+offset of the read arm.
 
 Gallery
 -------

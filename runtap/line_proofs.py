@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from runtap import line_model, lines, spice, stack
+from runtap import kit, line_model, lines, spice, stack
 from runtap.rst import list_table
 
 FREQUENCIES = (105e9, 140e9, 200e9)
@@ -74,10 +74,12 @@ def ladder_case(width_um, length_um=LINE_LENGTH_UM):
 
 
 def meander_case(width_um):
-    plan = lines.meander_plan(width_um, **MEANDER)
+    """the meander drawn, and its model from the path read back from its GDS"""
     name = "meander"
-    return Case(name, "meander", lines.meander_spice(name, plan), f"x{name}{{direction}} {{a}} {{b}} 0 {name}",
-                {frequency: lines.meander_abcd(plan, frequency) for frequency in FREQUENCIES})
+    primitive = lines.meander(kit.new_layout(), width_um, name=name, **MEANDER)
+    trace = primitive.traces[0]
+    return Case(name, "meander", primitive.spice, f"x{name}{{direction}} {{a}} {{b}} 0 {name}",
+                {frequency: lines.trace_abcd(trace, frequency) for frequency in FREQUENCIES})
 
 
 def deck(cases):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as db
 import numpy as np
 
-from runtap import draw, line_model, stack
+from runtap import draw, line_model, stack, tracer
 
 LAYER = "TopMetal2"
 GROUND = "Metal1"
@@ -35,9 +35,11 @@ class Port:
 
 @dataclass(frozen=True)
 class Primitive:
+    """a drawn cell, its ports, its model in spice and the TopMetal2 paths that the model was written from"""
     cell: db.Cell
     ports: tuple
     spice: str
+    traces: tuple = ()
 
     def port(self, name):
         for port in self.ports:
@@ -106,10 +108,8 @@ class Meander:
         points.append((x + self.leads[1], 0.0))
         return [(draw.snap(x), draw.snap(y)) for x, y in points]
 
-    def straights(self):
-        """straight lengths in um between bend reference planes, which lie half a width from each corner"""
-        joints = [self.leg - self.width, self.pitch - self.width] * (self.legs - 1) + [self.leg - self.width]
-        return [self.leads[0] - self.width / 2] + joints + [self.leads[1] - self.width / 2]
+    def trace(self):
+        return tracer.Trace(tuple(self.spine()), self.width)
 
 
 def meander_plan(width, length, spacing, legs=2, leads=None):
@@ -135,17 +135,28 @@ def meander_plan(width, length, spacing, legs=2, leads=None):
     return plan
 
 
-def meander_abcd(plan, frequency, section=None):
+def trace_abcd(trace, frequency, section=None):
+    """a Manhattan path as its straights and right-angle bends"""
     section = section or line_model.cross_section()
-    width = plan.width * stack.MICRON
+    width = trace.width * stack.MICRON
     model = line_model.line(width, frequency, section)
     corner = line_model.bend(width, section).abcd(frequency)
     result = np.eye(2, dtype=complex)
-    for index, piece in enumerate(plan.straights()):
+    for index, piece in enumerate(trace.straights()):
         if index:
             result = result @ corner
         result = result @ model.abcd(piece * stack.MICRON)
     return result
+
+
+def read_back(cell, planned, ports):
+    """the cell's paths from its written GDS, in the plan's order; read geometry off the plan raises"""
+    try:
+        found = tracer.match(tracer.read_back(cell), planned, cell.name)
+        tracer.check_ports(found, ports, cell.name)
+    except tracer.TraceError as error:
+        raise LayoutError(str(error)) from None
+    return tuple(found)
 
 
 def _ground(cell, region, ties, line, clearance, clear=None, unslit=None):
@@ -238,8 +249,9 @@ def microstrip(layout, width, length, name=None):
     clearance = max(0.0, draw.snap((SOLID_UM - width) / 2))
     _ground(cell, _ground_region(cell, points, width), ("bottom", "top"), line, clearance)
     ports = (Port("a", 0.0, 0.0, 180, width), Port("b", length, 0.0, 0, width))
-    spice = line_model.subcircuit(name, width * stack.MICRON, length * stack.MICRON)
-    return Primitive(cell, ports, spice)
+    traces = read_back(cell, [tracer.Trace(tuple(points), width)], ports)
+    spice = line_model.subcircuit(name, traces[0].width * stack.MICRON, traces[0].length * stack.MICRON)
+    return Primitive(cell, ports, spice, traces)
 
 
 def bend_spice(prefix, left, right, corner):
@@ -250,13 +262,13 @@ def bend_spice(prefix, left, right, corner):
             f"l{prefix}b {middle} {right} {corner.inductance:.6e}"], middle
 
 
-def meander_spice(name, plan, section=None):
-    """the meander as ladders of its straights and tees of its bends"""
+def trace_spice(name, trace, section=None):
+    """a Manhattan path as ladders of its straights and tees of its bends"""
     section = section or line_model.cross_section()
-    width = plan.width * stack.MICRON
+    width = trace.width * stack.MICRON
     corner = line_model.bend(width, section)
     blocks, body = [], [f".subckt {name} a b g", f"* {line_model.NO_SOLVER}"]
-    pieces = plan.straights()
+    pieces = trace.straights()
     for index, piece in enumerate(pieces):
         left = "a" if index == 0 else f"p{index}"
         right = "b" if index == len(pieces) - 1 else f"q{index}"
@@ -283,4 +295,5 @@ def meander(layout, width, length, spacing, legs=2, leads=None, name=None):
     _ground(cell, _ground_region(cell, points, width), ("bottom", "top"), line, clearance)
     end = points[-1]
     ports = (Port("a", 0.0, 0.0, 180, width), Port("b", end[0], 0.0, 0, width))
-    return Primitive(cell, ports, meander_spice(name, plan))
+    traces = read_back(cell, [plan.trace()], ports)
+    return Primitive(cell, ports, trace_spice(name, traces[0]), traces)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from runtap import kit, line_model, passives, spice, stack, wilkinson
+from runtap.lines import LayoutError
 from runtap.rst import list_table
 
 FREQUENCIES = (105e9, 140e9)
@@ -191,7 +192,11 @@ def termination_table(terminations):
 def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: python -m runtap.passive_proofs FOLDER TABLE")
-    dividers, arrays, terminations = run(arguments[0])
+    try:
+        dividers, arrays, terminations = run(arguments[0])
+    except LayoutError as error:
+        print(f"passive proof failed: {error}")
+        raise SystemExit(1) from None
     Path(arguments[1]).write_text("\n\n".join([divider_table(dividers), array_table(arrays),
                                                termination_table(terminations)]) + "\n")
     failed = [item for item in dividers if not item.passed]

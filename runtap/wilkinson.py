@@ -6,7 +6,7 @@ import klayout.db as db
 import numpy as np
 from scipy.optimize import brentq
 
-from runtap import draw, line_model, line_proofs, lines, passives, spice, stack
+from runtap import draw, line_model, line_proofs, lines, passives, spice, stack, tracer
 from runtap.lines import LayoutError, Port
 
 ISOLATION_OHM_PER_PORT = 2.0
@@ -69,6 +69,12 @@ class Plan:
     def feed_length(self, tee):
         return self.feed + tee.lengths[2] / stack.MICRON
 
+    def traces(self):
+        """the feed, the upper arm and the lower arm"""
+        return [tracer.Trace(((0.0, 0.0), (self.feed, 0.0)), self.width),
+                tracer.Trace(tuple(self.arm(1)), self.arm_width),
+                tracer.Trace(tuple(self.arm(-1)), self.arm_width)]
+
 
 def _arm_abcd(plan, frequency, height=None):
     """the arm from the junction to the resistor's node, with the last bend's first inductor"""
@@ -126,20 +132,16 @@ def wilkinson_plan(impedance=50.0, frequency=140e9):
     return replace(plan, height=height)
 
 
-def wilkinson_spice(name, plan, isolation):
-    """arms as ladders and bends, the tee's shunt capacitance at the junction, and the isolation
-    resistor's model between the arms' last bends"""
+def wilkinson_spice(name, plan, isolation, traces):
+    """the read feed and arms as ladders and bends, the tee's shunt capacitance at the junction, and the
+    isolation resistor's model between the arms' last bends"""
     section = line_model.cross_section()
-    w = plan.arm_width * stack.MICRON
-    corner = line_model.bend(w, section)
-    tee = line_model.tee(w, w, plan.width * stack.MICRON, plan.frequency, section)
+    feed, upper, lower = traces
+    tee = line_model.tee(upper.width * stack.MICRON, lower.width * stack.MICRON, feed.width * stack.MICRON,
+                         plan.frequency, section)
     omega = 2 * math.pi * plan.frequency
-    pieces = plan.straights(tee)
-    blocks = [line_model.subcircuit(f"{name}_feed", plan.width * stack.MICRON,
-                                    plan.feed_length(tee) * stack.MICRON, section)]
-    for index, piece in enumerate(pieces):
-        blocks.append(line_model.subcircuit(f"{name}_arm{index}", w, piece * stack.MICRON, section))
-    blocks.append(isolation.spice)
+    blocks = [line_model.subcircuit(f"{name}_feed", feed.width * stack.MICRON,
+                                    (feed.length + tee.lengths[2] / stack.MICRON) * stack.MICRON, section)]
     body = [f".subckt {name} p1 p2 p3 g",
             f"* {line_model.NO_SOLVER}",
             f"* the tee's turns ratios of {tee.ratios[0]:.4f} are taken as 1 and its susceptance as a "
@@ -147,16 +149,26 @@ def wilkinson_spice(name, plan, isolation):
             f"xfeed p1 j g {name}_feed",
             f"cjunction j g {tee.susceptance / omega:.6e}"]
     ends = {}
-    for side, port in (("u", "p2"), ("l", "p3")):
-        body.append(f"x{side}0 j {side}1 g {name}_arm0")
+    for side, port, arm in (("u", "p2", upper), ("l", "p3", lower)):
+        width = arm.width * stack.MICRON
+        corner = line_model.bend(width, section)
+        # the first piece runs from the tee's reference plane
+        pieces = arm.straights()
+        pieces[0] += tee.lengths[0] / stack.MICRON - feed.width / 2
+        if len(pieces) != 4:
+            raise LayoutError(f"{name}: the {side} arm has {len(pieces)} straights, the model takes 4")
+        for index, piece in enumerate(pieces):
+            blocks.append(line_model.subcircuit(f"{name}_{side}{index}", width, piece * stack.MICRON, section))
+        body.append(f"x{side}0 j {side}1 g {name}_{side}0")
         for index in (1, 2):
             bend, _ = lines.bend_spice(f"{side}bend{index}", f"{side}{2 * index - 1}", f"{side}{2 * index}", corner)
             body += bend
-            body.append(f"x{side}{index} {side}{2 * index} {side}{2 * index + 1} g {name}_arm{index}")
+            body.append(f"x{side}{index} {side}{2 * index} {side}{2 * index + 1} g {name}_{side}{index}")
         bend, middle = lines.bend_spice(f"{side}bend3", f"{side}5", f"{side}6", corner)
         body += bend
-        body.append(f"x{side}3 {side}6 {port} g {name}_arm3")
+        body.append(f"x{side}3 {side}6 {port} g {name}_{side}3")
         ends[side] = middle
+    blocks.append(isolation.spice)
     body += [f"xisolation {ends['l']} {ends['u']} g {spice.subcircuit_name(isolation.spice)}", ".ends", ""]
     return "\n".join(blocks + body)
 
@@ -196,11 +208,13 @@ def wilkinson(layout, impedance=50.0, frequency=140e9, name=None):
     ports = (Port("p1", 0.0, 0.0, 180, plan.width),
              Port("p2", port_x, plan.end, 0, plan.arm_width),
              Port("p3", port_x, -plan.end, 0, plan.arm_width))
+    traces = lines.read_back(cell, plan.traces(), ports)
     schematic = "\n".join([isolation.schematic.rstrip(), f".subckt {name} p1 p2 p3 gnd",
                            f"xisolation p3 p2 gnd {isolation.cell.name}", ".ends", ""])
     ground = region.bbox().to_dtype(layout.dbu)
     foot = db.DBox(ground.left, ground.bottom, ground.right, ground.bottom + passives.TIE_UM)
-    return passives.Lumped(cell, ports, wilkinson_spice(name, plan, isolation), schematic=schematic, foot=foot)
+    return passives.Lumped(cell, ports, wilkinson_spice(name, plan, isolation, traces), traces,
+                          schematic=schematic, foot=foot)
 
 
 # the ideal divider with lossy arms, by nodal analysis
