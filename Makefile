@@ -1,20 +1,32 @@
-PYTHON ?= python3
+# the project's python environment lives outside the tree, where signoff's fault copies do not carry it
+VENV ?= $(HOME)/.cache/runtap/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
+STAMP := $(VENV)/runtap-$(shell cat pyproject.toml constraints.txt | sha256sum | cut -c1-16)
 # the kit's Monte Carlo of the schematic filter
 SAMPLES ?= 40
 RINGED := $(addprefix build/gds/,npn13g2_ring.gds tap_row.gds gallery.gds)
 GDS := $(RINGED) $(addprefix build/gds/,rterm.gds riso.gds cmim_array.gds)
 SOURCES := $(wildcard runtap/*.py)
 
-.PHONY: all gds netlists reference lines line-proofs passives returns benches weights test check-rings clean
+.PHONY: all environment gds netlists reference lines line-proofs passives returns benches weights test check-rings clean
 
 all: gds netlists reference lines passives returns benches
 
+# a phony recipe that tests its stamp, so that make -B in a fault copy installs nothing
+environment:
+	@test -f $(STAMP) || { \
+		echo "make: installing the python environment in $(VENV)"; \
+		python3 -m venv $(VENV) && \
+		$(VENV)/bin/pip install -q --disable-pip-version-check -c constraints.txt -e . && \
+		rm -f $(VENV)/runtap-* && touch $(STAMP); }
+
 gds: $(GDS)
 
-$(GDS) &: $(SOURCES)
+$(GDS) &: $(SOURCES) | environment
 	$(PYTHON) -m runtap.build build/gds
 
-netlists:
+netlists: environment
 	$(PYTHON) -m runtap.netlist cells
 	$(PYTHON) -m runtap.benches benches
 
@@ -23,7 +35,7 @@ weights: netlists
 	$(PYTHON) -m runtap.weights build/weights
 
 # hand analysis against ngspice on the dissertation's reference case
-reference:
+reference: environment
 	$(PYTHON) -m runtap.reference decks benches/reference
 	$(PYTHON) -m runtap.reference report tests/fixtures/dissertation_chapter4.toml benches/reference build/reference doc/hand_analysis_tables.rst
 	$(PYTHON) -m runtap.distributed build/reference/distributed > build/reference/distributed_amplifier_tables.rst
@@ -32,11 +44,11 @@ reference:
 lines: line-proofs
 	$(PYTHON) tests/line_model_table.py doc/line_model_table.rst
 
-line-proofs:
+line-proofs: environment
 	$(PYTHON) -m runtap.line_proofs build/line_proofs doc/line_proofs_table.rst doc/line_figures_table.rst
 
 # the divider, the array and the termination models against a hand calculation
-passives:
+passives: environment
 	$(PYTHON) -m runtap.passive_proofs build/passive_proofs doc/passive_proofs_table.rst
 
 # the tap row's emitter return from its drawn metal and vias, and the bench that uses it

@@ -28,12 +28,12 @@ The filter's hand analysis after the reference dissertation (response, delay lin
 
 ## Use
 
-The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen and KLayout must be on the path. Install the package and its dependencies into a virtual environment with `pip install -e .`, then run:
+The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, `signoff` and python3 with its venv module must be on the path. On first use `make` and `make test` create the project's Python environment in `~/.cache/runtap/venv` (the variable `VENV`), outside the tree so that signoff's fault copies do not carry it, and install the package there with the versions pinned in `constraints.txt`. After `git clone` the two commands below need no other step.
 
 | command | what it does |
 |---|---|
 | `make` | builds every layout (build/gds), schematic (cells/) and generated bench (benches/), runs the benches that exist and writes doc/wamp_tables.rst |
-| `make test` | runs the tests and `signoff run signoff/fir4.toml` |
+| `make test` | runs the tests, prints `signoff/pending` and runs `signoff run signoff/fir4.toml` |
 | `make check-rings` | the guard-ring check on every drawn layout |
 | `make lines` | runs the line model's proofs against ngspice (`make line-proofs`) and its comparison with a quasi-static solve, and writes their tables in doc/ |
 | `make passives` | runs the Wilkinson, MIM array and termination models in ngspice against a hand calculation and writes their table in doc/ |
