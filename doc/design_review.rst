@@ -18,8 +18,9 @@ The figures of the testbenches row_op, row_return, unit_mismatch and stage_wirin
 Rows 1 to 12 below are the findings of the plan's review. Rows 13 to 16 are the cases of the second review, a reading of
 the plan in which nothing was simulated and no severity was given. Rows 17 to 21 are the findings of the same numbers
 in the plan's second review, the review of the revised plan and of the drawn tap row. Figures of the schematic
-filter name their testbench, whose runs are given in the weighting amplifier document (Results). Pending rows are
-named by their key.
+filter name their testbench, whose runs are given in the weighting amplifier document (Results). Rows 22 to 25 are
+the findings of the same numbers in the review of the primitives ("Design review of the fir4 plan", third part), whose
+failing cases are that review's figures. Pending rows are named by their key.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +242,46 @@ named by their key.
        9.54 mA with the rails (4 : 2.60 : 3.93 : 3.18) and 4.01 mA with the pin's stack as well (the tap row
        document, Emitter return). Held by ``plan:tool:npn_wire_resistance``, ``plan:check:wiring`` and
        ``plan:cell:tap_row``.
+   * - 22
+     - The null moves with every delay error that no budget holds
+     - serious
+     - The null is a simple zero. A common delay error of 0.5% leaves 34.9 dB at 105 GHz and 1.25% leaves 26.7 dB.
+       Meander leg coupling, the slit Metal1 ground and the Wilkinson's arm ends 6 µm apart were never computed, and
+       the kit's one ITF moves no dielectric over the corners.
+     - A delay budget at the 0.1% level, every effect above it modelled or designed out, and the filter reported with
+       every line's εeff moved by the dielectric's spread.
+     - Not built yet. The delay sections' length is solved on the schematic filter at the three corners
+       (``make weights``), with no εeff moved. Held by ``plan:study:delay_budget``.
+   * - 23
+     - The trim range was sized for mismatch alone
+     - moderate
+     - Re-centring the null after a 1.25% delay error needs about 18% more or less weight on one inner tap.
+     - The trim range covers the mismatch spread plus the dielectric's spread.
+     - Not built yet. tap_bias has four trim sinks of 0.05 mA per unit on schematic, and no trim bench moves εeff.
+       Held by ``plan:bench:trim``.
+   * - 24
+     - Nothing reads the drawn geometry back
+     - serious
+     - The Wilkinson's second arm drawn at twice its offset, its port p2 moved, and a meander's legs mirrored passed
+       every test, because the model and the drawing both came from the plan.
+     - Each line primitive's model takes its width and length from the TopMetal2 paths read back from the written
+       GDS, and read geometry that differs from the plan is an error.
+     - Built for the primitives. ``runtap.tracer`` writes each microstrip, meander and Wilkinson cell to a GDS
+       stream, reads its TopMetal2 paths back with klayout.db and matches them to the plan within one grid step
+       (5 nm), and every port must lie on its own path end of its width. The models are written from the read
+       paths. The project's tests read every gallery part back, and the planted fault wilkinson_arm_moved (the
+       lower arm 1 µm south) is caught by ``make passives`` in signoff's faults check. The top-level line network,
+       touching lines and lines closer than the models assume are held by ``plan:check:tracer`` and
+       ``plan:check:composition``.
+   * - 25
+     - Meander legs couple enough to move the null by more than 1 GHz
+     - serious
+     - A four-leg meander of the 50 Ω line at three widths of spacing is 1.48% short at 105 GHz against a straight
+       line of the same length, which leaves about 25 dB of rejection.
+     - The meander modelled as a coupled multiconductor line, or drawn so that the coupling stays under 0.1% of a
+       section, and each section's length set by its phase at 105 GHz.
+     - Not built yet. The meander model still neglects the coupling between legs. Held by
+       ``plan:study:delay_budget``.
 
 The hand analysis (Hand analysis document) bears on two points of the plan. On a lossless constant-Z0 line with M = 4,
 equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so
