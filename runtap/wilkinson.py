@@ -66,9 +66,6 @@ class Plan:
                 self.height - self.end - w,
                 self.lead]
 
-    def feed_length(self, tee):
-        return self.feed + tee.lengths[2] / stack.MICRON
-
     def traces(self):
         """the feed, the upper arm and the lower arm"""
         return [tracer.Trace(((0.0, 0.0), (self.feed, 0.0)), self.width),
