@@ -58,19 +58,20 @@ class Plan:
                   (self.east, self.end), (self.east + self.arm_width / 2 + self.lead, self.end)]
         return [(x, sign * y) for x, y in points]
 
-    def straights(self, tee):
-        """arm pieces in um between the tee's reference plane, the bends' planes and the port"""
-        w = self.arm_width
-        return [self.height - w / 2 - self.width / 2 + tee.lengths[0] / stack.MICRON,
-                self.depth - w,
-                self.height - self.end - w,
-                self.lead]
-
     def traces(self):
         """the feed, the upper arm and the lower arm"""
         return [tracer.Trace(((0.0, 0.0), (self.feed, 0.0)), self.width),
                 tracer.Trace(tuple(self.arm(1)), self.arm_width),
                 tracer.Trace(tuple(self.arm(-1)), self.arm_width)]
+
+
+def arm_pieces(arm, feed_width, tee):
+    """an arm's straights in um between the tee's reference plane, the bends' planes and the port"""
+    pieces = arm.straights()
+    if len(pieces) != 4:
+        raise LayoutError(f"an arm of {len(pieces)} straights, where the divider's model takes 4")
+    pieces[0] += tee.lengths[0] / stack.MICRON - feed_width / 2
+    return pieces
 
 
 def _arm_abcd(plan, frequency, height=None):
@@ -82,7 +83,7 @@ def _arm_abcd(plan, frequency, height=None):
     model = line_model.line(w, frequency, section)
     corner = line_model.bend(w, section)
     tee = line_model.tee(w, w, plan.width * stack.MICRON, frequency, section)
-    pieces = plan.straights(tee)
+    pieces = arm_pieces(plan.traces()[1], plan.width, tee)
     result = model.abcd(pieces[0] * stack.MICRON)
     for piece in pieces[1:3]:
         result = result @ corner.abcd(frequency) @ model.abcd(piece * stack.MICRON)
@@ -149,12 +150,7 @@ def wilkinson_spice(name, plan, isolation, traces):
     for side, port, arm in (("u", "p2", upper), ("l", "p3", lower)):
         width = arm.width * stack.MICRON
         corner = line_model.bend(width, section)
-        # the first piece runs from the tee's reference plane
-        pieces = arm.straights()
-        pieces[0] += tee.lengths[0] / stack.MICRON - feed.width / 2
-        if len(pieces) != 4:
-            raise LayoutError(f"{name}: the {side} arm has {len(pieces)} straights, the model takes 4")
-        for index, piece in enumerate(pieces):
+        for index, piece in enumerate(arm_pieces(arm, feed.width, tee)):
             blocks.append(line_model.subcircuit(f"{name}_{side}{index}", width, piece * stack.MICRON, section))
         body.append(f"x{side}0 j {side}1 g {name}_{side}0")
         for index in (1, 2):

@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 import pytest
 
-from runtap import draw, gallery, kit, lines, tracer, wilkinson
+from runtap import draw, gallery, kit, lines, readback, tracer, wilkinson
 from runtap.lines import LayoutError, Port
 from runtap.tracer import Trace, TraceError
 
@@ -34,7 +34,7 @@ def written_gallery(tmp_path_factory):
 
 
 def test_every_gallery_part_reads_back_as_drawn(written_gallery, parts):
-    layout, top = tracer.readback.load(written_gallery, top="gallery")
+    layout, top = readback.load(written_gallery, top="gallery")
     own = {part.cell.name: part.traces for part in parts}
     expected = []
     for instance in top.each_inst():
