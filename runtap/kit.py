@@ -1,4 +1,5 @@
 import sys
+import tempfile
 from functools import lru_cache
 
 import klayout.db as db
@@ -15,7 +16,16 @@ def device_library(kit=stack.KIT):
             raise stack.KitError(f"PCell modules of kit {kit!r} not found: {path}")
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the kit writes each module, preprocessed, to the temporary folder under a fixed name and removes it after
+    # loading, so processes that load at once remove each other's files; each load gets a folder of its own
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="runtap-kit-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise stack.KitError(f"kit {kit!r} did not register the SG13_dev library")
