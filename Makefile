@@ -2,6 +2,9 @@
 VENV ?= $(HOME)/.cache/runtap/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
+# numpy's AVX-512 kernels round exp and log apart from its AVX2 ones, which moves the ladder fits in their
+# seventh digit, so every machine uses the AVX2 kernels that wrote the committed netlists and tables
+export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 STAMP := $(VENV)/runtap-$(shell cat pyproject.toml constraints.txt | sha256sum | cut -c1-16)
 # the kit's Monte Carlo of the schematic filter
 SAMPLES ?= 40
