@@ -12,7 +12,7 @@ RINGED := $(addprefix build/gds/,npn13g2_ring.gds tap_row.gds gallery.gds)
 GDS := $(RINGED) $(addprefix build/gds/,rterm.gds riso.gds cmim_array.gds)
 SOURCES := $(wildcard runtap/*.py)
 
-.PHONY: all environment gds netlists reference lines line-proofs passives returns benches weights test check-rings clean
+.PHONY: all environment gds netlists reference lines line-proofs delay-budget passives returns benches weights test check-rings clean
 
 all: gds netlists reference lines passives returns benches
 
@@ -49,6 +49,11 @@ lines: line-proofs
 
 line-proofs: environment
 	$(PYTHON) -m runtap.line_proofs build/line_proofs doc/line_proofs_table.rst doc/line_figures_table.rst
+
+# the delay budget of a section from the quasi-static solve, the line models and the amplifiers as built;
+# it takes minutes, so neither make nor CI runs it, and a test recomputes one row of its tables
+delay-budget: environment
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) tests/delay_budget_table.py build/delay_budget doc
 
 # the divider, the array and the termination models against a hand calculation
 passives: environment

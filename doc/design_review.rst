@@ -250,15 +250,21 @@ failing cases are that review's figures. Pending rows are named by their key.
        the kit's one ITF moves no dielectric over the corners.
      - A delay budget at the 0.1% level, every effect above it modelled or designed out, and the filter reported with
        every line's εeff moved by the dielectric's spread.
-     - Not built yet. The delay sections' length is solved on the schematic filter at the three corners
-       (``make weights``), with no εeff moved. Held by ``plan:study:delay_budget``.
+     - Computed, and the budget misses. ``make delay-budget`` gives every effect's delay change (Lines document,
+       Delay budget). Leg coupling and the finite slit ground are designed out to 0.072% each by the meander's
+       spacing rule and a ground of ten substrate heights. The unmodelled effects sum to 2.21% of a section against
+       0.3%, mostly the T-junctions' reference planes, which the schematic filter's line network leaves out, and the
+       spread of two published bend models. The Wilkinson's arms are common to every tap's path. The sections' length
+       is solved on the schematic filter at the three corners (``make weights``), and no bench moves the filter's
+       εeff yet. Held by ``plan:study:delay_budget`` and ``plan:bench:sp``.
    * - 23
      - The trim range was sized for mismatch alone
      - moderate
      - Re-centring the null after a 1.25% delay error needs about 18% more or less weight on one inner tap.
      - The trim range covers the mismatch spread plus the dielectric's spread.
-     - Not built yet. tap_bias has four trim sinks of 0.05 mA per unit on schematic, and no trim bench moves εeff.
-       Held by ``plan:bench:trim``.
+     - Not built yet. The process specification's spread of 0.1 in εr moves every section by 1.1% and needs up to
+       8.5% of one tap's weight in the least change of all four (Lines document, Dielectric spread). tap_bias has
+       four trim sinks of 0.05 mA per unit on schematic, and no trim bench moves εeff. Held by ``plan:bench:trim``.
    * - 24
      - Nothing reads the drawn geometry back
      - serious
@@ -280,8 +286,12 @@ failing cases are that review's figures. Pending rows are named by their key.
        line of the same length, which leaves about 25 dB of rejection.
      - The meander modelled as a coupled multiconductor line, or drawn so that the coupling stays under 0.1% of a
        section, and each section's length set by its phase at 105 GHz.
-     - Not built yet. The meander model still neglects the coupling between legs. Held by
-       ``plan:study:delay_budget``.
+     - Designed out. A quasi-static solve of n strips and the modal two-port (``make delay-budget``, checked against
+       the folded pair's closed form) put a four-leg section at three widths 1.28% short at 105 GHz, with the
+       primitive's longer leads. The meander refuses
+       a spacing under 35 substrate heights and more than eight legs, where the worst delay change over leg lengths
+       is 0.072% (Lines document, Coupled meander). The schematic filter's sections are set by the null at 105 GHz
+       (``make weights``). The test suite solves one row of the table again.
 
 The hand analysis (Hand analysis document) bears on two points of the plan. On a lossless constant-Z0 line with M = 4,
 equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so

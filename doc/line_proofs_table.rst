@@ -73,31 +73,31 @@
      - pass
    * - meander
      - 105
-     - -1.2636
-     - 91.26
-     - -1.2599
-     - 91.04
-     - 3.22e-03
-     - -0.212
+     - -1.1859
+     - 45.83
+     - -1.1821
+     - 45.56
+     - 4.11e-03
+     - -0.269
      - 0.005, 0.3
      - pass
    * - meander
      - 140
-     - -1.0109
-     - 2.16
-     - -1.0171
-     - 1.91
-     - 3.82e-03
-     - -0.243
+     - -1.4256
+     - -60.75
+     - -1.4325
+     - -61.01
+     - 3.83e-03
+     - -0.254
      - 0.005, 0.3
      - pass
    * - meander
      - 200
-     - -1.3500
-     - -149.14
-     - -1.3346
-     - -149.14
-     - 1.52e-03
-     - -0.002
+     - -1.5091
+     - 120.70
+     - -1.4939
+     - 120.73
+     - 1.57e-03
+     - 0.037
      - 0.005, 0.3
      - pass

@@ -25,11 +25,11 @@ solver was used.
        each end
 
 Each line is a GDS path on TopMetal2 with flush ends, so that its spine and width can be read back.
-The Metal1 ground strip under it reaches two substrate heights (19.46 µm) beyond each edge of the strip and is tied
-to the substrate by ptap rows along its long edges. Metal1 wider than 30 µm needs slits (Slt.c), so the ground keeps
+The Metal1 ground strip under it reaches ten substrate heights (97.3 µm) beyond each edge of the strip and is tied
+to the substrate by ptap rows along its long edges. A narrower ground slows the line (under Delay budget). Metal1 wider than 30 µm needs slits (Slt.c), so the ground keeps
 a solid band 26 µm wide centred on the line, and beyond it carries rows of 2.8 µm slits every 14 µm that follow the
 line, cut into pieces of 16 µm with 2 µm bridges. In a meander the band narrows so that one row of slits fits between
-the legs. The slits run along the return current. Lines wider than 30 µm are refused, because TopMetal2 would need
+the legs, and the leads are long enough that the outer legs keep the same margin of ground. The slits run along the return current. Lines wider than 30 µm are refused, because TopMetal2 would need
 slits too. Each primitive returns its cell, its ports and its SPICE
 subcircuit (ports ``a b g``).
 
@@ -47,8 +47,10 @@ subcircuit (ports ``a b g``).
      - east (0°)
 
 A width below TopMetal2's minimum of 2.0 µm (TM2.a), a width or length off the 0.005 µm grid, a meander spacing
-below three widths, an odd number of legs, or a length too short to give every leg two widths between its bends is
-refused with ``LayoutError``, which names the parameter and the limit.
+below 35 substrate heights (340.55 µm), an odd number of legs or more than eight, a lead shorter than half the width
+and the ground's margin, or a length too short to give every leg two widths between its bends is refused with
+``LayoutError``, which names the parameter and the limit. The spacing and the leg count are the range over which
+leg coupling was computed and found under 0.1% of a delay section (under Coupled meander).
 
 Geometry read back
 ------------------
@@ -156,7 +158,7 @@ S11, S21, S12 and S22 and the phase error of S21 are compared with the model's e
      - the same line as its emitted ladder
      - 5e-3, 0.3°
    * - meander
-     - a 70.7 Ω meander of 1200 µm, four legs, spacing 20 µm, leads of 10 and 30 µm, drawn and read back, as the
+     - a 70.7 Ω meander of 1400 µm, four legs, spacing 341 µm, leads of 110 and 130 µm, drawn and read back, as the
        emitted ladders and bend tees
      - 5e-3, 0.3°
 
@@ -192,6 +194,119 @@ first is the larger of the solve's two changes, and the second gives the static 
 
 .. include:: line_model_table.rst
 
+Coupled meander
+---------------
+
+Adjacent legs of a meander are coupled lines. The meander's model neglects that coupling, so the primitive is drawn
+only where the coupling moves a delay section by less than 0.1%. The coupling is computed apart from the model. The
+test-side quasi-static solve (``tests/quasistatic.py``) gives the Maxwell capacitance matrix C of n parallel
+TopMetal2 strips over the ITF stack, and C0 with every dielectric replaced by vacuum, so that L = µ0 ε0 C0⁻¹. The
+meander's two-port follows from the modal solution of L C over one leg's length, with the legs joined in series at
+alternating ends by uncoupled lines of one pitch and an uncoupled lead at each port (``tests/multiconductor.py``).
+Its transmission phase, in the impedance of one strip alone, is compared with that of a straight line of the same
+centreline length. Bends are left out of this comparison and budgeted on their own.
+
+The modal solution is checked against a closed form. Two legs joined at their far ends form a C-section, whose far
+join is open to the even mode and a short to the odd mode. The table gives the largest difference between the two
+impedance matrices, relative to the largest element, for legs of 500 µm of the 50 Ω line at three widths of
+spacing, and the delay change with the mutual terms of L and C doubled, which that agreement resolves many times
+over.
+
+.. include:: meander_pair_table.rst
+
+Each case below folds one delay section, a guided wavelength at 140 GHz of its width, with the primitive's shortest
+leads. Two legs come out long, because each pair of legs joined at one end acts as a C-section, and more legs come out
+short. At three widths of spacing the change reaches 1.7%, about seventeen times the budget.
+
+.. include:: meander_section_table.rst
+
+The spacing rule comes from the worst case over leg lengths. For widths from the narrowest to the widest that the
+primitives draw and 2 to 8 legs, the table gives the largest delay change over 60 leg lengths from two widths to a
+guided wavelength at 105 GHz, at a spacing of 35 substrate heights (340.55 µm). The solve is repeated on a grid twice
+as fine and in a box twice as large, and the table gives the change of the figure for each. Coupling falls only
+slowly with spacing, so the rule costs area. One section of the 50 Ω line folded into two legs at the rule stands on
+0.285 mm² of ground, against 0.063 mm² for four legs at three widths on the earlier ground of two substrate heights
+(the summary under Delay budget). Three sections alone then cover about 0.86 mm², more than the specification's
+area row allows, which is a stretch row.
+
+.. include:: meander_rule_table.rst
+
+The tables of this section and the next two were written by ``make delay-budget`` (``tests/delay_budget_table.py``),
+which takes about three minutes on four workers. Neither ``make`` nor CI runs it. The test suite solves one row of
+the section table again and holds it to the committed figures.
+
+Delay budget
+------------
+
+The null is a simple zero, so a common error in the delay sections moves it. The table gives each effect on a
+section's delay that the plan names, its change at 105 and 140 GHz as a fraction of the section, and the rejection
+that it alone leaves. That rejection is taken on the lossless line with M = 4, every section's delay moved by the
+row's figures, and the weights that null 105 GHz there (``runtap.analysis.null_weights``). On that line a common
+delay error of 0.25%, 0.5% and 1.25% leaves 40.9, 34.8 and 26.7 dB. An effect is designed out when the drawing keeps
+it under 0.1%, and modelled when the filter's benches carry it. Every unmodelled effect must stay under 0.1%, and
+their sum under 0.3%.
+
+.. include:: delay_budget_table.rst
+
+The rows were made as follows.
+
+- Leg coupling is the largest figure of the rule table above.
+- The finite ground is the drawn microstrip's Metal1, cut across a row of slits, solved against an unbounded plane in
+  the same box. Each slit is taken as running the line's whole length, and the silicon under the ITF stack as a
+  dielectric of 11.9 (SG13G2 Process Specification, Fig. 1.1.2). A finite ground's share of the return current
+  grows only with the logarithm of the box in two dimensions, so the table below gives three boxes, the largest
+  reaching 1.2 mm beyond the strip, about a section's length. The earlier ground of two substrate heights slowed the
+  line by 0.8% to 1.25%, so it was widened to ten.
+- The line model against the solve is the static εeff of both at 15.58 µm (the Widths table), within the solve's
+  own change.
+- The T-junction at each tap is Hammerstad's model with a 50 Ω side arm. Its main arms' reference planes lie 5.64 µm
+  from the junction's centre, so a section drawn from centre to centre is 11.3 µm short. The schematic filter's line
+  network joins the sections at ideal nodes, and the weight solver sets their electrical length, so the drawn
+  sections must add the reference-plane lengths. The effect counts as unmodelled until the filter's composition
+  carries the T-junction model.
+- A section folded into two legs has four right-angle bends. The meander's ladder carries the bend of Kirschning,
+  Jansen and Koster, whose reference planes make each corner electrically shorter than the centreline through it. A
+  second published model (Gupta, Garg, Bahl and Bhartia, "Microstrip Lines and Slotlines", the section on bends, as
+  it is commonly quoted, in the same tee) gives a shorter change. The book itself was not read. The difference is
+  listed as unmodelled, because nothing in the project decides between the two. Only sections drawn without bends
+  avoid it, which the floor plan decides.
+- Each weighting amplifier's load at its tap comes from ngspice on the amplifiers as built on schematic
+  (``cells/wamp.spice`` with the bias, the rail and the supply lead) at typical, slow and fast. The loads are put on
+  the lossless line, and the row gives the largest change of any section's loaded phase from typical. At 140 GHz
+  every section is a whole wavelength and no load moves it. Every bench runs the amplifiers as built at each corner
+  and the weights are solved over the corners, so the effect is modelled.
+- The schematic filter's sections are set by ``make weights``, which moves their length until the null falls on
+  105 GHz, so their phase at 105 GHz is right by construction. A section cut for 270° at 105 GHz is short at
+  140 GHz by the dispersion of εeff. The summary gives that error and the gain that it costs.
+
+The Wilkinson combiners' arms are outside this budget. Every tap's path passes two combiners, so their phase is common
+to all taps and moves no null.
+
+.. include:: ground_table.rst
+
+.. include:: delay_budget_summary.rst
+
+The unmodelled effects sum to 2.21% of a section against 0.3%, so the budget misses by 1.91% and
+``plan:study:delay_budget`` stays on ``signoff/pending`` with that figure. The T-junctions and the spread of the bend
+models make up 1.96% of it. Without them the sum would be 0.25%.
+
+Dielectric spread
+-----------------
+
+The kit's one ITF has no corner of the dielectric. The SG13G2 Process Specification (Rev. 1.2, section 1.1,
+Fig. 1.1.1) gives εr = 4.1 ± 0.1 for every oxide of the metal stack and 6.6 ± 0.1 for the passivation nitride. Its
+layer thicknesses (section 2.16) are targets without limits, and its area capacitances (section 2.17) carry limits of
+about ±20% that do not separate thickness from permittivity, so only the permittivity's spread is taken. The table
+moves every oxide and the nitride together in the quasi-static solve (grid 2, box 40) and gives εeff, the delay
+change, the untrimmed rejection of the lossless M = 4 design with every section moved alike, and the largest change
+of one tap's weight in the least relative change of all four that re-centres the null.
+
+.. include:: dielectric_table.rst
+
+A spread of 0.1 moves every section by 1.1% and leaves about 28 dB untrimmed, under the specification's 30 dB, on a
+chip that passes every corner. The trim must cover up to 8.5% of one tap's weight for it, beside the mismatch. The
+trim bench, which is not written yet, is to hold this.
+
 Gallery
 -------
 
@@ -226,21 +341,25 @@ dividers sit in a row above the lines ("Lumped primitives and the combiner").
    * - mn1
      - meander
      - 6.38
-     - 600
-     - 19.14, 4
+     - 1200
+     - 340.55, 2
    * - mn2
      - meander
      - 15.58
-     - 800
-     - 46.74, 4
+     - 2000
+     - 345, 4
 
 Limitations
 -----------
 
-- The meander model neglects coupling between legs, which holds for spacings of three widths or more, and the
-  primitive refuses less. The coupling at three widths has not been computed.
-- The model takes an unbounded solid ground plane. The drawn ground strip reaches two substrate heights beyond each
-  edge and is slit beyond its solid band, and the effect of neither has been computed.
+- The meander model neglects coupling between legs. The primitive refuses the geometries where that coupling was not
+  computed or exceeds 0.1% of a delay section, which makes a folded section's ground about 4.5 times larger than
+  before. A coupled model of the meander, which would allow closer legs, is not built.
+- The model takes an unbounded solid ground plane. The drawn ground of ten substrate heights moves a line's delay by
+  0.072% at most, computed in two dimensions with each slit running the line's whole length. The Wilkinson combiner
+  keeps a ground of two substrate heights.
+- The two published bend models differ by 0.23% of a delay section per bend, and the project has no calculation that
+  decides between them.
 - The T-junction is emitted to ngspice only inside the Wilkinson model ("Lumped primitives and the combiner"), as
   its susceptance at the centre frequency and its reference-plane lengths, with the turns ratios taken as one.
 - The loss tangent is an upper bound for fused silica, not a figure of the kit's oxide.

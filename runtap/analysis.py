@@ -119,6 +119,80 @@ def scaled_line(frequency, taps=4, z0=50.0, f0=140e9):
     return solve_line(frequency, impedances, z0, z0 / taps, None, f0)
 
 
+def _fraction(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value) \
+            or abs(value) >= 0.5:
+        raise AnalysisError(f"{name} = {value!r}: a finite fraction of a section's length under 0.5")
+
+
+def _weights(weights, taps):
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (taps,):
+        raise AnalysisError(f"weights {weights.tolist()}: one for each of {taps} taps")
+    _positive("weights", weights)
+    return weights
+
+
+def delayed_voltages(frequency, m, delay=0.0, loads=None, taps=4, z0=50.0, f0=140e9):
+    """tap voltages of the constant-Z0 line with every section's electrical length changed by the
+    fraction delay; loads, one per tap, replace M Z0"""
+    _taps(taps)
+    _positive("m", m)
+    _fraction("delay", delay)
+    loads = m * z0 if loads is None else loads
+    return solve_line(frequency, [z0] * (taps - 1), loads, m * z0 / (m + taps), z0, f0 / (1 + delay)).tap_voltages
+
+
+def null_weights(m, leading=(4.0, 3.0), taps=4, z0=50.0, f0=140e9):
+    """real weights that null the image on the lossless constant-Z0 line, the leading ones as given and
+    the last two solved"""
+    _taps(taps)
+    leading = np.asarray(leading, dtype=float)
+    if leading.shape != (taps - 2,):
+        raise AnalysisError(f"leading weights {leading.tolist()}: {taps - 2} for {taps} taps")
+    _positive("leading weights", leading)
+    voltages = delayed_voltages(image_null(taps, f0), m, taps=taps, z0=z0, f0=f0)
+    residual = leading @ voltages[:-2]
+    matrix = np.array([voltages[-2:].real, voltages[-2:].imag])
+    last = np.linalg.solve(matrix, -np.array([residual.real, residual.imag]))
+    weights = np.concatenate([leading, last])
+    if np.any(weights <= 0):
+        raise AnalysisError(f"the null needs weights {weights.tolist()}, not all positive")
+    return weights
+
+
+def delay_rejection_db(weights, m, image_delay=0.0, signal_delay=0.0, loads=None, z0=50.0, f0=140e9):
+    """S21 at f0 over S21 at the image, in dB, of real weights on the lossless constant-Z0 line, with
+    every section's electrical length changed by a fraction at the image and at f0"""
+    weights = _weights(weights, len(np.atleast_1d(weights)))
+    taps = len(weights)
+    image = image_null(taps, f0)
+    signal = weights @ delayed_voltages(f0, m, signal_delay, loads, taps, z0, f0)
+    rejected = weights @ delayed_voltages(image, m, image_delay, loads, taps, z0, f0)
+    return 20 * np.log10(abs(signal) / max(abs(rejected), 1e-15))
+
+
+def delay_gain_db(weights, m, signal_delay, z0=50.0, f0=140e9):
+    """the change of S21 at f0, in dB, when every section's electrical length there changes by a fraction"""
+    weights = _weights(weights, len(np.atleast_1d(weights)))
+    taps = len(weights)
+    moved = weights @ delayed_voltages(f0, m, signal_delay, None, taps, z0, f0)
+    nominal = weights @ delayed_voltages(f0, m, 0.0, None, taps, z0, f0)
+    return 20 * np.log10(abs(moved) / abs(nominal))
+
+
+def recentred_weights(weights, m, image_delay, z0=50.0, f0=140e9):
+    """the weights after the least relative change that nulls the image again under a delay error"""
+    weights = _weights(weights, len(np.atleast_1d(weights)))
+    taps = len(weights)
+    voltages = delayed_voltages(image_null(taps, f0), m, image_delay, None, taps, z0, f0)
+    terms = weights * voltages
+    matrix = np.array([terms.real, terms.imag])
+    residual = terms.sum()
+    change = np.linalg.lstsq(matrix, -np.array([residual.real, residual.imag]), rcond=None)[0]
+    return weights * (1 + change)
+
+
 def filter_gain(solution, gmax):
     """transducer gain of the filter with identical ideal W-amps of power gain Gmax and lossless combiners"""
     _positive("gmax", gmax)

@@ -15,14 +15,14 @@ def lead(source="{vdd}"):
             "llead lead_end vcc {lead ? 1n : 1f}"]
 
 
-def _rail(parameters):
+def rail_lines(parameters):
     return ["* estimated vcc routing to the amplifiers", chain.rail("chain_rail_feed", chain.RAIL_FEED_UM),
             chain.rail("chain_rail", chain.RAIL_PITCH_UM),
             "xrail_feed vcc rail1 0 chain_rail_feed",
             *[f"xrail{tap} rail{tap} rail{tap + 1} 0 chain_rail" for tap in range(1, parameters.taps)]]
 
 
-def _amplifiers(parameters):
+def amplifier_lines(parameters):
     numbers = range(1, parameters.taps + 1)
     return ["xdut " + " ".join([f"tap{tap}" for tap in numbers] + [f"out{tap}" for tap in numbers]
                                + [f"rail{tap}" for tap in numbers] + [f"sense{tap}" for tap in numbers]) + " 0 wamp",
@@ -31,7 +31,7 @@ def _amplifiers(parameters):
             + " ".join(f"trim{tap}" for tap in numbers) + " 0 tap_bias"]
 
 
-def _ports(parameters, driven):
+def port_lines(parameters, driven):
     """the driven tap and its output as the two ports; the other taps and outputs at their loads"""
     lines = ["* taps at their line loads, outputs at the combiner's 50 ohm"]
     for tap in range(1, parameters.taps + 1):
@@ -48,7 +48,7 @@ def wamp_sp(parameters, tap):
     """one weighting amplifier as a two-port; ngspice's sp takes about twenty times longer with
     eight ports than with two, so each tap has its own deck"""
     lines = [f"wamp_sp_tap{tap}: weighting amplifier {tap} as a two-port from its tap to its combiner port",
-             NOTICE, *lead(), *_rail(parameters), *_amplifiers(parameters), *_ports(parameters, tap),
+             NOTICE, *lead(), *rail_lines(parameters), *amplifier_lines(parameters), *port_lines(parameters, tap),
              ".control"]
     for variant in ("lead", "bare"):
         if variant == "bare":
@@ -70,7 +70,7 @@ def wamp_area(parameters=design.WEIGHTING):
     transfer from the tap to the output"""
     taps = parameters.taps
     lines = ["wamp_area: one unit's area moved by 10% in each weighting amplifier, op and ac at 105 and 140 GHz",
-             NOTICE, *lead(), *_rail(parameters), *_amplifiers(parameters),
+             NOTICE, *lead(), *rail_lines(parameters), *amplifier_lines(parameters),
              "* every tap driven through its line load, outputs at the combiner's 50 ohm"]
     for tap in range(1, taps + 1):
         lines += [f"vsource{tap} source{tap} 0 dc 0 ac 1",

@@ -30,8 +30,8 @@ LINES = (
     Line("ms4", 6.38, 300.0),
     Line("ms5", 15.58, 100.0),
     Line("ms6", 15.58, 300.0),
-    Line("mn1", 6.38, 600.0, 19.14, 4),
-    Line("mn2", 15.58, 800.0, 46.74, 4),
+    Line("mn1", 6.38, 1200.0, 340.55, 2),
+    Line("mn2", 15.58, 2000.0, 345.0, 4),
 )
 
 
@@ -118,7 +118,7 @@ def gallery(layout, name="gallery"):
     bus = db.DBox(left - GAP_UM - BUS_UM, grounds[0].bottom, left - GAP_UM, grounds[-1].top)
     draw.box(cell, f"{lines.GROUND}.drawing", bus.left, bus.bottom, bus.right, bus.top)
     for ground in grounds:
-        middle = ground.center().y
+        middle = draw.snap(ground.center().y)
         draw.box(cell, f"{lines.GROUND}.drawing", bus.right, middle - STRAP_UM / 2, ground.left + STRAP_UM,
                  middle + STRAP_UM / 2)
     draw.pin(cell, lines.GROUND, "gnd", bus.left, bus.top - BUS_UM, bus.left + BUS_UM, bus.top)

@@ -12,7 +12,7 @@ from runtap.rst import list_table
 FREQUENCIES = (105e9, 140e9, 200e9)
 LINE_LENGTH_UM = 1000.0
 REFERENCE_OHM = 50.0
-MEANDER = dict(length=1200.0, spacing=20.0, legs=4, leads=(10.0, 30.0))
+MEANDER = dict(length=1400.0, spacing=341.0, legs=4, leads=(110.0, 130.0))
 PARAMETERS = ("s11", "s21", "s12", "s22")
 
 # bounds on |S - S_model| and on the phase of S21 - S21_model. The LTRA line is exact,

@@ -8,7 +8,11 @@ from runtap import draw, line_model, stack, tracer
 
 LAYER = "TopMetal2"
 GROUND = "Metal1"
-SPACING_WIDTHS = 3
+# the least meander spacing and the most legs for which leg coupling moves a delay section by under 0.1%,
+# and the ground beyond a line's edge for which its finite width does the same (Lines, Delay budget)
+SPACING_HEIGHTS = 35
+MOST_LEGS = 8
+GROUND_HEIGHTS = 10
 TIE_UM = 0.5
 # widest Metal1 left unslit along a line, under the 30 um of Slt.c
 SOLID_UM = 26.0
@@ -112,21 +116,34 @@ class Meander:
         return tracer.Trace(tuple(self.spine()), self.width)
 
 
+def least_spacing():
+    return draw.snap(SPACING_HEIGHTS * line_model.cross_section().height / stack.MICRON, up=True)
+
+
+def least_lead(width):
+    """a lead that keeps the ground margin beyond the outer legs"""
+    return draw.snap(width / 2 + margin(width), up=True)
+
+
 def meander_plan(width, length, spacing, legs=2, leads=None):
     _check_width(width)
     _check_length("length", length)
     _check_length("spacing", spacing)
-    if not isinstance(legs, int) or legs < 2 or legs % 2:
+    if isinstance(legs, bool) or not isinstance(legs, int) or legs < 2 or legs % 2:
         raise LayoutError(f"legs {legs!r} must be an even number of at least 2, so that both ports face sideways")
-    least = SPACING_WIDTHS * width
+    if legs > MOST_LEGS:
+        raise LayoutError(f"legs {legs} are more than the {MOST_LEGS} over which the leg coupling was computed")
+    least = least_spacing()
     if spacing < least - 1e-9:
-        raise LayoutError(f"spacing {spacing} um is below the {least:g} um ({SPACING_WIDTHS} widths) that the "
-                          f"meander model assumes, where it neglects coupling between legs")
-    leads = (width, width) if leads is None else tuple(leads)
+        raise LayoutError(f"spacing {spacing} um is below the {least:g} um ({SPACING_HEIGHTS} substrate heights) "
+                          f"that the meander model needs, where it neglects coupling between legs")
+    shortest = least_lead(width)
+    leads = (shortest, shortest) if leads is None else tuple(leads)
     for lead in leads:
         _check_length("lead", lead)
-        if lead < width - 1e-9:
-            raise LayoutError(f"lead {lead} um is shorter than the width {width} um")
+        if lead < shortest - 1e-9:
+            raise LayoutError(f"lead {lead} um is shorter than the {shortest:g} um that keeps the ground's "
+                              f"margin beyond the outer legs")
     plan = Meander(width, length, spacing, legs, leads)
     _on_grid("leg", plan.leg)
     if plan.leg < 2 * width - 1e-9:
@@ -208,6 +225,12 @@ def _ground(cell, region, ties, line, clearance, clear=None, unslit=None):
     bridge = round(SLIT_BRIDGE_UM / dbu)
     slits = (along_x & columns) + ((along_y & rows) - along_x.sized(bridge))
 
+    # a corner that the pieces cut short is put back whole behind bridges, because the gap it leaves at an
+    # inner bend of a long lead joins the plates on both sides of the row past Slt.c
+    corners = (along_x & along_y).merged()
+    lost = corners.interacting(corners - slits)
+    slits = (slits - lost.sized(bridge)) + lost
+
     # pieces under Slt.a's width go
     least = reach // 2 - 2
     slits = slits.merged() - solid.sized(round(SLIT_EDGE_UM / dbu))
@@ -218,10 +241,11 @@ def layout_dbu(cell):
     return cell.layout().dbu
 
 
-def margin(width):
-    """ground beyond each edge of the strip: two substrate heights, on the grid"""
+def margin(width, heights=None):
+    """ground beyond each edge of the strip, GROUND_HEIGHTS substrate heights unless given, on the grid"""
+    heights = GROUND_HEIGHTS if heights is None else heights
     height = line_model.cross_section().height / stack.MICRON
-    return draw.snap(2 * height, up=True)
+    return draw.snap(heights * height, up=True)
 
 
 def _path(cell, points, width):

@@ -15,6 +15,10 @@ GAP_UM = 6.0
 # the isolation resistor's pads lie this far inside each arm's end
 PAD_INSET_UM = 2.4
 SPAN_UM = GAP_UM + 2 * PAD_INSET_UM
+# the arms fold three widths apart over a ground of two substrate heights beyond them, narrower than the
+# delay line's rules. Every tap's path passes two combiners, so the phase that this costs is common.
+ARM_SPACING_WIDTHS = 3
+GROUND_HEIGHTS = 2
 
 
 def line_width_um(impedance, frequency):
@@ -109,7 +113,7 @@ def wilkinson_plan(impedance=50.0, frequency=140e9):
     width = line_width_um(impedance, frequency)
     lines._check_width(width)
     lines._check_width(arm_width)
-    depth = draw.snap((lines.SPACING_WIDTHS + 1) * arm_width)
+    depth = draw.snap((ARM_SPACING_WIDTHS + 1) * arm_width)
     plan = Plan(impedance, frequency, width, arm_width, 0.0, depth, width, arm_width)
 
     # height for a quarter wave from the junction to the resistor
@@ -188,9 +192,9 @@ def wilkinson(layout, impedance=50.0, frequency=140e9, name=None):
     draw.instance(cell, isolation.cell, offset.x, offset.y)
     clear = isolation.clear.moved(offset)
 
-    # ground two substrate heights beyond the outer arms
+    # ground beyond the outer arms
     box = shapes.bbox().to_dtype(layout.dbu)
-    margin = lines.margin(plan.arm_width)
+    margin = lines.margin(plan.arm_width, GROUND_HEIGHTS)
     region = db.Region(db.DBox(box.left, box.bottom - margin, box.right, box.top + margin).to_itype(layout.dbu))
     between = draw.snap((plan.depth - plan.arm_width - stack.rule("Slt_a")) / 2 - 0.1)
     clearance = max(0.0, min(draw.snap((lines.SOLID_UM - max(plan.width, plan.arm_width)) / 2), between))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import scipy.sparse as sparse
-from scipy.sparse.linalg import spsolve
+from scipy.sparse.linalg import splu, spsolve
 
 from runtap import stack
 
@@ -110,8 +110,8 @@ def _axis(start, stop, anchors, growth):
     return np.array(nodes)
 
 
-def _energy(x, z, permittivity, fixed, potential):
-    """P1 stiffness of the rectangle grid split into right triangles, solved for the free nodes"""
+def _stiffness(x, z, permittivity):
+    """P1 stiffness of the rectangle grid split into right triangles"""
     nx, nz = len(x), len(z)
     dx = np.diff(x)
     dz = np.diff(z)
@@ -130,8 +130,12 @@ def _energy(x, z, permittivity, fixed, potential):
     rows = np.concatenate((first, second, first, second))
     columns = np.concatenate((second, first, first, second))
     values = np.concatenate((-weight, -weight, weight, weight))
-    stiffness = sparse.csr_matrix((values, (rows, columns)), shape=(nx * nz, nx * nz))
+    return sparse.csr_matrix((values, (rows, columns)), shape=(nx * nz, nx * nz))
 
+
+def _energy(x, z, permittivity, fixed, potential):
+    """the stiffness solved for the free nodes, and the energy of the held potential"""
+    stiffness = _stiffness(x, z, permittivity)
     fixed = fixed.ravel()
     phi = potential.ravel().astype(float)
     free = np.flatnonzero(~fixed)
@@ -229,3 +233,138 @@ def width_for(z0_ohm, covered=True, low_um=1.0, high_um=60.0, tolerance_um=0.01)
         else:
             high_um = middle
     return 0.5 * (low_um + high_um)
+
+
+
+# the silicon of the process specification (SG13G2 Process Specification, Fig. 1.1.2), taken as a
+# dielectric because at 20 to 50 ohm cm its relaxation frequency lies near 3 to 9 GHz, far under the band
+SILICON_PERMITTIVITY = 11.9
+
+
+@dataclass(frozen=True, eq=False)
+class Strips:
+    """Maxwell capacitance matrices per metre of parallel TopMetal2 strips, with the stack and in vacuum"""
+    width_um: float
+    centres_um: tuple
+    covered: bool
+    capacitance: np.ndarray
+    air_capacitance: np.ndarray
+    nodes: int
+
+    @property
+    def inductance(self):
+        """L = mu0 eps0 inv(C0), in H/m"""
+        return np.linalg.inv(self.air_capacitance) / LIGHT_SPEED ** 2
+
+
+def lower_layers():
+    """(bottom, top, permittivity) under the Metal1 top, in um: the ITF's dielectrics down to the
+    substrate, then silicon without end"""
+    ground = stack.conductor("Metal1")
+    floor = ground.bottom_um + ground.thickness_um
+    layers = []
+    for item in stack.metal_stack():
+        if isinstance(item, stack.Dielectric) and item.bottom_um < floor - 1e-9:
+            top = min(item.bottom_um + item.thickness_um, floor)
+            layers.append((round(item.bottom_um - floor, 6), round(top - floor, 6), item.permittivity))
+    layers.sort()
+    return [(-math.inf, layers[0][0], SILICON_PERMITTIVITY)] + layers
+
+
+def _check_centres(width, centres_um):
+    try:
+        centres = tuple(float(value) for value in centres_um)
+    except (TypeError, ValueError):
+        raise ValueError(f"strip centres must be numbers in um, got {centres_um!r}") from None
+    if not centres or not all(math.isfinite(value) for value in centres):
+        raise ValueError(f"strip centres must be finite numbers in um, got {centres_um!r}")
+    ordered = sorted(centres)
+    if any(high - low <= width for low, high in zip(ordered, ordered[1:])):
+        raise ValueError(f"strips of {width} um at {centres} touch or overlap")
+    return centres
+
+
+def solve_strips(width_um, centres_um, covered=True, grid=GRID_DENSITIES[-1], domain=DOMAIN_SIZES[-1],
+                 ground=None, permittivity=None):
+    """capacitance matrices of strips of one width at the given centres, in um. ground None is the
+    unbounded Metal1 plane; otherwise (left, right) Metal1 pieces in um, with the stack and the silicon
+    under them. permittivity maps every ITF permittivity but air's to the one solved. The box reaches
+    domain / 2 times the larger of width and strip top beyond the outer strips, and domain times it up"""
+    width = _width(width_um)
+    centres = _check_centres(width, centres_um)
+    if isinstance(grid, bool) or not (isinstance(grid, numbers.Real) and grid > 0):
+        raise ValueError(f"grid density must be positive, got {grid!r}")
+    if isinstance(domain, bool) or not (isinstance(domain, numbers.Real) and domain >= 2):
+        raise ValueError(f"domain size must be at least 2, got {domain!r}")
+    adjust = permittivity or (lambda value: value)
+    section = cross_section(covered)
+    bottom, top = section.strip_bottom_um, section.strip_top_um
+    scale = max(width, top)
+    half = width / 2
+    box_top = domain * scale
+    left = min(centres) - half - box_top / 2
+    right = max(centres) + half + box_top / 2
+
+    corner = min(CORNER_SIZE / grid, half / 4)
+    interface = INTERFACE_SIZE / grid
+    growth = GROWTH / grid
+    edges = [(centre + sign * half, corner) for centre in centres for sign in (-1, 1)]
+    heights = [(bottom, corner), (top, corner)]
+    layers = list(section.layers)
+    heights += [(low, interface) for low, _, _ in layers[1:] if low not in (bottom, top)]
+    box_bottom, pieces = 0.0, []
+    if ground is None:
+        heights.append((0.0, interface))
+    else:
+        pieces = [(float(low), float(high)) for low, high in ground]
+        if not pieces or any(not (math.isfinite(low) and math.isfinite(high) and high > low) for low, high in pieces):
+            raise ValueError(f"ground pieces {ground!r} must each run from left to right")
+        edges += [(value, corner) for piece in pieces for value in piece]
+        box_bottom = -box_top
+        below = lower_layers()
+        heights += [(0.0, corner), (-stack.conductor("Metal1").thickness_um, corner)]
+        heights += [(low, interface) for low, _, _ in below[1:]]
+        layers = [(max(low, box_bottom), high, value) for low, high, value in below] + layers
+    x = _axis(left, right, edges, growth)
+    z = _axis(box_bottom, box_top, heights, growth)
+
+    centre_z = 0.5 * (z[1:] + z[:-1])
+    profile = np.full_like(centre_z, np.nan)
+    for low, high, value in layers:
+        solved = value if value in (1.0, SILICON_PERMITTIVITY) else adjust(value)
+        profile[(centre_z >= low) & (centre_z < high)] = solved
+    if np.isnan(profile).any():
+        raise ValueError("a row of the grid lies in no layer of the stack")
+    cells = np.broadcast_to(profile, (len(x) - 1, len(profile)))
+
+    column, row = np.meshgrid(x, z, indexing="ij")
+    tolerance = 1e-9
+    fixed = ((row <= box_bottom + tolerance) | (row >= box_top - tolerance)
+             | (column <= left + tolerance) | (column >= right - tolerance))
+    metal_bottom = -stack.conductor("Metal1").thickness_um
+    for low, high in pieces:
+        fixed |= ((column >= low - tolerance) & (column <= high + tolerance)
+                  & (row >= metal_bottom - tolerance) & (row <= tolerance))
+    strips = [(np.abs(column - centre) <= half + tolerance) & (row >= bottom - tolerance) & (row <= top + tolerance)
+              for centre in centres]
+    for mask in strips:
+        fixed |= mask
+    return Strips(width, centres, bool(covered), _charges(x, z, cells, fixed, strips),
+                  _charges(x, z, np.ones_like(cells), fixed, strips), len(x) * len(z))
+
+
+def _charges(x, z, permittivity, fixed, strips):
+    """Maxwell matrix: column i holds the charge on every strip with strip i at 1 V and the rest at 0 V"""
+    stiffness = _stiffness(x, z, permittivity)
+    free = np.flatnonzero(~fixed.ravel())
+    held = np.flatnonzero(fixed.ravel())
+    factor = splu(stiffness[free][:, free].tocsc())
+    coupling = stiffness[free][:, held]
+    masks = [mask.ravel() for mask in strips]
+    matrix = np.empty((len(strips), len(strips)))
+    for column, mask in enumerate(masks):
+        phi = mask.astype(float)
+        phi[free] = factor.solve(-(coupling @ phi[held]))
+        charge = stiffness @ phi
+        matrix[:, column] = [VACUUM_PERMITTIVITY * charge[other].sum() for other in masks]
+    return 0.5 * (matrix + matrix.T)

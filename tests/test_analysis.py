@@ -200,3 +200,69 @@ def test_garbled_wamp_fails(change, name):
 def test_garbled_noise_case_fails(change, name):
     with pytest.raises(analysis.AnalysisError, match=name):
         analysis.tap_noise(reference.CONSTANT.wamp, **change)
+
+
+def test_null_weights_cancel_the_image_on_the_lossless_line():
+    weights = analysis.null_weights(4.0)
+    assert weights == pytest.approx([4.0, 3.0, 5.05, 3.9375], rel=1e-9)
+    assert analysis.delay_rejection_db(weights, 4.0) > 200
+
+
+@pytest.mark.parametrize("delay, rejection", [(0.0025, 40.9), (0.005, 34.8), (0.0125, 26.7)])
+def test_delay_error_leaves_the_design_reviews_rejection(delay, rejection):
+    # design review, third part: 0.25%, 0.5% and 1.25% of common delay leave 40.9, 34.9 and 26.7 dB
+    weights = analysis.null_weights(4.0)
+    assert analysis.delay_rejection_db(weights, 4.0, delay, delay) == pytest.approx(rejection, abs=0.1)
+
+
+def test_delay_error_by_hand():
+    # a second calculation: the taps' phasors at the image with every section longer by a fraction d
+    # turn by k 270 d degrees, so the residual is about d times the sum of k w_k V_k in radians
+    weights = analysis.null_weights(4.0)
+    voltages = analysis.constant_line(105e9, 4.0).tap_voltages
+    delay = 1e-4
+    residual = abs(sum(weights[k] * voltages[k] * 1j * k * 1.5 * np.pi * delay for k in range(4)))
+    signal = abs(weights @ analysis.constant_line(140e9, 4.0).tap_voltages)
+    hand = 20 * np.log10(signal / residual)
+    assert analysis.delay_rejection_db(weights, 4.0, delay, delay) == pytest.approx(hand, abs=0.5)
+
+
+def test_recentred_weights_null_again_with_the_least_change():
+    weights = analysis.null_weights(4.0)
+    recentred = analysis.recentred_weights(weights, 4.0, 0.0125)
+    assert analysis.delay_rejection_db(recentred, 4.0, 0.0125, 0.0125) > 150
+    # the change of the last two taps alone also nulls the image, at a larger relative change
+    shifted = analysis.constant_line(105e9, 4.0, f0=140e9 / 1.0125).tap_voltages
+    residual = weights[:2] @ shifted[:2]
+    matrix = np.array([shifted[2:].real, shifted[2:].imag])
+    last = np.linalg.solve(matrix, -np.array([residual.real, residual.imag]))
+    alone = np.concatenate([weights[:2], last])
+    assert np.linalg.norm(recentred / weights - 1) < np.linalg.norm(alone / weights - 1)
+
+
+def test_gain_falls_either_way_of_a_whole_wavelength():
+    weights = analysis.null_weights(4.0)
+    assert analysis.delay_gain_db(weights, 4.0, 0.01) < 0
+    assert analysis.delay_gain_db(weights, 4.0, -0.01) < 0
+
+
+@pytest.mark.parametrize("call", [
+    lambda: analysis.delay_rejection_db([[4, 3], [5, 4]], 4.0),
+    lambda: analysis.delay_rejection_db([4], 4.0),
+    lambda: analysis.delay_rejection_db([4, 3, -5, 4], 4.0),
+    lambda: analysis.delay_rejection_db([4, 3, 5, 4], 4.0, np.nan),
+    lambda: analysis.delay_rejection_db([4, 3, 5, 4], 4.0, 0.5),
+    lambda: analysis.delay_rejection_db([4, 3, 5, 4], 4.0, 0.0, -0.5),
+    lambda: analysis.delayed_voltages(105e9, 4.0, True),
+    lambda: analysis.null_weights(4.0, leading=(4.0,)),
+    lambda: analysis.null_weights(4.0, leading=(4.0, 0.0)),
+    lambda: analysis.recentred_weights([4, 3, 5, 4], -4.0, 0.01),
+])
+def test_garbled_delay_study_fails(call):
+    with pytest.raises(analysis.AnalysisError):
+        call()
+
+
+def test_delay_just_under_half_a_section_runs():
+    weights = analysis.null_weights(4.0)
+    assert np.isfinite(analysis.delay_rejection_db(weights, 4.0, 0.4999, -0.4999))

@@ -77,7 +77,7 @@ def test_committed_schematic_is_current():
     (lambda layout: lines.microstrip(layout, 30.01, 100.0), "^width .* needs slits"),
     (lambda layout: lines.microstrip(layout, 6.38, 100.002), "^length .* off the"),
     (lambda layout: lines.meander(layout, 6.38, 600.0, 18.0, 4), "^spacing .* below"),
-    (lambda layout: lines.meander(layout, 6.38, 100.0, 19.14, 4), "^length .* too short to fold"),
+    (lambda layout: lines.meander(layout, 6.38, 1261.77, 340.55, 4), "^length .* too short to fold"),
 ])
 def test_impossible_lines_fail(make, message):
     with pytest.raises(lines.LayoutError, match=message):

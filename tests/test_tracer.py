@@ -97,14 +97,14 @@ def test_microstrip_model_takes_the_read_length(monkeypatch):
 
 
 def test_meander_model_takes_the_read_lead(monkeypatch):
-    plan = lines.meander_plan(6.38, 600.0, 19.14, 4)
+    plan = lines.meander_plan(6.38, 1600.0, 341.0, 4)
     points = list(plan.spine())
     points[-1] = (points[-1][0] + GRID, 0.0)
     monkeypatch.setattr(tracer, "read_back", lambda cell: [Trace(tuple(points), 6.38)])
-    primitive = lines.meander(kit.new_layout(), 6.38, 600.0, 19.14, 4)
+    primitive = lines.meander(kit.new_layout(), 6.38, 1600.0, 341.0, 4)
     last = primitive.spice.split(".subckt ")[len(plan.spine()) - 1]
-    assert last.startswith("meander_w6p38_l600_s19p14_n4_s8 ")
-    assert "6.380 um x 3.195 um" in last
+    assert last.startswith("meander_w6p38_l1600_s341_n4_s8 ")
+    assert "6.380 um x 97.305 um" in last
 
 
 def shifted_lower_arm(monkeypatch, offset):

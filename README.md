@@ -22,7 +22,7 @@ The cells below exist on schematic only (cells/), and the filter's benches join 
 | tap_bias | the rppd master current and the sg13_lv_nmos mirrors to the output amplifier and the trims | doc/wamp.rst |
 | chain_lines | the transformer, delay sections, vcc rail and Wilkinson tree as line ladders | doc/wamp.rst |
 
-The line primitives `microstrip` and `meander` (`runtap.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, and its comparisons with ngspice, a quasi-static solve and scikit-rf. The lumped primitives `cmim_array` and `rppd_termination` (`runtap.passives`) and the combiner `wilkinson` (`runtap.wilkinson`) write their schematics and their models beside the layout, and doc/passives.rst compares the models with a hand calculation and with extraction.
+The line primitives `microstrip` and `meander` (`runtap.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, its comparisons with ngspice, a quasi-static solve and scikit-rf, and the delay budget of a delay section (`runtap.delay_budget`). The lumped primitives `cmim_array` and `rppd_termination` (`runtap.passives`) and the combiner `wilkinson` (`runtap.wilkinson`) write their schematics and their models beside the layout, and doc/passives.rst compares the models with a hand calculation and with extraction.
 
 The filter's hand analysis after the reference dissertation (response, delay line and tap noise model) is in `runtap.analysis`, and doc/hand_analysis.rst compares it with the dissertation's reference case and with ngspice. doc/distributed_amplifier.rst recomputes the distributed-amplifier worked example and compares it with an ideal ngspice artificial line.
 
@@ -36,6 +36,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, 
 | `make test` | runs the tests, prints `signoff/pending` and runs `signoff run signoff/fir4.toml` |
 | `make check-rings` | the guard-ring check on every drawn layout |
 | `make lines` | runs the line model's proofs against ngspice (`make line-proofs`) and its comparison with a quasi-static solve, and writes their tables in doc/ |
+| `make delay-budget` | solves the meander's leg coupling, the finite ground and the dielectric's spread, runs the amplifiers' tap loads at three corners and writes the delay budget's tables in doc/ (minutes; not part of `make`) |
 | `make passives` | runs the Wilkinson, MIM array and termination models in ngspice against a hand calculation and writes their table in doc/ |
 | `make returns` | measures the tap row's emitter return from its GDS on a resistive mesh and writes its table in doc/ and the bench deck benches/row_return.sp |
 | `make weights` | solves the tap weights' fractions and the delay sections' length that null 105 GHz in the schematic filter at the three corners |
