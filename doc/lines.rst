@@ -216,7 +216,8 @@ over.
 
 Each case below folds one delay section, a guided wavelength at 140 GHz of its width, with the primitive's shortest
 leads. Two legs come out long, because each pair of legs joined at one end acts as a C-section, and more legs come out
-short. At three widths of spacing the change reaches 1.7%, about seventeen times the budget.
+short. At three widths of spacing a section of the 50 Ω line moves by up to 1.7% and one of the 70.7 Ω line by up to
+10.4%, against a budget of 0.1%.
 
 .. include:: meander_section_table.rst
 
