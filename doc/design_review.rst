@@ -252,9 +252,9 @@ failing cases are that review's figures. Pending rows are named by their key.
        every line's εeff moved by the dielectric's spread.
      - Computed, and the budget misses. ``make delay-budget`` gives every effect's delay change (Lines document,
        Delay budget). Leg coupling and the finite slit ground are designed out to 0.072% each by the meander's
-       spacing rule and a ground of ten substrate heights. The unmodelled effects sum to 2.21% of a section against
-       0.3%, mostly the T-junctions' reference planes, which the schematic filter's line network leaves out, and the
-       spread of two published bend models. The Wilkinson's arms are common to every tap's path. The sections' length
+       spacing rule and a ground of ten substrate heights. The unmodelled effects sum to 1.61% of a section against
+       0.3%, mostly the spread of two published bend models and the T-junctions' reference planes, which the
+       schematic filter's line network leaves out. The Wilkinson's arms are common to every tap's path. The sections' length
        is solved on the schematic filter at the three corners (``make weights``), and no bench moves the filter's
        εeff yet. Held by ``plan:study:delay_budget`` and ``plan:bench:sp``.
    * - 23

@@ -260,8 +260,9 @@ The rows were made as follows.
   line by 0.8% to 1.25%, so it was widened to ten.
 - The line model against the solve is the static εeff of both at 15.58 µm (the Widths table), within the solve's
   own change.
-- The T-junction at each tap is Hammerstad's model with a 50 Ω side arm. Its main arms' reference planes lie 5.64 µm
-  from the junction's centre, so a section drawn from centre to centre is 11.3 µm short. The schematic filter's line
+- The T-junction at each tap is Hammerstad's model with a 50 Ω side arm, whose lengths run from the side arm's edge
+  to the reference planes, as the Wilkinson's arms take them. Each main arm's plane then lies 2.15 µm short of the
+  junction's centre, so a section drawn from centre to centre is 4.3 µm short. The schematic filter's line
   network joins the sections at ideal nodes, and the weight solver sets their electrical length, so the drawn
   sections must add the reference-plane lengths. The effect counts as unmodelled until the filter's composition
   carries the T-junction model.
@@ -287,9 +288,9 @@ to all taps and moves no null.
 
 .. include:: delay_budget_summary.rst
 
-The unmodelled effects sum to 2.21% of a section against 0.3%, so the budget misses by 1.91% and
-``plan:study:delay_budget`` stays on ``signoff/pending`` with that figure. The T-junctions and the spread of the bend
-models make up 1.96% of it. Without them the sum would be 0.25%.
+The unmodelled effects sum to 1.61% of a section against 0.3%, so the budget misses by 1.31% and
+``plan:study:delay_budget`` stays on ``signoff/pending`` with that figure. The spread of the bend models and the
+T-junctions make up 1.36% of it. Without them the sum would be 0.25%.
 
 Dielectric spread
 -----------------

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from runtap import analysis, benches, line_model, spice, tap_bias, wamp, weights
+from runtap import analysis, benches, line_model, line_proofs, spice, tap_bias, wamp, weights
 
 IMAGE_HZ = 105e9
 SIGNAL_HZ = 140e9
@@ -68,15 +68,10 @@ def section_length(width, frequency=SIGNAL_HZ, section=None):
     return line_model.guided_wavelength(width, frequency, section)
 
 
-def _transmission(abcd, impedance):
-    (a, b), (c, d) = abcd
-    return 2 / (a + b / impedance + c * impedance + d)
-
-
 def phase_change(abcd, impedance, straight):
     """the two-port's transmission phase in a line's impedance against the straight line's phase, as a
     fraction of it"""
-    phase = -np.angle(_transmission(abcd, impedance))
+    phase = -np.angle(line_proofs.scattering(abcd, impedance)["s21"])
     phase += 2 * math.pi * round((straight - phase) / (2 * math.pi))
     return float((phase - straight) / straight)
 
@@ -122,13 +117,14 @@ def bends(width, count, frequency, model=None, section=None):
 
 def junctions(main, side, frequency, section=None):
     """the delay change of a section that ends in a T-junction at each tap, against a line between the
-    junctions' centres. Each main arm meets its reference plane short of the centre and joins the node
-    through its transformer, and half of the node's susceptance is counted at each end"""
+    junctions' centres. The drawn line reaches the side arm's edge, the model's line runs on from there to
+    the reference plane and joins the node through its transformer, as the Wilkinson's arms do, and half
+    of the node's susceptance is counted at each end"""
     section = section or line_model.cross_section()
     junction = line_model.tee(main, main, side, frequency, section)
     line = line_model.line(main, frequency, section)
     length = section_length(main, section=section)
-    shortened = length - junction.lengths[0] - junction.lengths[1]
+    shortened = length - side + junction.lengths[0] + junction.lengths[1]
     half = np.array([[1, 0], [0.5j * junction.susceptance, 1]])
     first = np.array([[math.sqrt(junction.ratios[0]), 0], [0, 1 / math.sqrt(junction.ratios[0])]])
     second = np.array([[1 / math.sqrt(junction.ratios[1]), 0], [0, math.sqrt(junction.ratios[1])]])

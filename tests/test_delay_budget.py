@@ -82,13 +82,25 @@ def test_second_bend_model_by_hand_and_its_range():
 
 
 def test_junctions_by_hand():
-    # the main arms end short of the junction's centre by its reference-plane lengths; the turns
-    # ratios and the small susceptance add under a tenth of a percent of the section
+    # the drawn line stops at the side arm's edge and the model adds the tee's lengths from there, as the
+    # Wilkinson's arms take them, so each end is short of the centre by the shift 0.5 W_side - length;
+    # the turns ratios and the small susceptance add under a tenth of a percent of the section
     frequency = 140e9
     junction = line_model.tee(WIDTH, WIDTH, WIDTH, frequency)
-    hand = -(junction.lengths[0] + junction.lengths[1]) / delay_budget.section_length(WIDTH)
+    shifts = WIDTH - junction.lengths[0] - junction.lengths[1]
+    hand = -shifts / delay_budget.section_length(WIDTH)
     assert delay_budget.junctions(WIDTH, WIDTH, frequency) == pytest.approx(hand, abs=1e-3)
-    assert hand < -0.005
+    assert 0 < shifts < WIDTH / 2
+
+
+def test_junction_lengths_run_from_the_edge_as_in_the_wilkinson():
+    # the divider's first arm piece takes the tee's length less half the feed, from the junction's centre
+    from runtap import wilkinson
+    plan = wilkinson.wilkinson_plan(50.0, 140e9)
+    junction = line_model.tee(plan.arm_width * 1e-6, plan.arm_width * 1e-6, plan.width * 1e-6, 140e9)
+    drawn = plan.traces()[1].straights()[0]
+    assert wilkinson.arm_pieces(plan.traces()[1], plan.width, junction)[0] == pytest.approx(
+        drawn - plan.width / 2 + junction.lengths[0] * 1e6)
 
 
 def test_dispersion_by_hand():
