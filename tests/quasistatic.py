@@ -235,9 +235,8 @@ def width_for(z0_ohm, covered=True, low_um=1.0, high_um=60.0, tolerance_um=0.01)
     return 0.5 * (low_um + high_um)
 
 
-
 # the silicon of the process specification (SG13G2 Process Specification, Fig. 1.1.2), taken as a
-# dielectric because at 20 to 50 ohm cm its relaxation frequency lies near 3 to 9 GHz, far under the band
+# dielectric because at 20 to 50 ohm cm its relaxation frequency lies near 3 to 8 GHz, far under the band
 SILICON_PERMITTIVITY = 11.9
 
 
