@@ -27,28 +27,28 @@ environment:
 gds: $(GDS)
 
 $(GDS) &: $(SOURCES) | environment
-	$(PYTHON) -m runtap.build build/gds
+	$(PYTHON) -m runtap.cells.build build/gds
 
 netlists: environment
-	$(PYTHON) -m runtap.netlist cells
-	$(PYTHON) -m runtap.benches benches
+	$(PYTHON) -m runtap.cells.netlist cells
+	$(PYTHON) -m runtap.benches.decks benches
 
 # the fractions of the tap weights and the delay sections' length that null 105 GHz in the filter as built
 weights: netlists
-	$(PYTHON) -m runtap.weights build/weights
+	$(PYTHON) -m runtap.benches.weights build/weights
 
 # hand analysis against ngspice on the dissertation's reference case
 reference: environment
-	$(PYTHON) -m runtap.reference decks benches/reference
-	$(PYTHON) -m runtap.reference report tests/fixtures/dissertation_chapter4.toml benches/reference build/reference doc/hand_analysis_tables.rst
-	$(PYTHON) -m runtap.distributed build/reference/distributed > build/reference/distributed_amplifier_tables.rst
+	$(PYTHON) -m runtap.analysis.reference decks benches/reference
+	$(PYTHON) -m runtap.analysis.reference report tests/fixtures/dissertation_chapter4.toml benches/reference build/reference doc/hand_analysis_tables.rst
+	$(PYTHON) -m runtap.analysis.distributed build/reference/distributed > build/reference/distributed_amplifier_tables.rst
 
 # line model against ngspice, a quasi-static solve and scikit-rf
 lines: line-proofs
 	$(PYTHON) tests/line_model_table.py doc/line_model_table.rst
 
 line-proofs: environment
-	$(PYTHON) -m runtap.line_proofs build/line_proofs doc/line_proofs_table.rst doc/line_figures_table.rst
+	$(PYTHON) -m runtap.benches.line_proofs build/line_proofs doc/line_proofs_table.rst doc/line_figures_table.rst
 
 # the delay budget of a section from the quasi-static solve, the line models and the amplifiers as built;
 # it takes minutes, so neither make nor CI runs it, and a test recomputes one row of its tables
@@ -57,11 +57,11 @@ delay-budget: environment
 
 # the divider, the array and the termination models against a hand calculation
 passives: environment
-	$(PYTHON) -m runtap.passive_proofs build/passive_proofs doc/passive_proofs_table.rst
+	$(PYTHON) -m runtap.benches.passive_proofs build/passive_proofs doc/passive_proofs_table.rst
 
 # the tap row's emitter return from its drawn metal and vias, and the bench that uses it
 returns: gds
-	$(PYTHON) -m runtap.emitter_return build/gds/tap_row.gds benches/row_return.sp doc/tap_row_return_table.rst
+	$(PYTHON) -m runtap.benches.row_return build/gds/tap_row.gds benches/row_return.sp doc/tap_row_return_table.rst
 
 benches: gds netlists returns
 	signoff sim signoff/fir4.toml row_op
@@ -89,10 +89,10 @@ benches: gds netlists returns
 	signoff sim signoff/fir4.toml chain_mc --corner typical --samples $(SAMPLES)
 	signoff sim signoff/fir4.toml chain_mc_slow --corner slow --samples $(SAMPLES)
 	signoff sim signoff/fir4.toml chain_mc_fast --corner fast --samples $(SAMPLES)
-	$(PYTHON) -m runtap.report build/signoff doc/wamp_tables.rst $(SAMPLES)
+	$(PYTHON) -m runtap.benches.report build/signoff doc/wamp_tables.rst $(SAMPLES)
 
 check-rings: gds
-	$(PYTHON) -m runtap.check_rings $(RINGED)
+	$(PYTHON) -m runtap.checks.rings $(RINGED)
 
 test: gds
 	$(PYTHON) -m pytest -q

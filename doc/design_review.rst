@@ -112,7 +112,7 @@ failing cases are that review's figures. Pending rows are named by their key.
        lands near 99.5 GHz and rejection at 105 GHz is 17 dB.
      - A closed-form cover correction. The uncovered case is compared with MLine to 2%, the covered case with a
        test-side quasi-static solve at one width. 50 Ω is then about 14.3 µm and 70.7 Ω about 5.6 µm.
-     - The cover correction of ``runtap.line_model``. From 2 to 17 µm it lies within 0.52% in Z0 and 0.93% in εeff
+     - The cover correction of ``runtap.models.line_model``. From 2 to 17 µm it lies within 0.52% in Z0 and 0.93% in εeff
        of a test-side quasi-static solve, and the uncovered model equals scikit-rf's MLine. At 140 GHz 50 Ω is
        15.58 µm and 70.7 Ω 6.38 µm (the lines document, ``make lines``).
    * - 9
@@ -195,7 +195,7 @@ failing cases are that review's figures. Pending rows are named by their key.
        gives 20.2 dB on a lossless line.
      - Networks impedance-scaled by n̄/n, tap k loading the line with M·Z0·n̄/n_k, weights solved from the
        W-amps as built.
-     - On schematic (runtap.wamp). The weights at 105 GHz rise with the unit counts of 1, 6, 6 and 2, from about
+     - On schematic (runtap.cells.wamp). The weights at 105 GHz rise with the unit counts of 1, 6, 6 and 2, from about
        −9.4 dB to −0.8, +1.6 and −5.5 dB in the samples of chain_mc, and ``make weights`` solves their fractions
        from the whole filter as built. Tap 1's stubs are held at 80 Ω,
        so its network is not an exact scaled copy. The planted fault emitter_halved is not added. Held by
@@ -236,7 +236,7 @@ failing cases are that review's figures. Pending rows are named by their key.
      - A pending row whose reason starts with 'tool:' names the missing resistance, and ``make check-wiring`` stands
        in for it with an emitter return resistance limit. Every emitter ties to the ground plane beside its device,
        and the row is redrawn in build step 6.
-     - Measured, not fixed. ``runtap.emitter_return`` (``make returns``) reduces a mesh of the drawn gnd net to
+     - Measured, not fixed. ``runtap.checks.emitter_return`` (``make returns``) reduces a mesh of the drawn gnd net to
        each emitter, 20.2 to 23.3 Ω to the gnd pin and 7.8 to 10.9 Ω to the Metal1 under it for the last stage,
        with the pin's stack compared with its closed form in the project's tests. row_return at typical gives
        9.54 mA with the rails (4 : 2.60 : 3.93 : 3.18) and 4.01 mA with the pin's stack as well (the tap row
@@ -272,7 +272,7 @@ failing cases are that review's figures. Pending rows are named by their key.
        every test, because the model and the drawing both came from the plan.
      - Each line primitive's model takes its width and length from the TopMetal2 paths read back from the written
        GDS, and read geometry that differs from the plan is an error.
-     - Built for the primitives. ``runtap.tracer`` writes each microstrip, meander and Wilkinson cell to a GDS
+     - Built for the primitives. ``runtap.checks.tracer`` writes each microstrip, meander and Wilkinson cell to a GDS
        stream, reads its TopMetal2 paths back with klayout.db and matches them to the plan within one grid step
        (5 nm), and every port must lie on its own path end of its width. The models are written from the read
        paths. The project's tests read every gallery part back, and the planted fault wilkinson_arm_moved (the

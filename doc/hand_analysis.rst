@@ -4,7 +4,7 @@ Hand analysis
 Design
 ------
 
-``runtap.analysis`` holds the filter's hand analysis after Chapter 4 of "A FIR Filter Embedded Millimeter-wave
+``runtap.analysis.fir`` holds the filter's hand analysis after Chapter 4 of "A FIR Filter Embedded Millimeter-wave
 Front-end for High Frequency Selectivity" (sections 4.1 and 4.2, Appendix B). It covers the N-tap response, the
 lossless delay line with its tap loads, and the tap noise model. All quantities are in SI units, and the tap delay
 is one period at f0 (θ = 2π), so the taps add at f0 and the low-side null lies at (N − 1)/N · f0, 105 GHz for
@@ -88,7 +88,7 @@ M·Z0 = 300 Ω (134 pH and 14.3 fF), and for the scaled line to 80 Ω (91 pH and
 Reference case
 --------------
 
-The reference case is the ideal filter of Appendix B. Its inputs are held in ``runtap.reference`` and the
+The reference case is the ideal filter of Appendix B. Its inputs are held in ``runtap.analysis.reference`` and the
 dissertation's printed results in ``tests/fixtures/dissertation_chapter4.toml``.
 
 .. list-table::
@@ -119,7 +119,7 @@ dissertation's printed results in ``tests/fixtures/dissertation_chapter4.toml``.
      - 3 mA
      - the same
 
-The same filters are written as ngspice decks by ``runtap.reference`` (``benches/reference/noise_constant.sp`` and
+The same filters are written as ngspice decks by ``runtap.analysis.reference`` (``benches/reference/noise_constant.sp`` and
 ``noise_scaled.sp``). The deck takes its source resistance and section impedances as the dissertation gives them,
 not from the hand model's formulas. The lines are ideal lossless T elements, each W-amp is the model above, and the combiners are
 Wilkinsons of ideal λ/4 lines of 70.7 Ω with a noiseless 100 Ω resistor. Noiseless resistors carry ``noisy=0``.
@@ -137,8 +137,8 @@ halved shot-noise resistor, a termination of twice Z0 and swapped output-network
 Results
 -------
 
-The tables below are written by ``make reference``, which runs ``python -m runtap.reference decks benches/reference``
-and ``python -m runtap.reference report tests/fixtures/dissertation_chapter4.toml benches/reference build/reference
+The tables below are written by ``make reference``, which runs ``python -m runtap.analysis.reference decks benches/reference``
+and ``python -m runtap.analysis.reference report tests/fixtures/dissertation_chapter4.toml benches/reference build/reference
 doc/hand_analysis_tables.rst`` with ngspice-45. ``tests/test_reference.py`` fails when the committed tables differ
 from a fresh run.
 

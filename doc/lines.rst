@@ -6,8 +6,8 @@ Design
 
 Every line of the filter is a microstrip on TopMetal2 (3.0 µm thick, 0.011 Ω/sq) over a Metal1 ground (0.42 µm,
 0.110 Ω/sq), 9.73 µm below it. The oxide around TopMetal2 reaches the strip's top, and 0.4 µm of nitride covers it.
-These values are read from the kit's ITF file by ``runtap.stack``, never typed in. ``runtap.lines`` draws the
-primitives and ``runtap.line_model`` gives their models. Passives come from these closed-form models, and no field
+These values are read from the kit's ITF file by ``runtap.kit.stack``, never typed in. ``runtap.cells.lines`` draws the
+primitives and ``runtap.models.line_model`` gives their models. Passives come from these closed-form models, and no field
 solver was used.
 
 .. list-table::
@@ -55,7 +55,7 @@ leg coupling was computed and found under 0.1% of a delay section (under Coupled
 Geometry read back
 ------------------
 
-A primitive's model is written from its drawing, not from its plan. After drawing, ``runtap.tracer`` writes the
+A primitive's model is written from its drawing, not from its plan. After drawing, ``runtap.checks.tracer`` writes the
 cell and its children to a GDS stream, loads it again with klayout.db and reads every TopMetal2 path (spine in µm,
 width, ends). The read paths are matched to the plan's: each planned path must have a read path of the same number
 of points whose points and width lie within one grid step (0.005 µm) of it, and no read path may be left over.
@@ -141,7 +141,7 @@ and 15 µm and 6 µm by a finer solve. The figures below were written by ``make 
 Proofs
 ------
 
-``make line-proofs`` (``python -m runtap.line_proofs``) builds one ngspice deck and fails unless every comparison
+``make line-proofs`` (``python -m runtap.benches.line_proofs``) builds one ngspice deck and fails unless every comparison
 lies within its bounds. Each case is driven from both ports by 2 V behind 50 Ω, and the largest \|S − S_model\| over
 S11, S21, S12 and S22 and the phase error of S21 are compared with the model's exact line ABCD.
 
@@ -242,7 +242,7 @@ Delay budget
 The null is a simple zero, so a common error in the delay sections moves it. The table gives each effect on a
 section's delay that the plan names, its change at 105 and 140 GHz as a fraction of the section, and the rejection
 that it alone leaves. That rejection is taken on the lossless line with M = 4, every section's delay moved by the
-row's figures, and the weights that null 105 GHz there (``runtap.analysis.null_weights``). On that line a common
+row's figures, and the weights that null 105 GHz there (``runtap.analysis.fir.null_weights``). On that line a common
 delay error of 0.25%, 0.5% and 1.25% leaves 40.9, 34.8 and 26.7 dB. An effect is designed out when the drawing keeps
 it under 0.1%, and modelled when the filter's benches carry it. Every unmodelled effect must stay under 0.1%, and
 their sum under 0.3%.

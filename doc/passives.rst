@@ -4,7 +4,7 @@ Lumped primitives and the combiner
 Design
 ------
 
-``runtap.passives`` draws the series MIM arrays and the rppd resistors of the filter, and ``runtap.wilkinson`` draws
+``runtap.cells.passives`` draws the series MIM arrays and the rppd resistors of the filter, and ``runtap.cells.wilkinson`` draws
 the 2:1 Wilkinson combiner from the line primitives and one rppd resistor. Every primitive returns its cell, its ports
 and its model, and the lumped ones also return the schematic that LVS compares. Devices come from the kit's PCells
 (``cmim``, ``rppd``, ``via_stack``), and every signal pin is a TopMetal2 pad over a via stack, so that the lines at
@@ -34,7 +34,7 @@ Every pin climbs to TopMetal2 through the kit's ``via_stack`` with 6 × 6 vias a
 there, and its inductance is that of a straight bar as wide as its TopVia2 array and as tall as the ITF puts the top
 metal above the bottom one (Ruehli, "Inductance calculations in a complex integrated circuit environment", equation
 15). A stack of the PCell's default 2 × 2 vias adds 14 Ω from Metal1, so the first extraction of a 50 Ω rterm with
-such stacks read 58.7 to 66.6 Ω over the corners. The table below is computed by ``runtap.passives.rf_stack`` from
+such stacks read 58.7 to 66.6 Ω over the corners. The table below is computed by ``runtap.cells.passives.rf_stack`` from
 the drawn PCell and the typical ITF.
 
 .. list-table::
@@ -103,7 +103,7 @@ The span sets the distance between the bars' centres. Its least value keeps the 
 greatest keeps the Metal1 between a head and the foot of its stack within 5 µm, the lateral RF wiring that an
 extracted cell may hold. A resistance below the 5 Ω of four bodies 10 µm wide at the kit's least length (Rppd.e),
 above the 12.9 kΩ of one body 1 µm wide and 50 µm long, or not above the stacks' own resistance, and a span out of
-its range raise ``LayoutError``. The signed-off cells are drawn by ``runtap.netlist.LUMPED`` as follows.
+its range raise ``LayoutError``. The signed-off cells are drawn by ``runtap.cells.netlist.LUMPED`` as follows.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ its span of 10.8 µm leaves 3.3 µm of Metal1 on each side. The height of the ar
 tee's reference plane through two bends to the middle of the last one, where the resistor joins it, is a quarter
 wave at the centre frequency by the line and bend models. The Metal1 ground covers the cell two substrate heights
 beyond the outer arms, with slits as under the lines, and leaves the resistor's Metal1 clear. The sizes below are
-solved by ``runtap.wilkinson.wilkinson_plan`` and measured on the drawn cells of the gallery.
+solved by ``runtap.cells.wilkinson.wilkinson_plan`` and measured on the drawn cells of the gallery.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ drawn feed. Its turns ratios of 0.9987 are taken as one.
 Proofs
 ------
 
-``make passives`` (``python -m runtap.passive_proofs``) runs the three models in one ngspice deck with the kit's rppd
+``make passives`` (``python -m runtap.benches.passive_proofs``) runs the three models in one ngspice deck with the kit's rppd
 and cap_cmim at the typical corner, drives each port in turn through 50 Ω, and writes the tables below. The Wilkinson
 model at 140 GHz is compared with a hand calculation: nodal analysis of the ideal divider with arms of √2 Z0 a quarter
 wave long at the centre, the arm's propagation constant from the line model at each frequency, and 2 Z0 between
@@ -203,7 +203,7 @@ add about 4° to S21 at 140 GHz, which is most of its difference.
 
 .. include:: passive_proofs_table.rst
 
-The second table gives the array of ``ARRAY`` in ``runtap.passive_proofs`` (2 × 2 units of 5 µm), the third the 50 Ω
+The second table gives the array of ``ARRAY`` in ``runtap.benches.passive_proofs`` (2 × 2 units of 5 µm), the third the 50 Ω
 termination. The model's array reads 9.0% above rows × columns × unit at 140 GHz, because the stacks' 0.70 pH in
 series with 153.2 fF give 1/(1 − ω²LC) = 1.09.
 

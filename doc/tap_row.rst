@@ -119,7 +119,7 @@ A sigma estimated from 40 samples is itself uncertain by about 11 %, so the figu
 Emitter return
 --------------
 
-Every emitter of the row returns through its ring and a Metal1 rail along its stage row, and the three rails reach the single gnd pin through straps at the two ends of the row. Magic extracts no resistance in the wires to an npn13G2, so row_op and every other extracted bench see the emitters on an ideal ground. ``runtap.emitter_return`` measures the return from the GDS instead. It flood-fills the gnd net through its vias, lays a rectilinear finite-volume mesh of at most 0.25 um over its metal, with the ITF's sheet resistance for each metal and its resistance per via for each cut, and reduces the mesh to the emitter windows of the 24 active units by Kron reduction. The reference is either the gnd pin on TopMetal2 or the Metal1 under that pin, which leaves out the pin's via stack. Path lengths are the shortest lateral route through the net's metal on the same mesh. Halving the mesh step moves the returns by less than 0.3 % (the project's test of the mesh step). ``make returns`` writes the table below and the bench deck ``benches/row_return.sp``.
+Every emitter of the row returns through its ring and a Metal1 rail along its stage row, and the three rails reach the single gnd pin through straps at the two ends of the row. Magic extracts no resistance in the wires to an npn13G2, so row_op and every other extracted bench see the emitters on an ideal ground. ``runtap.checks.emitter_return`` measures the return from the GDS instead. It flood-fills the gnd net through its vias, lays a rectilinear finite-volume mesh of at most 0.25 um over its metal, with the ITF's sheet resistance for each metal and its resistance per via for each cut, and reduces the mesh to the emitter windows of the 24 active units by Kron reduction. The reference is either the gnd pin on TopMetal2 or the Metal1 under that pin, which leaves out the pin's via stack. Path lengths are the shortest lateral route through the net's metal on the same mesh. Halving the mesh step moves the returns by less than 0.3 % (the project's test of the mesh step). ``make returns`` writes the table below and the bench deck ``benches/row_return.sp``.
 
 .. include:: tap_row_return_table.rst
 

@@ -11,9 +11,9 @@ tap feeds one weighting amplifier (W-amp), the three Wilkinsons of the combiner'
 ``out_amp`` carries the gain to ``rf_out``. All supply current comes from one vcc pin, fed in every bench through a
 lead of 1 nH and 0.5 Ω and through an estimated on-chip rail (below).
 
-Every cell is written from ``runtap.design`` by ``runtap.netlist`` (``make netlists``), with kit devices only. Every
-line, stub and rail is an RLGC ladder of ``runtap.line_model``, fitted to the closed-form model of the drawn width
-and length. Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver
+Every cell is written from ``runtap.design`` by ``runtap.cells.netlist`` (``make netlists``), with kit devices only. Every
+line, stub and rail is an RLGC ladder of ``runtap.models.line_model``, fitted to the closed-form model of the drawn width
+and length. Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver
 was used.
 
 .. list-table::
@@ -35,7 +35,7 @@ was used.
      - rf_in, tap1 to tap4, out1 to out4, combined, vcc, rail1 to rail4, gnd
      - the transformer, the delay sections, the vcc rail and the Wilkinson tree
 
-The benches join the cells by their ports (``runtap.chain.composition``), as the layout's benches will join the
+The benches join the cells by their ports (``runtap.cells.chain.composition``), as the layout's benches will join the
 extracted cells to the traced lines. signoff supplies the cells' schematics, since none of them is drawn yet.
 
 Weighting amplifier
@@ -141,7 +141,7 @@ Weights
 
 The weight of a tap is the voltage transfer from its tap to its combiner port. Its integer part is the unit count.
 Its fraction is the tap's held current against n units at one current per unit, and is set by the sense resistor.
-``make weights`` (``runtap.weights``) runs the whole filter as built in ngspice at 105 and 140 GHz at the three
+``make weights`` (``runtap.benches.weights``) runs the whole filter as built in ngspice at 105 and 140 GHz at the three
 corners, on vcc without the supply lead, moves each fraction and the delay sections' length by a small step to find their effect on the residual
 S21(105 GHz)/S21(140 GHz), and takes the least change that nulls the corners' mean residual, three times. The
 solver never uses a lossless model, and the per-tap loads, the W-amps' own networks and the output amplifier's
@@ -158,7 +158,7 @@ resistor of one unit, which leaves room at the fast corner.
 Results
 -------
 
-The tables are written by ``runtap.report`` from the runs of ``make benches`` (signoff sim on the schematic, one
+The tables are written by ``runtap.benches.report`` from the runs of ``make benches`` (signoff sim on the schematic, one
 thread and one folder per ngspice run). Each figure is the worse of the run with the supply lead and the run without
 it.
 

@@ -7,8 +7,9 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).parent))
 
 import quasistatic  # noqa: E402
-from runtap import line_model, stack  # noqa: E402
-from runtap.rst import list_table  # noqa: E402
+from runtap.kit import stack
+from runtap.models import line_model  # noqa: E402
+from runtap.kit.rst import list_table  # noqa: E402
 
 WIDTHS_UM = (2.0, 6.38, 10.0, 15.58, 17.0)
 

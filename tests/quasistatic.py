@@ -6,7 +6,7 @@ import numpy as np
 import scipy.sparse as sparse
 from scipy.sparse.linalg import splu, spsolve
 
-from runtap import stack
+from runtap.kit import stack
 
 VACUUM_PERMITTIVITY = 8.8541878128e-12
 LIGHT_SPEED = 299792458.0

@@ -3,7 +3,8 @@ import subprocess
 
 import pytest
 
-from runtap import benches, design
+from runtap import design
+from runtap.benches import decks
 
 
 def control_block(deck):
@@ -17,7 +18,7 @@ def test_noise_figure_of_a_matched_pad_against_the_closed_form(tmp_path):
         "pad", ".param lead=1", ".param vdd=1.2",
         "vin source 0 dc 0 ac 1", "rsource source rf_in 50", "rload rf_out 0 50 noisy=0",
         f"ra rf_in middle {series}", f"rb middle 0 {shunt}", f"rc middle rf_out {series}",
-        ".temp 27", control_block(benches.chain_noise())])
+        ".temp 27", control_block(decks.chain_noise())])
     (tmp_path / "pad.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "pad.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     printed = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in result.stdout.splitlines()
@@ -32,14 +33,14 @@ def test_noise_figure_of_a_matched_pad_against_the_closed_form(tmp_path):
 
 
 def test_every_generated_deck_has_its_title_first():
-    for name, generate in benches.GENERATED.items():
+    for name, generate in decks.GENERATED.items():
         assert generate().splitlines()[0].startswith(f"{name}: ")
     for tap in range(1, design.WEIGHTING.taps + 1):
-        assert benches.wamp_sp(design.WEIGHTING, tap).startswith(f"wamp_sp_tap{tap}: ")
+        assert decks.wamp_sp(design.WEIGHTING, tap).startswith(f"wamp_sp_tap{tap}: ")
 
 
 def test_the_driven_tap_is_the_only_port_pair():
-    deck = benches.wamp_sp(design.WEIGHTING, 3)
+    deck = decks.wamp_sp(design.WEIGHTING, 3)
     ports = [line for line in deck.splitlines() if line.startswith("vport")]
     assert ports == [f"vport1 tap3 0 dc 0 ac 1 portnum 1 z0 {design.WEIGHTING.load_ohm(2):.6g}",
                      "vport2 out3 0 dc 0 ac 0 portnum 2 z0 50"]

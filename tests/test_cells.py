@@ -4,7 +4,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from runtap import build, check_rings, design, draw, kit, netlist, npn, tap_row
+from runtap import design
+from runtap.cells import build, netlist, npn, tap_row
+from runtap.checks import rings
+from runtap.kit import devices, draw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,7 +27,7 @@ def labels(path, metal):
     return sorted(text.string for text in texts.each())
 
 
-def devices(path):
+def device_count(path):
     layout = db.Layout()
     layout.read(str(path))
     marker = layout.find_layer(*draw.stack.layer("TRANS.drawing"))
@@ -40,8 +43,8 @@ def test_npn13g2_ring_ports(drawn):
     path = drawn / "npn13g2_ring.gds"
     assert labels(path, "Metal2") == ["b", "c", "e"]
     assert labels(path, "Metal1") == ["gnd"]
-    assert devices(path) == 1
-    assert check_rings.check(path) == []
+    assert device_count(path) == 1
+    assert rings.check(path) == []
 
 
 def test_tap_row_pins_match_the_schematic(drawn):
@@ -52,14 +55,14 @@ def test_tap_row_devices(drawn):
     parameters = design.DEFAULT
     units = sum(parameters.units(stage, tap) for stage in range(parameters.stages)
                 for tap in range(parameters.taps))
-    assert devices(drawn / "tap_row.gds") == units + 2 * parameters.stages
+    assert device_count(drawn / "tap_row.gds") == units + 2 * parameters.stages
     text = netlist.tap_row()
     assert text.count(" npn13G2 ") == units + 2 * parameters.stages
     assert text.count("xq3_3_") == 5
 
 
 def test_tap_row_rings(drawn):
-    assert check_rings.check(drawn / "tap_row.gds") == []
+    assert rings.check(drawn / "tap_row.gds") == []
 
 
 def test_feed_scales_with_units():
@@ -78,7 +81,7 @@ def test_feed_scales_with_units():
 ])
 def test_impossible_sizes_fail(change, message):
     with pytest.raises(ValueError, match=message):
-        tap_row.tap_row(kit.new_layout(), replace(design.DEFAULT, **change))
+        tap_row.tap_row(devices.new_layout(), replace(design.DEFAULT, **change))
 
 
 def test_unit_without_emitters_fails():
@@ -88,7 +91,7 @@ def test_unit_without_emitters_fails():
 
 def test_npn_emitters_out_of_range():
     with pytest.raises(ValueError, match="nx"):
-        npn.device(kit.new_layout(), 0)
+        npn.device(devices.new_layout(), 0)
 
 
 @pytest.mark.parametrize("units", [(6, 1, 1, 1), (1, 1, 1, 6)])
@@ -100,9 +103,9 @@ def test_largest_stage_sets_the_feed_limit(units):
 @pytest.mark.parametrize("units", [(6, 1, 2, 1), (1, 2, 1, 6)])
 def test_widest_tap_sets_the_column(tmp_path, units):
     parameters = replace(design.DEFAULT, last_units=units, unit_feed_ohm=12000.0)
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     tap_row.tap_row(layout, parameters)
     path = tmp_path / "row.gds"
     layout.write(str(path))
-    assert devices(path) == 2 * 4 + sum(units) + 2 * parameters.stages
-    assert check_rings.check(path) == []
+    assert device_count(path) == 2 * 4 + sum(units) + 2 * parameters.stages
+    assert rings.check(path) == []

@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from runtap import stack
-from runtap.check_rings import RingCheckError, check, first_line
+from runtap.kit import stack
+from runtap.checks.rings import RingCheckError, check, first_line
 
 ROOT = Path(__file__).resolve().parents[1]
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -60,7 +60,7 @@ class Sketch:
 
 
 def run(*paths):
-    command = [sys.executable, "-m", "runtap.check_rings", *map(str, paths)]
+    command = [sys.executable, "-m", "runtap.checks.rings", *map(str, paths)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 

@@ -3,7 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from runtap import analysis, delay_budget, design, line_model
+from runtap import design
+from runtap.analysis import fir
+from runtap.benches import delay_budget
+from runtap.models import line_model
 
 WIDTH = 15.58e-6
 Effect = delay_budget.Effect
@@ -95,7 +98,7 @@ def test_junctions_by_hand():
 
 def test_junction_lengths_run_from_the_edge_as_in_the_wilkinson():
     # the divider's first arm piece takes the tee's length less half the feed, from the junction's centre
-    from runtap import wilkinson
+    from runtap.cells import wilkinson
     plan = wilkinson.wilkinson_plan(50.0, 140e9)
     junction = line_model.tee(plan.arm_width * 1e-6, plan.arm_width * 1e-6, plan.width * 1e-6, 140e9)
     drawn = plan.traces()[1].straights()[0]
@@ -174,4 +177,4 @@ def test_tap_load_deck_drives_one_tap_and_loads_the_rest():
 
 
 def test_weights_of_the_budget_are_the_lossless_null():
-    assert analysis.null_weights(4.0) == pytest.approx([4, 3, 5.05, 3.9375])
+    assert fir.null_weights(4.0) == pytest.approx([4, 3, 5.05, 3.9375])

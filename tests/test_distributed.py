@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from runtap import distributed, spice
+from runtap.analysis import distributed
+from runtap.models import spice
 
 EXAMPLE = tomllib.loads((Path(__file__).parent / "fixtures" / "distributed_amplifier_example.toml").read_text())
 PRINTED = EXAMPLE["design"]

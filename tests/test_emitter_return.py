@@ -6,14 +6,18 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from runtap import design, emitter_return, kit, stack, tap_row
+from runtap import design
+from runtap.cells import tap_row
+from runtap.benches import row_return
+from runtap.checks import emitter_return
+from runtap.kit import devices, stack
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     tap_row.tap_row(layout)
     path = tmp_path_factory.mktemp("gds") / "tap_row.gds"
     layout.write(str(path))
@@ -62,12 +66,12 @@ def test_collector_runs_of_tap_3(returns):
 
 
 def test_committed_deck_and_table_are_current(returns):
-    assert (ROOT / "benches" / "row_return.sp").read_text() == emitter_return.deck(returns)
-    assert (ROOT / "doc" / "tap_row_return_table.rst").read_text() == emitter_return.table(returns)
+    assert (ROOT / "benches" / "row_return.sp").read_text() == row_return.deck(returns)
+    assert (ROOT / "doc" / "tap_row_return_table.rst").read_text() == row_return.table(returns)
 
 
 def test_deck_has_a_return_for_every_unit(returns):
-    text = emitter_return.deck(returns)
+    text = row_return.deck(returns)
     for unit in returns.units:
         assert f"\nr{unit.name}_series e{unit.name}_series 0 " in text
         assert f"\nr{unit.name}_pin e{unit.name}_pin 0 " in text
@@ -78,7 +82,7 @@ def test_deck_has_a_return_for_every_unit(returns):
 def test_network_without_ground_fails():
     floating = np.array([[1.0, -1.0], [-1.0, 1.0]])
     with pytest.raises(emitter_return.ReturnError, match="q1 has no conductance to ground"):
-        emitter_return._network(floating, ["q1", "q2"], "pin")
+        row_return._network(floating, ["q1", "q2"], "pin")
 
 
 def test_row_with_a_missing_unit_fails(drawn, tmp_path):
@@ -97,7 +101,7 @@ def test_row_with_a_missing_unit_fails(drawn, tmp_path):
 
 
 def run(*arguments):
-    command = [sys.executable, "-m", "runtap.emitter_return", *map(str, arguments)]
+    command = [sys.executable, "-m", "runtap.benches.row_return", *map(str, arguments)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 

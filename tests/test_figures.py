@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from runtap import figures
-from runtap.figures import FigureError
+from runtap.benches import figures
+from runtap.benches.figures import FigureError
 
 
 def sweep(step_ghz=0.1, top_ghz=300.0):

@@ -3,14 +3,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from runtap import draw, gallery, kit, lines, netlist
+from runtap.cells import gallery, lines, netlist
+from runtap.kit import devices, draw
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def drawn():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     return layout, gallery.gallery(layout)
 
 
@@ -81,4 +82,4 @@ def test_committed_schematic_is_current():
 ])
 def test_impossible_lines_fail(make, message):
     with pytest.raises(lines.LayoutError, match=message):
-        make(kit.new_layout())
+        make(devices.new_layout())

@@ -17,8 +17,8 @@ def record(path, *arguments, **options):
 
 
 os.remove = record
-from runtap import kit
-kit.device_library()
+from runtap.kit import devices
+devices.device_library()
 print("\\n".join(removed))
 """
 

@@ -5,7 +5,8 @@ import pytest
 import skrf
 from skrf.media import MLine
 
-from runtap import line_model, stack
+from runtap.kit import stack
+from runtap.models import line_model
 
 UNCOVERED = line_model.cross_section().uncovered()
 WIDTHS = (2e-6, 6.38e-6, 15.58e-6, 40e-6)

@@ -1,6 +1,7 @@
 import pytest
 
-from runtap import line_proofs, spice
+from runtap.benches import line_proofs
+from runtap.models import line_model, spice
 
 BOUNDS = line_proofs.BOUNDS
 
@@ -32,14 +33,13 @@ def test_committed_table_is_current(differences):
 def test_factor_of_two_in_r_l_or_c_breaks_the_ltra_bound():
     case = line_proofs.ltra_cases(15.58)[1]
     frequency, abcd = next(iter(case.abcd.items()))
-    from runtap import line_model
     model = line_model.line(15.58e-6, frequency, tangent=0.0)
     for field in ("resistance", "inductance", "capacitance"):
         values = {name: getattr(model, name) for name in ("frequency", "resistance", "inductance", "conductance",
                                                           "capacitance")}
         values[field] *= 2
         wrong = line_model.Line(**values).abcd(1e-3)
-        good, bad = line_proofs.scattering(abcd), line_proofs.scattering(wrong)
+        good, bad = line_model.scattering(abcd), line_model.scattering(wrong)
         assert max(abs(good[key] - bad[key]) for key in good) > 10 * BOUNDS["ltra"][0]
 
 
@@ -54,7 +54,7 @@ def _figures(case, values):
 
 
 def _model(case):
-    return line_proofs.scattering(next(iter(case.abcd.values())))
+    return line_model.scattering(next(iter(case.abcd.values())))
 
 
 def test_just_past_each_bound_fails():

@@ -1,6 +1,7 @@
 import pytest
 
-from runtap import draw, kit, lines
+from runtap.cells import lines
+from runtap.kit import devices, draw
 
 WIDTH, LENGTH, SPACING, LEGS = 6.38, 1600.0, 341.0, 4
 
@@ -10,7 +11,7 @@ def nanometres(points):
 
 
 def test_meander_spine_is_manhattan_from_port_a_to_port_b():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     meander = lines.meander(layout, WIDTH, LENGTH, SPACING, LEGS)
     paths = [shape.dpath for shape in meander.cell.each_shape(draw.index(layout, "TopMetal2.drawing"))]
     assert len(paths) == 1

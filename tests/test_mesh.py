@@ -2,8 +2,9 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from runtap import readback, stack
-from runtap.mesh import Mesh, MeshError, Terminal
+from runtap.checks import readback
+from runtap.kit import stack
+from runtap.checks.mesh import Mesh, MeshError, Terminal
 
 METAL1 = stack.conductor("Metal1").sheet_ohm
 METAL2 = stack.conductor("Metal2").sheet_ohm

@@ -7,7 +7,7 @@ import pytest
 
 import multiconductor
 import quasistatic
-from runtap import lines
+from runtap.cells import lines
 
 LIGHT_SPEED = quasistatic.LIGHT_SPEED
 ROOT = Path(__file__).resolve().parent.parent

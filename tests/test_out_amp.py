@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from runtap import netlist, out_amp
+from runtap.cells import out_amp, shared
 
 
 def cell_rows(text):
@@ -15,7 +15,7 @@ def test_header_and_ports():
     text = out_amp.schematic()
     rows = text.splitlines()
     assert rows[0] == "* out_amp"
-    assert rows[1] == netlist.NOTICE
+    assert rows[1] == shared.NOTICE
     assert out_amp.PORTS == ("in", "out", "vcc", "bias1", "bias2", "gnd")
     assert [row for row in rows if row.startswith(".subckt ")][-1] == ".subckt out_amp in out vcc bias1 bias2 gnd"
 

@@ -4,8 +4,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from runtap import draw, kit, netlist, passives, stack, wilkinson
-from runtap.lines import LayoutError
+from runtap.cells import netlist, passives, wilkinson
+from runtap.kit import devices, draw, stack
+from runtap.cells.lines import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -50,9 +51,9 @@ def test_garbled_resistance_fails(ohms):
 
 def test_stack_resistance_from_the_itf():
     # 36 vias of 9 ohm at four levels, 9 TopVia1 of 2.2 ohm and 4 TopVia2 of 1.1 ohm
-    _, shape = passives.rf_stack(kit.new_layout(), "Metal1")
+    _, shape = passives.rf_stack(devices.new_layout(), "Metal1")
     assert shape.resistance == pytest.approx(4 * 9 / 36 + 2.2 / 9 + 1.1 / 4)
-    _, shape = passives.rf_stack(kit.new_layout(), "TopMetal1")
+    _, shape = passives.rf_stack(devices.new_layout(), "TopMetal1")
     assert shape.resistance == pytest.approx(1.1 / 4)
 
 
@@ -84,7 +85,7 @@ def pads(primitive):
 
 
 def test_rterm_pins_and_schematic():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     term = passives.rppd_termination(layout, 50.0, name="rterm")
     assert sorted(pads(term)) == ["a", "gnd"]
     assert term.schematic.splitlines()[0] == ".subckt rterm a gnd"
@@ -93,7 +94,7 @@ def test_rterm_pins_and_schematic():
 
 
 def test_riso_pins_fit_the_divider():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     isolation = passives.rppd_termination(layout, 100.0, grounded=False, span=wilkinson.SPAN_UM)
     found = pads(isolation)
     assert sorted(found) == ["a", "b", "gnd"]
@@ -102,17 +103,17 @@ def test_riso_pins_fit_the_divider():
 
 def test_span_at_its_limits():
     plan = passives.resistor_plan(100.0, 1.52)
-    _, shape = passives.rf_stack(kit.new_layout(), "Metal1")
+    _, shape = passives.rf_stack(devices.new_layout(), "Metal1")
     farthest = plan.length + 2 * (passives.REACH_UM + passives.HEAD_UM[1] + shape.foot[1])
-    passives.rppd_termination(kit.new_layout(), 100.0, grounded=False, span=farthest - 0.02)
+    passives.rppd_termination(devices.new_layout(), 100.0, grounded=False, span=farthest - 0.02)
     with pytest.raises(LayoutError, match="extraction may hold"):
-        passives.rppd_termination(kit.new_layout(), 100.0, grounded=False, span=farthest + 0.02)
+        passives.rppd_termination(devices.new_layout(), 100.0, grounded=False, span=farthest + 0.02)
     with pytest.raises(LayoutError, match="TM2.b"):
-        passives.rppd_termination(kit.new_layout(), 100.0, grounded=False, span=4.0)
+        passives.rppd_termination(devices.new_layout(), 100.0, grounded=False, span=4.0)
 
 
 def test_cmim_array_pins_and_units():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     array = passives.cmim_array(layout, 2, 3, 4.0, name="array")
     assert sorted(pads(array)) == ["a", "b", "gnd"]
     assert array.schematic.count("cap_cmim w=4u l=4u") == 6
@@ -134,14 +135,14 @@ def test_cmim_array_pins_and_units():
 ])
 def test_impossible_arrays_fail(rows, columns, unit, message):
     with pytest.raises(LayoutError, match=message):
-        passives.cmim_array(kit.new_layout(), rows, columns, unit)
+        passives.cmim_array(devices.new_layout(), rows, columns, unit)
 
 
 def test_array_plate_at_its_limit():
     # the plate is 11.45 um wider than the array
-    passives.cmim_array(kit.new_layout(), 1, 1, 14.5)
+    passives.cmim_array(devices.new_layout(), 1, 1, 14.5)
     with pytest.raises(LayoutError, match="ground plate"):
-        passives.cmim_array(kit.new_layout(), 1, 1, 14.6)
+        passives.cmim_array(devices.new_layout(), 1, 1, 14.6)
 
 
 def test_committed_schematics_are_current():

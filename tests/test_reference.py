@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from runtap import analysis, reference, spice
+from runtap.analysis import fir, reference
+from runtap.models import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "reference"
@@ -70,7 +71,7 @@ def test_largest_difference_picks_the_worst_in_either_order():
 
 @pytest.mark.parametrize("hand, values", [(1.0, []), (0.0, [1.0]), (float("nan"), [1.0])])
 def test_no_reference_fails(hand, values):
-    with pytest.raises(analysis.AnalysisError):
+    with pytest.raises(fir.AnalysisError):
         reference.largest_difference(hand, values)
 
 
@@ -127,22 +128,22 @@ def test_noise_under_the_source_share_fails(tmp_path):
 def test_garbled_printed_figures_fail(tmp_path, text, message):
     path = tmp_path / "dissertation.toml"
     path.write_text(text)
-    with pytest.raises(analysis.AnalysisError, match=message):
+    with pytest.raises(fir.AnalysisError, match=message):
         reference.load_printed(path)
 
 
 def test_missing_printed_figures_fail(tmp_path):
-    with pytest.raises(analysis.AnalysisError, match="not found"):
+    with pytest.raises(fir.AnalysisError, match="not found"):
         reference.load_printed(tmp_path / "absent.toml")
 
 
 def test_combiner_needs_a_power_of_two():
-    with pytest.raises(analysis.AnalysisError, match="power of two"):
+    with pytest.raises(fir.AnalysisError, match="power of two"):
         reference.deck(reference.Case("three", "constant", reference.CONSTANT.wamp, 30.0, (50.0, 50.0), taps=3))
 
 
 def test_sections_must_join_every_tap():
-    with pytest.raises(analysis.AnalysisError, match="3 sections for 4 taps"):
+    with pytest.raises(fir.AnalysisError, match="3 sections for 4 taps"):
         reference.deck(reference.Case("short", "constant", reference.CONSTANT.wamp, 30.0, (50.0, 50.0)))
 
 

@@ -1,7 +1,7 @@
 import pytest
 
-from runtap import report
-from runtap.report import ReportError
+from runtap.benches import report
+from runtap.benches.report import ReportError
 
 
 def run_folder(root, bench, point, text):

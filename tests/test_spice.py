@@ -1,6 +1,6 @@
 import pytest
 
-from runtap import spice
+from runtap.models import spice
 
 DECK = """spice test
 vsource in 0 dc 1

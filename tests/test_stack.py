@@ -1,6 +1,6 @@
 import pytest
 
-from runtap import stack
+from runtap.kit import stack
 
 
 def test_layers_come_from_the_kit():

@@ -2,7 +2,7 @@ from dataclasses import replace
 
 import pytest
 
-from runtap import netlist, tap_bias
+from runtap.cells import shared, tap_bias
 
 
 def cell_rows(text):
@@ -21,7 +21,7 @@ def value(row, key):
 
 def test_header_and_ports():
     rows = tap_bias.schematic().splitlines()
-    assert rows[:2] == ["* tap_bias", netlist.NOTICE]
+    assert rows[:2] == ["* tap_bias", shared.NOTICE]
     assert rows[2] == (".subckt tap_bias vcc bias1 bias2 tsink1 tsink2 tsink3 tsink4 "
                        "trim1 trim2 trim3 trim4 gnd")
 

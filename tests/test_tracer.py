@@ -3,9 +3,11 @@ import math
 import klayout.db as db
 import pytest
 
-from runtap import draw, gallery, kit, lines, readback, tracer, wilkinson
-from runtap.lines import LayoutError, Port
-from runtap.tracer import Trace, TraceError
+from runtap.cells import gallery, lines, wilkinson
+from runtap.checks import readback, tracer
+from runtap.kit import devices, draw
+from runtap.cells.lines import LayoutError, Port
+from runtap.checks.tracer import Trace, TraceError
 
 GRID = draw.GRID_UM
 
@@ -13,7 +15,7 @@ GRID = draw.GRID_UM
 @pytest.fixture(scope="module")
 def drawn():
     """every gallery part with TopMetal2 paths, drawn alone in a layout that the fixture keeps"""
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     parts = [line.primitive(layout) for line in gallery.LINES]
     parts += [wilkinson.wilkinson(layout, 50.0, frequency) for frequency in (140e9, 105e9)]
     return layout, parts
@@ -26,7 +28,7 @@ def parts(drawn):
 
 @pytest.fixture(scope="module")
 def written_gallery(tmp_path_factory):
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     gallery.gallery(layout)
     path = tmp_path_factory.mktemp("gallery") / "gallery.gds"
     layout.write(str(path))
@@ -92,7 +94,7 @@ def test_straights_of_an_l_by_hand():
 def test_microstrip_model_takes_the_read_length(monkeypatch):
     longer = Trace(((0.0, 0.0), (300.0 + GRID, 0.0)), 6.38)
     monkeypatch.setattr(tracer, "read_back", lambda cell: [longer])
-    primitive = lines.microstrip(kit.new_layout(), 6.38, 300.0)
+    primitive = lines.microstrip(devices.new_layout(), 6.38, 300.0)
     assert "6.380 um x 300.005 um" in primitive.spice
 
 
@@ -101,7 +103,7 @@ def test_meander_model_takes_the_read_lead(monkeypatch):
     points = list(plan.spine())
     points[-1] = (points[-1][0] + GRID, 0.0)
     monkeypatch.setattr(tracer, "read_back", lambda cell: [Trace(tuple(points), 6.38)])
-    primitive = lines.meander(kit.new_layout(), 6.38, 1600.0, 341.0, 4)
+    primitive = lines.meander(devices.new_layout(), 6.38, 1600.0, 341.0, 4)
     last = primitive.spice.split(".subckt ")[len(plan.spine()) - 1]
     assert last.startswith("meander_w6p38_l1600_s341_n4_s8 ")
     assert "6.380 um x 97.305 um" in last
@@ -121,12 +123,12 @@ def shifted_lower_arm(monkeypatch, offset):
 def test_a_moved_wilkinson_arm_is_refused(monkeypatch):
     shifted_lower_arm(monkeypatch, 2 * GRID)
     with pytest.raises(LayoutError, match="read geometry differs from the plan by 0.010 um"):
-        wilkinson.wilkinson(kit.new_layout(), 50.0, 140e9)
+        wilkinson.wilkinson(devices.new_layout(), 50.0, 140e9)
 
 
 def test_a_wilkinson_arm_one_grid_step_off_is_taken_as_read(monkeypatch):
     shifted_lower_arm(monkeypatch, GRID)
-    part = wilkinson.wilkinson(kit.new_layout(), 50.0, 140e9)
+    part = wilkinson.wilkinson(devices.new_layout(), 50.0, 140e9)
     assert part.traces[2].points[0][1] == pytest.approx(-GRID)
 
 
@@ -174,7 +176,7 @@ def test_port_off_an_end_or_of_another_width_is_refused():
 
 
 def test_extended_path_ends_are_refused():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     cell = layout.create_cell("extended")
     path = db.DPath([db.DPoint(0, 0), db.DPoint(10, 0)], 2.0, 1.0, 1.0)
     cell.shapes(draw.index(layout, "TopMetal2.drawing")).insert(path)
@@ -192,5 +194,5 @@ def test_missing_and_garbled_gds_fail(tmp_path):
 
 
 def test_a_cell_without_topmetal2_reads_no_path():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     assert tracer.read_back(layout.create_cell("empty")) == []

@@ -3,7 +3,9 @@ import math
 
 import pytest
 
-from runtap import chain, design, line_model, passives, wamp
+from runtap import design
+from runtap.cells import chain, passives, wamp
+from runtap.models import line_model
 
 
 def test_mim_side_inverts_the_kit_capacitance():

@@ -3,8 +3,9 @@ import dataclasses
 import numpy as np
 import pytest
 
-from runtap import design, weights
-from runtap.weights import WeightError
+from runtap import design
+from runtap.benches import weights
+from runtap.benches.weights import WeightError
 
 
 def test_step_cancels_the_residual_with_the_least_change():

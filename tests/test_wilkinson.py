@@ -3,8 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from runtap import kit, passive_proofs, passives, spice, wilkinson
-from runtap.lines import LayoutError
+from runtap.benches import passive_proofs
+from runtap.cells import passives, wilkinson
+from runtap.kit import devices
+from runtap.models import spice
+from runtap.cells.lines import LayoutError
 
 
 def test_plan_widths_and_spacing():
@@ -39,7 +42,7 @@ def test_impossible_dividers_fail(impedance, frequency, message):
 
 
 def test_divider_ports_and_resistor():
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     divider = wilkinson.wilkinson(layout, 50.0, 140e9, name="divider")
     p2, p3 = divider.port("p2"), divider.port("p3")
     assert p2.x == p3.x and p2.y == -p3.y > 0
@@ -113,7 +116,7 @@ def test_proof_runs(tmp_path):
     assert all(item.passed for item in dividers)
 
     # closed form: the units behind the stacks' inductance, three stacks a side
-    layout = kit.new_layout()
+    layout = devices.new_layout()
     inductance = sum(passives.rf_stack(layout, bottom)[1].inductance for bottom in ("TopMetal1", "Metal5")) / 3
     nominal = 4 * passives.mim_capacitance(5.0)
     for frequency, capacitance in arrays.items():

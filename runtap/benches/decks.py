@@ -1,0 +1,207 @@
+import sys
+from pathlib import Path
+
+from runtap import design
+from runtap.cells import chain
+
+NOTICE = "* written by runtap.benches from runtap.design; edit those, not this file"
+# 105, 135, 140 and 145 GHz are points of the sweep, and the low sweep covers the supply lead's
+# resonance; the last 0 keeps sp from computing noise, which is ten times slower with the bias's MOS
+SWEEP = "sp lin 600 0.5G 300G 0"
+LOW_SWEEP = "sp dec 10 100meg 1G 0"
+
+def lead(source="{vdd}"):
+    """the supply lead of every bench, 1 nH and 0.5 ohm, and its bare variant after alterparam lead = 0"""
+    return [".param lead=1", f"vsupply supply 0 {source}", "rlead supply lead_end {lead ? 0.5 : 1u}",
+            "llead lead_end vcc {lead ? 1n : 1f}"]
+
+
+def rail_lines(parameters):
+    return ["* estimated vcc routing to the amplifiers", chain.rail("chain_rail_feed", chain.RAIL_FEED_UM),
+            chain.rail("chain_rail", chain.RAIL_PITCH_UM),
+            "xrail_feed vcc rail1 0 chain_rail_feed",
+            *[f"xrail{tap} rail{tap} rail{tap + 1} 0 chain_rail" for tap in range(1, parameters.taps)]]
+
+
+def amplifier_lines(parameters):
+    numbers = range(1, parameters.taps + 1)
+    return ["xdut " + " ".join([f"tap{tap}" for tap in numbers] + [f"out{tap}" for tap in numbers]
+                               + [f"rail{tap}" for tap in numbers] + [f"sense{tap}" for tap in numbers]) + " 0 wamp",
+            "* trims at their nominal setting; the output amplifier's bias sinks feed from vcc",
+            "xbias vcc vcc vcc " + " ".join(f"sense{tap}" for tap in numbers) + " "
+            + " ".join(f"trim{tap}" for tap in numbers) + " 0 tap_bias"]
+
+
+def port_lines(parameters, driven):
+    """the driven tap and its output as the two ports; the other taps and outputs at their loads"""
+    lines = ["* taps at their line loads, outputs at the combiner's 50 ohm"]
+    for tap in range(1, parameters.taps + 1):
+        load = f"{parameters.load_ohm(tap - 1):.6g}"
+        if tap == driven:
+            lines += [f"vport1 tap{tap} 0 dc 0 ac 1 portnum 1 z0 {load}",
+                      f"vport2 out{tap} 0 dc 0 ac 0 portnum 2 z0 50"]
+        else:
+            lines += [f"rtap{tap} tap{tap} 0 {load}", f"rout{tap} out{tap} 0 50"]
+    return lines
+
+
+def wamp_sp(parameters, tap):
+    """one weighting amplifier as a two-port; ngspice's sp takes about twenty times longer with
+    eight ports than with two, so each tap has its own deck"""
+    lines = [f"wamp_sp_tap{tap}: weighting amplifier {tap} as a two-port from its tap to its combiner port",
+             NOTICE, *lead(), *rail_lines(parameters), *amplifier_lines(parameters), *port_lines(parameters, tap),
+             ".control"]
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        for sweep, suffix in ((SWEEP, ""), (LOW_SWEEP, "_low")):
+            lines += [sweep, f"wrdata s_{variant}{suffix}.txt s_1_1 s_1_2 s_2_1 s_2_2"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _collector(tap, units):
+    return " + ".join(f"@q.xdut.xwamp{tap}.xq{unit}.qnpn13g2[ic]" for unit in range(1, units + 1))
+
+
+def wamp_area(parameters=design.WEIGHTING):
+    """each amplifier with its first unit's area moved by +10% and -10% through the instance's own
+    area parameter, the one that the kit's mismatch library draws; the transfer from each tap's
+    source to its output, whose ratio to the nominal run equals that of S21, and the weight, the
+    transfer from the tap to the output"""
+    taps = parameters.taps
+    lines = ["wamp_area: one unit's area moved by 10% in each weighting amplifier, op and ac at 105 and 140 GHz",
+             NOTICE, *lead(), *rail_lines(parameters), *amplifier_lines(parameters),
+             "* every tap driven through its line load, outputs at the combiner's 50 ohm"]
+    for tap in range(1, taps + 1):
+        lines += [f"vsource{tap} source{tap} 0 dc 0 ac 1",
+                  f"rtap{tap} source{tap} tap{tap} {parameters.load_ohm(tap - 1):.6g}",
+                  f"rout{tap} out{tap} 0 50"]
+    lines.append(".control")
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        for tap in range(1, taps + 1):
+            device = f"@q.xdut.xwamp{tap}.xq1.qnpn13g2[area]"
+            for state, area in (("nominal", 1.0), ("plus", 1.1), ("minus", 0.9)):
+                lines += [f"alter {device} = {area}", "op",
+                          f"let current = {_collector(tap, parameters.units[tap - 1])}",
+                          f'set current_{state} = "$&current"',
+                          "ac lin 36 105G 140G",
+                          f"wrdata area{tap}_{state}_{variant}.txt v(out{tap})",
+                          f"let weight = v(out{tap}) / v(tap{tap})",
+                          f"wrdata weight{tap}_{state}_{variant}.txt weight"]
+            lines.append(f"alter {device} = 1.0")
+            lines += ["let current_ma = 1000 * $current_nominal",
+                      f"echo tap{tap}_current_ma_{variant} = $&current_ma"]
+            for state in ("plus", "minus"):
+                lines += [f"let current_pct = 100 * ($current_{state} / $current_nominal - 1)",
+                          f"echo tap{tap}_{state}_current_pct_{variant} = $&current_pct"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _filter(title, body, source="{vdd}"):
+    return [title, NOTICE, *lead(source), *body, *chain.composition()]
+
+
+def chain_sp(parameters=design.WEIGHTING):
+    lines = _filter("chain_sp: S-parameters of the schematic filter, with and without the supply lead",
+                    ["* ports; trims open, at their nominal setting",
+                     "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"])
+    lines += [".control", "op", "let icc_ma = -1000 * i(vsupply)", "print icc_ma"]
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        for sweep, suffix in ((SWEEP, ""), (LOW_SWEEP, "_low")):
+            lines += [sweep, f"wrdata s_{variant}{suffix}.txt s_1_1 s_1_2 s_2_1 s_2_2"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def chain_mc(parameters=design.WEIGHTING):
+    lines = _filter("chain_mc: image rejection of the schematic filter in one mismatch sample, trims nominal",
+                    ["vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"])
+    lines += ["* 105 and 140 GHz are the sweep's ends; a tap's weight is the transfer from its tap to its",
+              "* combiner port", ".control",
+              "sp lin 36 105G 140G 0", "let rejection = db(s_2_1[35]) - db(s_2_1[0])",
+              'set lead_value = "$&rejection"', "ac lin 36 105G 140G"]
+    for tap in range(1, parameters.taps + 1):
+        lines += [f"let weight = v(out{tap})[0] / v(tap{tap})[0]",
+                  "let weight_db = db(weight)", "let weight_deg = 180 / pi * cph(weight)",
+                  f"echo weight{tap}_db = $&weight_db", f"echo weight{tap}_deg = $&weight_deg"]
+    lines += ["alterparam lead = 0", "reset",
+              "sp lin 36 105G 140G 0", "let rejection_bare_db = db(s_2_1[35]) - db(s_2_1[0])",
+              "let rejection_lead_db = $lead_value", "let rejection_db = rejection_bare_db",
+              "if rejection_lead_db < rejection_bare_db", "  let rejection_db = rejection_lead_db", "end",
+              "echo rejection_lead_db = $&rejection_lead_db", "echo rejection_bare_db = $&rejection_bare_db",
+              "echo rejection_db = $&rejection_db", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_noise(parameters=design.WEIGHTING):
+    lines = _filter("chain_noise: noise figure of the schematic filter at 140 GHz from a 50 ohm source, "
+                    "with and without the supply lead",
+                    ["vin source 0 dc 0 ac 1", "rsource source rf_in 50",
+                     "* the load is the next stage, so its noise is left out",
+                     "rload rf_out 0 50 noisy=0"])
+    lines += ["* the source resistor runs at the bench's 27 C; the noise figure refers to 290 K",
+              ".control"]
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        lines += ["noise v(rf_out) vin lin 1 140G 140G",
+                  "let added = inoise_spectrum^2 - 4 * 1.380649e-23 * 300.15 * 50",
+                  "let figure = 10 * log10(1 + added / (4 * 1.380649e-23 * 290 * 50))",
+                  f'set {variant}_value = "$&figure"']
+    lines += ["let nf_lead_db = $lead_value", "let nf_bare_db = $bare_value", "let nf_db = nf_bare_db",
+              "if nf_lead_db > nf_bare_db", "  let nf_db = nf_lead_db", "end",
+              "echo nf_lead_db = $&nf_lead_db", "echo nf_bare_db = $&nf_bare_db", "echo nf_db = $&nf_db", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def bias_startup(parameters=design.WEIGHTING):
+    lines = _filter("bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and "
+                    "without the supply lead",
+                    ["rsource rf_in 0 50", "rload rf_out 0 50"], source="pwl(0 0 1u {vdd})")
+    lines.append(".control")
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        lines += ["tran 5n 20u", "let icc = -i(vsupply)", f"wrdata startup_{variant}.txt icc"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_op(parameters=design.WEIGHTING):
+    """supply current with every branch, and each weighting amplifier's collector current"""
+    lines = _filter("chain_op: operating point of the schematic filter, with and without the supply lead",
+                    ["rsource rf_in 0 50", "rload rf_out 0 50"])
+    lines.append(".control")
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        lines += ["op", "let icc = -1000 * i(vsupply)", f'set icc_{variant} = "$&icc"']
+        for tap in range(1, parameters.taps + 1):
+            units = " + ".join(f"@q.xwamp.xwamp{tap}.xq{unit}.qnpn13g2[ic]"
+                               for unit in range(1, parameters.units[tap - 1] + 1))
+            lines += [f"let current = 1000 * ({units})", f"echo tap{tap}_ic_ma_{variant} = $&current"]
+        lines.append(f"echo icc_ma_{variant} = $icc_{variant}")
+    lines += ["let icc_ma = $icc_lead", "if $icc_bare > $icc_lead", "  let icc_ma = $icc_bare", "end",
+              "echo icc_ma = $&icc_ma", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+GENERATED = {"wamp_area": wamp_area, "chain_sp": chain_sp, "chain_mc": chain_mc, "chain_noise": chain_noise,
+             "chain_op": chain_op, "bias_startup": bias_startup}
+
+
+def write(folder, parameters=design.WEIGHTING):
+    folder = Path(folder)
+    for tap in range(1, parameters.taps + 1):
+        (folder / f"wamp_sp_tap{tap}.sp").write_text(wamp_sp(parameters, tap))
+    for name, generate in GENERATED.items():
+        (folder / f"{name}.sp").write_text(generate(parameters))
+
+
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else "benches")

@@ -1,0 +1,232 @@
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from runtap import design
+from runtap.cells import passives, wamp
+from runtap.kit import rst
+
+CORNERS = ("typical", "slow", "fast")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+LIMIT_DB = 30.0
+# at 27 C
+THERMAL_VOLTAGE = 0.025865
+FORMS_DECK = Path(__file__).resolve().parents[2] / "benches" / "wamp_forms.sp"
+
+
+class ReportError(ValueError):
+    pass
+
+
+def figures(folder):
+    """every 'name = value' line of a run's ngspice log and its post script's log"""
+    folder = Path(folder)
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise ReportError(f"{folder}: no run.log")
+    found = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match is None:
+                continue
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
+def pick(table, name, where):
+    if name not in table:
+        raise ReportError(f"{where}: no figure {name}")
+    if not math.isfinite(table[name]):
+        raise ReportError(f"{where}: {name} is {table[name]}")
+    return table[name]
+
+
+class Runs:
+    """figures of signoff sim's runs under build/signoff"""
+
+    def __init__(self, root):
+        self.root = Path(root)
+
+    def folder(self, bench, point):
+        return self.root / f"fir4.sim.{bench}" / "spec" / bench / point
+
+    def get(self, bench, point, name):
+        return pick(figures(self.folder(bench, point)), name, f"{bench} at {point}")
+
+    def samples(self, bench, name, count, corner="typical"):
+        values = []
+        for sample in range(1, count + 1):
+            values.append(self.get(bench, f"{corner}_sample_{sample}", name))
+        return values
+
+
+def _row(cells):
+    return [f"{cell:.2f}" if isinstance(cell, float) else str(cell) for cell in cells]
+
+
+FILTER_FIGURES = (("gain at 140 GHz (dB)", "chain_sp", "gain_db"),
+                  ("rejection at 105 GHz (dB)", "chain_sp", "rejection_db"),
+                  ("worst S11, 135 to 145 GHz (dB)", "chain_sp", "s11_worst_db"),
+                  ("worst S22, 135 to 145 GHz (dB)", "chain_sp", "s22_worst_db"),
+                  ("3 dB bandwidth (GHz)", "chain_sp", "bw3db_ghz"),
+                  ("noise figure at 140 GHz (dB)", "chain_noise", "nf_db"),
+                  ("supply current (mA)", "chain_op", "icc_ma"),
+                  ("least mu of the filter, 1 to 300 GHz", "chain_sp", "mu_min"),
+                  ("least mu of the filter, 0.1 to 300 GHz", "chain_sp", "mu_min_low"),
+                  ("settling after the vcc ramp (us)", "bias_startup", "settle_us"))
+
+
+def filter_table(runs, corner):
+    rows = [_row([label, runs.get(bench, corner, name), bench]) for label, bench, name in FILTER_FIGURES]
+    least = min(runs.get(f"wamp_sp_tap{tap}", corner, "mu_min") for tap in range(1, 5))
+    rows.append(_row(["least mu of the weighting amplifiers, 1 to 300 GHz", least, "wamp_sp_tap1 to 4"]))
+    return _table(["figure", corner, "run"], rows)
+
+
+def _table(header, rows):
+    return rst.list_table(header, rows) + "\n"
+
+
+def amplifier_table(runs, parameters=design.WEIGHTING):
+    header = ["tap", "units", "corner", "Ic (mA)", "S21 140 GHz (dB)", "S21 105 GHz (dB)", "phase 105 GHz (deg)",
+              "worst S11 (dB)", "least mu"]
+    rows = []
+    for tap in range(1, parameters.taps + 1):
+        for corner in CORNERS:
+            bench = f"wamp_sp_tap{tap}"
+            rows.append(_row([tap, parameters.units[tap - 1], corner,
+                              runs.get("chain_op", corner, f"tap{tap}_ic_ma_lead"),
+                              runs.get(bench, corner, "gain_db"), runs.get(bench, corner, "image_gain_db_lead"),
+                              runs.get(bench, corner, "image_phase_deg_lead"),
+                              runs.get(bench, corner, "s11_worst_db"), runs.get(bench, corner, "mu_min")]))
+    return _table(header, rows)
+
+
+def area_table(runs, parameters=design.WEIGHTING):
+    header = ["tap", "units", "Ic (mA)", "Ic +10% (%)", "Ic -10% (%)", "S21 105 GHz +10% (dB)",
+              "phase 105 GHz +10% (deg)", "S21 140 GHz +10% (dB)", "phase 140 GHz +10% (deg)"]
+    rows = []
+    for tap in range(1, parameters.taps + 1):
+        get = lambda name: runs.get("wamp_area", "typical", name)
+        rows.append(_row([tap, parameters.units[tap - 1], get(f"tap{tap}_current_ma_lead"),
+                          get(f"tap{tap}_plus_current_pct_lead"), get(f"tap{tap}_minus_current_pct_lead"),
+                          get(f"tap{tap}_plus_image_db"), get(f"tap{tap}_plus_image_deg"),
+                          get(f"tap{tap}_plus_signal_db"), get(f"tap{tap}_plus_signal_deg")]))
+    return _table(header, rows)
+
+
+def form_a_sense_ohm(deck=FORMS_DECK):
+    """the sense rppd of form A in the forms study, by the kit model's sheet and head resistance"""
+    text = Path(deck).read_text()
+    block = text.split(".subckt wamp_form_a ")[1].split(".ends")[0]
+    match = re.search(r"^xrsense vcc sense gnd rppd w=([\d.]+)u l=([\d.]+)u", block, re.M)
+    if match is None:
+        raise ReportError(f"{deck}: no sense rppd in wamp_form_a")
+    return passives.rppd_ohms(float(match[1]), float(match[2]))
+
+
+def closed_form_rows(runs):
+    """form A's current change for one of four units moved by 10%: VT ln(1 + 0.1/4) over the collector
+    current's drop on the sense resistor, and the same with the unit's measured VBE shift"""
+    ideal = THERMAL_VOLTAGE * math.log(1 + 0.1 / 4)
+    ratio = runs.get("unit_vbe", "typical", "ratio")
+    rows = []
+    for label, scale in (("form A in closed form, ideal VBE shift (%)", 1.0),
+                         ("form A in closed form, VBE shift of unit_vbe (%)", ratio)):
+        values = [100 * ideal * scale / (runs.get("wamp_forms", corner, "a_ic_ma") * 1e-3 * form_a_sense_ohm())
+                  for corner in CORNERS]
+        rows.append(_row([label, *values, "n/a", "n/a", "n/a"]))
+    return rows
+
+
+MONTE_CARLO = {"typical": "chain_mc", "slow": "chain_mc_slow", "fast": "chain_mc_fast"}
+
+
+def mc_summary(runs, count, corner="typical"):
+    values = runs.samples(MONTE_CARLO[corner], "rejection_db", count, corner)
+    return {"worst": min(values), "held": sum(value >= LIMIT_DB for value in values), "count": count,
+            "median": statistics.median(values), "values": values}
+
+
+def weight_spread_table(runs, count, parameters=design.WEIGHTING):
+    """each tap's weight spread at 105 GHz in the kit's Monte Carlo against the model from one unit's
+    area sensitivity, n independent units of 10% sigma each"""
+    header = ["tap", "units", "sigma (dB), Monte Carlo", "sigma (dB), area model", "sigma (deg), Monte Carlo",
+              "sigma (deg), area model"]
+    rows = []
+    for tap in range(1, parameters.taps + 1):
+        units = parameters.units[tap - 1]
+        magnitude = runs.samples("chain_mc", f"weight{tap}_db", count)
+        phase = runs.samples("chain_mc", f"weight{tap}_deg", count)
+        get = lambda name: runs.get("wamp_area", "typical", name)
+        model_db = abs(get(f"tap{tap}_plus_weight_image_db") - get(f"tap{tap}_minus_weight_image_db")) / 2 \
+            * math.sqrt(units)
+        model_deg = abs(get(f"tap{tap}_plus_weight_image_deg") - get(f"tap{tap}_minus_weight_image_deg")) / 2 \
+            * math.sqrt(units)
+        rows.append(_row([tap, units, statistics.stdev(magnitude), model_db, statistics.stdev(phase), model_deg]))
+    return _table(header, rows)
+
+
+def forms_table(runs):
+    """the two feedback forms for one tap of four units, at each corner"""
+    header = ["figure", *[f"{form}, {corner}" for form in ("A", "B") for corner in CORNERS]]
+    rows = []
+    for label, bench, name in (("tap current (mA)", "wamp_forms", "ic_ma"),
+                               ("VCE (V)", "wamp_forms", "vce"),
+                               ("supply current of the form (mA)", "wamp_forms", "icc_ma"),
+                               ("Gmax at 140 GHz (dB)", "wamp_forms", "gmax_db"),
+                               ("one unit's area +10% (%)", "wamp_forms", "area_up_pct"),
+                               ("one unit's area -10% (%)", "wamp_forms", "area_down_pct"),
+                               ("vcc +5% (%)", "wamp_forms", "vdd_up_pct"),
+                               ("vcc -5% (%)", "wamp_forms", "vdd_down_pct"),
+                               ("loop phase margin (deg)", "wamp_forms", "pm_deg"),
+                               ("peak tap current in the ramp (mA)", "wamp_forms_startup", "peak_ma"),
+                               ("settling from the ramp's start (us)", "wamp_forms_startup", "settle_us")):
+        rows.append(_row([label, *[runs.get(bench, corner, f"{form}_{name}") for form in ("a", "b")
+                                   for corner in CORNERS]]))
+    rows[5:5] = closed_form_rows(runs)
+    return _table(header, rows)
+
+
+def out_amp_table(runs):
+    header = ["figure", *CORNERS, "run"]
+    rows = []
+    for label, bench, name in (("gain at 140 GHz (dB)", "out_amp_sp", "gain_db"),
+                               ("S21 at 105 GHz (dB)", "out_amp_sp", "s21_105_db"),
+                               ("worst S11, 135 to 145 GHz (dB)", "out_amp_sp", "s11_worst_db"),
+                               ("worst S22, 135 to 145 GHz (dB)", "out_amp_sp", "s22_worst_db"),
+                               ("3 dB bandwidth (GHz)", "out_amp_sp", "bw3db_ghz"),
+                               ("least mu, 1 to 300 GHz", "out_amp_sp", "mu_min"),
+                               ("supply current (mA)", "out_amp_op", "icc_ma")):
+        rows.append(_row([label, *[runs.get(bench, corner, name) for corner in CORNERS], bench]))
+    return _table(header, rows)
+
+
+def main(arguments):
+    root = Path(arguments[0] if arguments else "build/signoff")
+    output = Path(arguments[1] if len(arguments) > 1 else "doc/wamp_tables.rst")
+    runs = Runs(root)
+    parts = [".. generated by runtap.report from signoff sim's runs; edit that, not this file", "",
+             "Feedback forms", "--------------", "", forms_table(runs),
+             "Output amplifier", "----------------", "", out_amp_table(runs),
+             "Filter", "------", "", *[filter_table(runs, corner) for corner in CORNERS],
+             "Weighting amplifiers", "--------------------", "", amplifier_table(runs),
+             "Area of one unit", "----------------", "", area_table(runs)]
+    count = int(arguments[2]) if len(arguments) > 2 else 40
+    summaries = {corner: mc_summary(runs, count, corner) for corner in CORNERS}
+    parts += ["Monte Carlo", "-----------", "",
+              _table(["corner", "samples", "at 30 dB or more", "worst (dB)", "median (dB)", "run"],
+                     [_row([corner, item["count"], item["held"], item["worst"], item["median"], MONTE_CARLO[corner]])
+                      for corner, item in summaries.items()]),
+              "Weight spread", "-------------", "", weight_spread_table(runs, count)]
+    output.write_text("\n".join(parts))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

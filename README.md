@@ -22,9 +22,23 @@ The cells below exist on schematic only (cells/), and the filter's benches join 
 | tap_bias | the rppd master current and the sg13_lv_nmos mirrors to the output amplifier and the trims | doc/wamp.rst |
 | chain_lines | the transformer, delay sections, vcc rail and Wilkinson tree as line ladders | doc/wamp.rst |
 
-The line primitives `microstrip` and `meander` (`runtap.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, its comparisons with ngspice, a quasi-static solve and scikit-rf, and the delay budget of a delay section (`runtap.delay_budget`). The lumped primitives `cmim_array` and `rppd_termination` (`runtap.passives`) and the combiner `wilkinson` (`runtap.wilkinson`) write their schematics and their models beside the layout, and doc/passives.rst compares the models with a hand calculation and with extraction.
+The line primitives `microstrip` and `meander` (`runtap.cells.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.models.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, its comparisons with ngspice, a quasi-static solve and scikit-rf, and the delay budget of a delay section (`runtap.benches.delay_budget`). The lumped primitives `cmim_array` and `rppd_termination` (`runtap.cells.passives`) and the combiner `wilkinson` (`runtap.cells.wilkinson`) write their schematics and their models beside the layout, and doc/passives.rst compares the models with a hand calculation and with extraction.
 
-The filter's hand analysis after the reference dissertation (response, delay line and tap noise model) is in `runtap.analysis`, and doc/hand_analysis.rst compares it with the dissertation's reference case and with ngspice. doc/distributed_amplifier.rst recomputes the distributed-amplifier worked example and compares it with an ideal ngspice artificial line.
+The filter's hand analysis after the reference dissertation (response, delay line and tap noise model) is in `runtap.analysis.fir`, and doc/hand_analysis.rst compares it with the dissertation's reference case and with ngspice. doc/distributed_amplifier.rst recomputes the distributed-amplifier worked example and compares it with an ideal ngspice artificial line.
+
+## Packages
+
+`runtap` is split by role. A package imports only from itself and from the packages above it in the table, and `tests/test_layers.py` fails on an import that goes up or round in a circle.
+
+| package | role | modules |
+|---|---|---|
+| `runtap.design` | the design's parameters, read by every role | `design` |
+| `runtap.kit` | kit data and drawing helpers | `stack` (layers and ITF), `devices` (the kit's PCells), `draw`, `rst` |
+| `runtap.models` | line model, SPICE writing and running | `line_model`, `spice` |
+| `runtap.checks` | read-back and checks of drawn layouts | `readback`, `tracer`, `mesh`, `rings`, `emitter_return` |
+| `runtap.cells` | each cell draws its layout and writes its subcircuit | `npn`, `lines`, `passives`, `wilkinson`, `gallery`, `tap_row`, `wamp`, `out_amp`, `tap_bias`, `chain`, `shared`, `netlist`, `build` |
+| `runtap.analysis` | hand analysis, reference case, distributed amplifier | `fir`, `reference`, `distributed` |
+| `runtap.benches` | deck writers, figures, report, weights, model proofs, delay budget | `decks`, `figures`, `report`, `weights`, `line_proofs`, `passive_proofs`, `delay_budget`, `row_return` |
 
 ## Use
 
