@@ -1,5 +1,5 @@
 bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and without the supply lead
-* written by runtap.benches from runtap.design; edit those, not this file
+* written by runtap.benches.decks from runtap.design; edit those, not this file
 .param lead=1
 vsupply supply 0 pwl(0 0 1u {vdd})
 rlead supply lead_end {lead ? 0.5 : 1u}

@@ -1,5 +1,5 @@
 chain_noise: noise figure of the schematic filter at 140 GHz from a 50 ohm source, with and without the supply lead
-* written by runtap.benches from runtap.design; edit those, not this file
+* written by runtap.benches.decks from runtap.design; edit those, not this file
 .param lead=1
 vsupply supply 0 {vdd}
 rlead supply lead_end {lead ? 0.5 : 1u}

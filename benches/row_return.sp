@@ -1,5 +1,5 @@
 row_return: collector currents of the tap row with its emitter return measured from the layout
-* written by runtap.emitter_return from build/gds/tap_row.gds and runtap.design; edit those, not this file
+* written by runtap.benches.row_return from build/gds/tap_row.gds and runtap.design; edit those, not this file
 * copies: plain has the emitters on ground, series a resistor each (its return with the others open),
 * pin the reduced mesh to the gnd pin, metal1 the reduced mesh to the Metal1 under that pin
 vsupply vcc 0 {vdd}

@@ -1,5 +1,5 @@
 wamp_sp_tap3: weighting amplifier 3 as a two-port from its tap to its combiner port
-* written by runtap.benches from runtap.design; edit those, not this file
+* written by runtap.benches.decks from runtap.design; edit those, not this file
 .param lead=1
 vsupply supply 0 {vdd}
 rlead supply lead_end {lead ? 0.5 : 1u}
@@ -8,7 +8,7 @@ llead lead_end vcc {lead ? 1n : 1f}
 .subckt chain_rail_feed a b g
 * 20.000 um x 500.000 um, 28 sections; R, L, G and C fitted within 1.34, 0.08, 5.69, 0.22 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 4.201488e-02
 l0a 0a_m 0a_s 1.628112e-12
 r0as 0a_s c0 6.905874e-02
@@ -322,7 +322,7 @@ c27g c27_g g 4.672389e-17
 .subckt chain_rail a b g
 * 20.000 um x 300.000 um, 17 sections; R, L, G and C fitted within 1.34, 0.08, 5.69, 0.22 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 4.152059e-02
 l0a 0a_m 0a_s 1.608958e-12
 r0as 0a_s c0 6.824628e-02

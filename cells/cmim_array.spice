@@ -1,5 +1,5 @@
 * cmim_array
-* written by runtap.netlist from runtap.passives; edit that, not this file
+* written by runtap.cells.netlist from runtap.cells.passives; edit that, not this file
 .subckt cmim_array a b gnd
 xc1 a b cap_cmim w=5u l=5u
 xc2 a b cap_cmim w=5u l=5u

@@ -1,5 +1,5 @@
 * gallery
-* written by runtap.netlist from runtap.gallery; edit that, not this file
+* written by runtap.cells.netlist from runtap.cells.gallery; edit that, not this file
 .subckt cmim_r2_c2_u5 a b gnd
 xc1 a b cap_cmim w=5u l=5u
 xc2 a b cap_cmim w=5u l=5u

@@ -1,9 +1,9 @@
 * out_amp
-* written by runtap.netlist from runtap.design; edit those, not this file
+* written by runtap.cells.netlist from runtap.design; edit those, not this file
 .subckt out_amp_base1 a b g
 * 11.632 um x 102.500 um, 6 sections; R, L, G and C fitted within 0.82, 0.08, 5.65, 0.16 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 4.684711e-02
 l0a 0a_m 0a_s 2.962558e-12
 r0as 0a_s c0 8.455964e-02
@@ -74,7 +74,7 @@ c5g c5_g g 1.759470e-17
 .subckt out_amp_collector1 a b g
 * 11.012 um x 144.500 um, 8 sections; R, L, G and C fitted within 0.75, 0.08, 5.65, 0.16 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 5.068013e-02
 l0a 0a_m 0a_s 3.201882e-12
 r0as 0a_s c0 9.079425e-02
@@ -167,7 +167,7 @@ c7g c7_g g 1.816709e-17
 .subckt out_amp_base2 a b g
 * 3.840 um x 278.500 um, 14 sections; R, L, G and C fitted within 1.05, 0.08, 5.66, 0.18 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 8.379288e-02
 l0a 0a_m 0a_s 4.879607e-12
 r0as 0a_s c0 1.500575e-01
@@ -326,7 +326,7 @@ c13g c13_g g 1.442062e-17
 .subckt out_amp_collector2 a b g
 * 4.075 um x 126.000 um, 7 sections; R, L, G and C fitted within 1.02, 0.08, 5.66, 0.18 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 7.415414e-02
 l0a 0a_m 0a_s 4.353415e-12
 r0as 0a_s c0 1.323848e-01

@@ -1,5 +1,5 @@
 * tap_bias
-* written by runtap.netlist from runtap.design; edit those, not this file
+* written by runtap.cells.netlist from runtap.design; edit those, not this file
 .subckt tap_bias vcc bias1 bias2 tsink1 tsink2 tsink3 tsink4 trim1 trim2 trim3 trim4 gnd
 * master
 xrmaster vcc master gnd rppd w=1u l=57.725u b=0

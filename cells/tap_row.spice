@@ -1,5 +1,5 @@
 * tap_row
-* written by runtap.netlist from runtap.design; edit those, not this file
+* written by runtap.cells.netlist from runtap.design; edit those, not this file
 .subckt tap_row in1 in2 in3 in4 c1_1 c1_2 c1_3 c1_4 c2_1 c2_2 c2_3 c2_4 c3_1 c3_2 c3_3 c3_4 out1 out2 out3 out4 vb1 vb2 vb3_1 vb3_2 vb3_3 vb3_4 gnd
 xdummy_left1 gnd gnd gnd gnd npn13G2 Nx=1 le=0.9u we=0.07u
 xdummy_right1 gnd gnd gnd gnd npn13G2 Nx=1 le=0.9u we=0.07u

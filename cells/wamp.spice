@@ -1,9 +1,9 @@
 * wamp
-* written by runtap.netlist from runtap.design; edit those, not this file
+* written by runtap.cells.netlist from runtap.design; edit those, not this file
 .subckt wamp1_input_stub a b g
 * 4.010 um x 227.839 um, 12 sections; R, L, G and C fitted within 1.03, 0.08, 5.66, 0.18 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 7.868997e-02
 l0a 0a_m 0a_s 4.609791e-12
 r0as 0a_s c0 1.405994e-01
@@ -141,7 +141,7 @@ c11g c11_g g 1.389129e-17
 .subckt wamp1_output_stub a b g
 * 4.010 um x 229.999 um, 12 sections; R, L, G and C fitted within 1.03, 0.08, 5.66, 0.18 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 7.943607e-02
 l0a 0a_m 0a_s 4.653499e-12
 r0as 0a_s c0 1.419325e-01
@@ -309,7 +309,7 @@ xzero zero vcc gnd rppd w=0.5u l=3.86u b=0
 .subckt wamp2_input_stub a b g
 * 49.531 um x 177.239 um, 10 sections; R, L, G and C fitted within 2.78, 0.08, 5.63, 0.13 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 2.259211e-02
 l0a 0a_m 0a_s 1.363403e-12
 r0as 0a_s c0 2.827605e-01
@@ -425,7 +425,7 @@ c9g c9_g g 4.425208e-17
 .subckt wamp2_output_stub a b g
 * 49.531 um x 180.348 um, 10 sections; R, L, G and C fitted within 2.78, 0.08, 5.63, 0.13 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 2.298846e-02
 l0a 0a_m 0a_s 1.387323e-12
 r0as 0a_s c0 2.877212e-01
@@ -578,7 +578,7 @@ xzero zero vcc gnd rppd w=0.5u l=3.86u b=0
 .subckt wamp3_input_stub a b g
 * 49.531 um x 177.239 um, 10 sections; R, L, G and C fitted within 2.78, 0.08, 5.63, 0.13 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 2.259211e-02
 l0a 0a_m 0a_s 1.363403e-12
 r0as 0a_s c0 2.827605e-01
@@ -694,7 +694,7 @@ c9g c9_g g 4.425208e-17
 .subckt wamp3_output_stub a b g
 * 49.531 um x 180.348 um, 10 sections; R, L, G and C fitted within 2.78, 0.08, 5.63, 0.13 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 2.298846e-02
 l0a 0a_m 0a_s 1.387323e-12
 r0as 0a_s c0 2.877212e-01
@@ -848,7 +848,7 @@ xzero zero vcc gnd rppd w=0.5u l=3.86u b=0
 .subckt wamp4_input_stub a b g
 * 5.189 um x 183.561 um, 10 sections; R, L, G and C fitted within 0.89, 0.08, 5.66, 0.18 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 6.909468e-02
 l0a 0a_m 0a_s 4.173150e-12
 r0as 0a_s c0 1.219714e-01
@@ -964,7 +964,7 @@ c9g c9_g g 1.428183e-17
 .subckt wamp4_output_stub a b g
 * 5.189 um x 186.782 um, 10 sections; R, L, G and C fitted within 0.89, 0.08, 5.66, 0.18 % from 90 to 200 GHz
 * loss tangent 0.005: upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity of fused silica with planar on-wafer structures up to 325 GHz, abstract)
-* Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used.
+* Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 7.030686e-02
 l0a 0a_m 0a_s 4.246363e-12
 r0as 0a_s c0 1.241113e-01

@@ -1,4 +1,4 @@
-.. written by python -m runtap.reference; edit runtap/reference.py, not this file
+.. written by python -m runtap.analysis.reference; edit runtap/analysis/reference.py, not this file
 
 Loading factor
 ~~~~~~~~~~~~~~

@@ -1,4 +1,4 @@
-.. written by runtap.emitter_return from build/gds/tap_row.gds on a 0.25 um mesh; edit that, not this file
+.. written by runtap.benches.row_return from build/gds/tap_row.gds on a 0.25 um mesh; edit that, not this file
 
 .. list-table::
    :header-rows: 1

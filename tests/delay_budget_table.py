@@ -247,7 +247,7 @@ def main(folder, out):
         (delay_budget.Effect("line model against the solve", model_delay, model_delay, False),
          f"unmodelled; the solve's own change is {100 * solve_change:.2f}% in eps_eff"),
         (delay_budget.Effect("T-junction reference planes, two per section", *tees, False),
-         "in runtap.line_model, not in the schematic filter's line network yet"),
+         "in runtap.models.line_model, not in the schematic filter's line network yet"),
         (delay_budget.Effect("bends, four per two-leg section", *kjk, True), "modelled in the meander's ladder"),
         (delay_budget.Effect("bends, second published model against the first", gupta[0] - kjk[0],
                              gupta[1] - kjk[1], False), "unmodelled: the spread of two bend models"),

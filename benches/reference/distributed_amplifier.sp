@@ -1,6 +1,6 @@
 distributed_amplifier: two sections of an ideal source-degenerated transistor on constant-k gate and drain lines
 * after "Distributed amplifier with source degeneration, worked example (Problem 8 of a course problem set)"
-* element values follow from its givens in the same steps as runtap.distributed, not written by it
+* element values follow from its givens in the same steps as runtap.analysis.distributed, not written by it
 .param pi=3.141592653589793
 .param f_bragg=126e9 z0=50 f_t=200e9
 .param ratio={(2*f_bragg/f_t)*(2*f_bragg/f_t) - 1}

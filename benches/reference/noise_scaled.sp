@@ -1,5 +1,5 @@
 noise_scaled: Appendix B reference case, scaled-Z0 delay line, ideal elements
-* written by runtap.reference from its reference cases; edit those, not this file
+* written by runtap.analysis.reference from its reference cases; edit those, not this file
 .options temp=16.85 tnom=16.85
 
 * source and delay line

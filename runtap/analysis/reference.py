@@ -10,7 +10,7 @@ from runtap.analysis import fir
 from runtap.models import spice
 from runtap.kit.rst import list_table
 
-NOTICE = "* written by runtap.reference from its reference cases; edit those, not this file"
+NOTICE = "* written by runtap.analysis.reference from its reference cases; edit those, not this file"
 TOLERANCE = 0.10
 
 
@@ -261,7 +261,7 @@ def _complex(value):
 def report(printed_path, deck_folder, run_folder):
     """the reference tables of the hand analysis document, as reStructuredText"""
     printed = load_printed(printed_path)
-    out = [".. written by python -m runtap.reference; edit runtap/reference.py, not this file", ""]
+    out = [".. written by python -m runtap.analysis.reference; edit runtap/analysis/reference.py, not this file", ""]
 
     out += ["Loading factor", "~~~~~~~~~~~~~~", ""]
     rows = []

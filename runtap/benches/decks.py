@@ -4,7 +4,7 @@ from pathlib import Path
 from runtap import design
 from runtap.cells import chain
 
-NOTICE = "* written by runtap.benches from runtap.design; edit those, not this file"
+NOTICE = "* written by runtap.benches.decks from runtap.design; edit those, not this file"
 # 105, 135, 140 and 145 GHz are points of the sweep, and the low sweep covers the supply lead's
 # resonance; the last 0 keeps sp from computing noise, which is ten times slower with the bias's MOS
 SWEEP = "sp lin 600 0.5G 300G 0"

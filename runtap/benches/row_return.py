@@ -25,7 +25,7 @@ def _network(matrix, names, suffix):
 def deck(returns, parameters=design.DEFAULT):
     lines = [
         "row_return: collector currents of the tap row with its emitter return measured from the layout",
-        "* written by runtap.emitter_return from build/gds/tap_row.gds and runtap.design; edit those, not this file",
+        "* written by runtap.benches.row_return from build/gds/tap_row.gds and runtap.design; edit those, not this file",
         "* copies: plain has the emitters on ground, series a resistor each (its return with the others open),",
         "* pin the reduced mesh to the gnd pin, metal1 the reduced mesh to the Metal1 under that pin",
         "vsupply vcc 0 {vdd}",
@@ -77,7 +77,7 @@ def table(returns, parameters=design.DEFAULT):
                      f"{returns.collector_um[unit.name]:.1f}"])
     header = ["last-stage unit", "emitter return to the gnd pin, ohm", "to the Metal1 under the pin, ohm",
               "emitter path, um", "collector path, um"]
-    note = (f".. written by runtap.emitter_return from build/gds/tap_row.gds on a {emitter_return.STEP_UM} um mesh; "
+    note = (f".. written by runtap.benches.row_return from build/gds/tap_row.gds on a {emitter_return.STEP_UM} um mesh; "
             "edit that, not this file")
     return note + "\n\n" + list_table(header, rows) + "\n"
 

@@ -75,7 +75,7 @@ def gallery():
              for part, schematic in zip(PARTS, schematics)]
     return "\n".join([
         "* gallery",
-        "* written by runtap.netlist from runtap.gallery; edit that, not this file",
+        "* written by runtap.cells.netlist from runtap.cells.gallery; edit that, not this file",
         *[schematic.rstrip() for schematic in schematics],
         ".subckt gallery " + " ".join(gallery_ports()),
         shared.npn_instance("q1", "c", "b", "e", "gnd", 1),
@@ -95,7 +95,7 @@ LUMPED = {
 
 def lumped_schematic(name):
     layout = devices.new_layout()
-    return f"* {name}\n* written by runtap.netlist from runtap.passives; edit that, not this file\n" \
+    return f"* {name}\n* written by runtap.cells.netlist from runtap.cells.passives; edit that, not this file\n" \
            + LUMPED[name](layout).schematic
 
 

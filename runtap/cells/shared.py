@@ -1,6 +1,6 @@
 from runtap.cells import npn
 
-NOTICE = "* written by runtap.netlist from runtap.design; edit those, not this file"
+NOTICE = "* written by runtap.cells.netlist from runtap.design; edit those, not this file"
 
 
 def npn_instance(name, collector, base, emitter, ground, nx):

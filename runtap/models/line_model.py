@@ -20,7 +20,7 @@ LOSS_TANGENT = 0.005
 LOSS_TANGENT_SOURCE = ("upper bound for fused silica from 320 MHz to 325 GHz (NIST, Measuring the permittivity "
                        "of fused silica with planar on-wafer structures up to 325 GHz, abstract)")
 
-NO_SOLVER = "Passives come from the closed-form line and discontinuity models of runtap.line_model; no field solver was used."
+NO_SOLVER = "Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used."
 
 FIT_BAND_HZ = (90e9, 200e9)
 
