@@ -15,7 +15,7 @@ from runtap import design
 from runtap.analysis import fir
 from runtap.benches import delay_budget
 from runtap.cells import lines
-from runtap.kit import devices, draw, stack
+from runtap.kit import devices, draw, files, stack
 from runtap.models import line_model  # noqa: E402
 from runtap.kit.rst import list_table  # noqa: E402
 
@@ -180,7 +180,7 @@ def main(folder, out):
         return "over 100" if value > 100 else f"{value:.1f}"
 
     def write(name, text):
-        (out / name).write_text(NOTICE + "\n\n" + text + "\n")
+        files.write_text(out / name, NOTICE + "\n\n" + text + "\n")
 
     # folded pair against the closed form
     write("meander_pair_table.rst", list_table(

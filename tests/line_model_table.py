@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).parent))
 
 import quasistatic  # noqa: E402
-from runtap.kit import stack
+from runtap.kit import files, stack  # noqa: E402
 from runtap.models import line_model  # noqa: E402
 from runtap.kit.rst import list_table  # noqa: E402
 
@@ -52,4 +52,4 @@ def table():
 
 if __name__ == "__main__":
     np.seterr(all="raise")
-    Path(sys.argv[1]).write_text(table() + "\n")
+    files.write_text(sys.argv[1], table() + "\n")

@@ -8,6 +8,7 @@ import numpy as np
 
 from runtap.analysis import fir
 from runtap.models import spice
+from runtap.kit import files
 from runtap.kit.rst import list_table
 
 NOTICE = "* written by runtap.analysis.reference from its reference cases; edit those, not this file"
@@ -184,7 +185,7 @@ def write_decks(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for case in CASES:
-        (folder / f"{case.name}.sp").write_text(deck(case))
+        files.write_text(folder / f"{case.name}.sp", deck(case))
 
 
 def simulate(case, deck_folder, run_folder):
@@ -346,6 +347,6 @@ if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "decks":
         write_decks(sys.argv[2])
     elif len(sys.argv) == 6 and sys.argv[1] == "report":
-        Path(sys.argv[5]).write_text(report(sys.argv[2], sys.argv[3], sys.argv[4]))
+        files.write_text(sys.argv[5], report(sys.argv[2], sys.argv[3], sys.argv[4]))
     else:
         sys.exit("usage: python -m runtap.analysis.reference decks FOLDER | report PRINTED DECKS RUNS OUTPUT")

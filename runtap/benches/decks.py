@@ -3,6 +3,7 @@ from pathlib import Path
 
 from runtap import design
 from runtap.cells import chain
+from runtap.kit import files
 
 NOTICE = "* written by runtap.benches.decks from runtap.design; edit those, not this file"
 # 105, 135, 140 and 145 GHz are points of the sweep, and the low sweep covers the supply lead's
@@ -198,9 +199,9 @@ GENERATED = {"wamp_area": wamp_area, "chain_sp": chain_sp, "chain_mc": chain_mc,
 def write(folder, parameters=design.WEIGHTING):
     folder = Path(folder)
     for tap in range(1, parameters.taps + 1):
-        (folder / f"wamp_sp_tap{tap}.sp").write_text(wamp_sp(parameters, tap))
+        files.write_text(folder / f"wamp_sp_tap{tap}.sp", wamp_sp(parameters, tap))
     for name, generate in GENERATED.items():
-        (folder / f"{name}.sp").write_text(generate(parameters))
+        files.write_text(folder / f"{name}.sp", generate(parameters))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from runtap.cells import lines
-from runtap.kit import devices, stack
+from runtap.kit import devices, files, stack
 from runtap.models import line_model, spice
 from runtap.kit.rst import list_table
 
@@ -209,8 +209,8 @@ def main(arguments):
     if len(arguments) != 3:
         raise SystemExit("usage: python -m runtap.benches.line_proofs FOLDER PROOF_TABLE FIGURE_TABLE")
     differences = run(arguments[0])
-    Path(arguments[1]).write_text(table(differences) + "\n")
-    Path(arguments[2]).write_text(figures_table() + "\n")
+    files.write_text(arguments[1], table(differences) + "\n")
+    files.write_text(arguments[2], figures_table() + "\n")
     failed = [d for d in differences if not d.passed]
     for d in failed:
         print(f"line proof failed: {d.case} at {_ghz(d.frequency)} GHz, largest abs(dS) {d.largest:.3g}, "

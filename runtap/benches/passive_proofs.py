@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from runtap.cells import passives, wilkinson
-from runtap.kit import devices, stack
+from runtap.kit import devices, files, stack
 from runtap.models import line_model, spice
 from runtap.cells.lines import LayoutError
 from runtap.kit.rst import list_table
@@ -199,7 +199,7 @@ def main(arguments):
     except LayoutError as error:
         print(f"passive proof failed: {error}")
         raise SystemExit(1) from None
-    Path(arguments[1]).write_text("\n\n".join([divider_table(dividers), array_table(arrays),
+    files.write_text(arguments[1], "\n\n".join([divider_table(dividers), array_table(arrays),
                                                termination_table(terminations)]) + "\n")
     failed = [item for item in dividers if not item.passed]
     for item in failed:

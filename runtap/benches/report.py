@@ -6,7 +6,7 @@ from pathlib import Path
 
 from runtap import design
 from runtap.cells import passives, wamp
-from runtap.kit import rst
+from runtap.kit import files, rst
 
 CORNERS = ("typical", "slow", "fast")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -225,7 +225,7 @@ def main(arguments):
                      [_row([corner, item["count"], item["held"], item["worst"], item["median"], MONTE_CARLO[corner]])
                       for corner, item in summaries.items()]),
               "Weight spread", "-------------", "", weight_spread_table(runs, count)]
-    output.write_text("\n".join(parts))
+    files.write_text(output, "\n".join(parts))
 
 
 if __name__ == "__main__":

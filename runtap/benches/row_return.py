@@ -1,9 +1,9 @@
 import sys
-from pathlib import Path
 
 from runtap import design
 from runtap.cells import netlist
 from runtap.checks import emitter_return, mesh, readback
+from runtap.kit import files
 from runtap.kit.rst import list_table
 
 
@@ -91,8 +91,8 @@ def main(arguments):
     except (emitter_return.ReturnError, readback.ReadError, mesh.MeshError) as error:
         print(f"emitter-return: {arguments[0]}: {readback.first_line(error)}", file=sys.stderr)
         return 1
-    Path(arguments[1]).write_text(deck(returns))
-    Path(arguments[2]).write_text(table(returns))
+    files.write_text(arguments[1], deck(returns))
+    files.write_text(arguments[2], table(returns))
     return 0
 
 

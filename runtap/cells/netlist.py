@@ -3,7 +3,7 @@ from pathlib import Path
 
 from runtap import design
 from runtap.cells import chain, gallery as gallery_cell, out_amp, passives, shared, tap_bias, wamp, wilkinson
-from runtap.kit import devices
+from runtap.kit import devices, files
 from runtap.models import spice
 from runtap.cells.gallery import LINES, PARTS
 
@@ -102,15 +102,15 @@ def lumped_schematic(name):
 def write(folder, parameters=design.DEFAULT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "npn13g2_ring.spice").write_text(npn13g2_ring())
-    (folder / "tap_row.spice").write_text(tap_row(parameters))
-    (folder / "gallery.spice").write_text(gallery())
+    files.write_text(folder / "npn13g2_ring.spice", npn13g2_ring())
+    files.write_text(folder / "tap_row.spice", tap_row(parameters))
+    files.write_text(folder / "gallery.spice", gallery())
     for name in LUMPED:
-        (folder / f"{name}.spice").write_text(lumped_schematic(name))
-    (folder / "wamp.spice").write_text(wamp.schematic(design.WEIGHTING))
-    (folder / "out_amp.spice").write_text(out_amp.schematic())
-    (folder / "tap_bias.spice").write_text(tap_bias.schematic())
-    (folder / "chain_lines.spice").write_text(chain.schematic(design.WEIGHTING))
+        files.write_text(folder / f"{name}.spice", lumped_schematic(name))
+    files.write_text(folder / "wamp.spice", wamp.schematic(design.WEIGHTING))
+    files.write_text(folder / "out_amp.spice", out_amp.schematic())
+    files.write_text(folder / "tap_bias.spice", tap_bias.schematic())
+    files.write_text(folder / "chain_lines.spice", chain.schematic(design.WEIGHTING))
 
 
 
