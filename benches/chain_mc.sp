@@ -12,7 +12,8 @@ xwamp tap1 tap2 tap3 tap4 out1 out2 out3 out4 rail1 rail2 rail3 rail4 sense1 sen
 xbias vcc bias1 bias2 sense1 sense2 sense3 sense4 trim1 trim2 trim3 trim4 0 tap_bias
 xoutput combined rf_out vcc bias1 bias2 0 out_amp
 * 105 and 140 GHz are the sweep's ends; a tap's weight is the transfer from its tap to its
-* combiner port
+* combiner port, and its phase is taken after turning it back by the tap's centre, so that a
+* weight near 180 degrees cannot wrap; the report refuses a phase more than 90 degrees off centre
 .control
 sp lin 36 105G 140G 0
 let rejection = db(s_2_1[35]) - db(s_2_1[0])
@@ -20,22 +21,30 @@ set lead_value = "$&rejection"
 ac lin 36 105G 140G
 let weight = v(out1)[0] / v(tap1)[0]
 let weight_db = db(weight)
-let weight_deg = 180 / pi * cph(weight)
+let centre = -150 * pi / 180
+let turned = weight * (cos(centre) - j(sin(centre)))
+let weight_deg = 180 / pi * (centre + ph(turned))
 echo weight1_db = $&weight_db
 echo weight1_deg = $&weight_deg
 let weight = v(out2)[0] / v(tap2)[0]
 let weight_db = db(weight)
-let weight_deg = 180 / pi * cph(weight)
+let centre = -170 * pi / 180
+let turned = weight * (cos(centre) - j(sin(centre)))
+let weight_deg = 180 / pi * (centre + ph(turned))
 echo weight2_db = $&weight_db
 echo weight2_deg = $&weight_deg
 let weight = v(out3)[0] / v(tap3)[0]
 let weight_db = db(weight)
-let weight_deg = 180 / pi * cph(weight)
+let centre = -162 * pi / 180
+let turned = weight * (cos(centre) - j(sin(centre)))
+let weight_deg = 180 / pi * (centre + ph(turned))
 echo weight3_db = $&weight_db
 echo weight3_deg = $&weight_deg
 let weight = v(out4)[0] / v(tap4)[0]
 let weight_db = db(weight)
-let weight_deg = 180 / pi * cph(weight)
+let centre = 165 * pi / 180
+let turned = weight * (cos(centre) - j(sin(centre)))
+let weight_deg = 180 / pi * (centre + ph(turned))
 echo weight4_db = $&weight_db
 echo weight4_deg = $&weight_deg
 alterparam lead = 0

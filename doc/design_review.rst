@@ -20,7 +20,9 @@ the plan in which nothing was simulated and no severity was given. Rows 17 to 21
 in the plan's second review, the review of the revised plan and of the drawn tap row. Figures of the schematic
 filter name their testbench, whose runs are given in the weighting amplifier document (Results). Rows 22 to 25 are
 the findings of the same numbers in the review of the primitives ("Design review of the fir4 plan", third part), whose
-failing cases are that review's figures. Pending rows are named by their key.
+failing cases are that review's figures. Rows 26 to 29 are the findings of the same numbers in the review of the
+schematic filter (the same document, fourth part), whose failing cases are again that review's figures, made with the
+layout's planned parasitics in copies of the project's netlists. Pending rows are named by their key.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +294,44 @@ failing cases are that review's figures. Pending rows are named by their key.
        a spacing under 35 substrate heights and more than eight legs, where the worst delay change over leg lengths
        is 0.072% (Lines document, Coupled meander). The schematic filter's sections are set by the null at 105 GHz
        (``make weights``). The test suite solves one row of the table again.
+   * - 26
+     - The untrimmed Monte Carlo row fails at both extreme corners once the planned via stacks and unit buses are in
+     - serious
+     - With 1.52 Ω and 5.1 pH per unit at base and collector, 0.3 Ω and 1.5 pH at the emitter and centre-fed
+       TopMetal2 buses at 7 µm pitch, and the weights re-solved for the corners' mean, the nominal rejection is 43.6,
+       34.0 and 34.9 dB at typical, slow and fast, and the worst of the kit's 40 samples is 29.0 dB at slow and
+       28.4 dB at fast. Tap 1's single unit has the largest weight spread.
+     - The schematic, the weight solver and every bench carry the stacks, the bypass inductance and the buses before
+       layout. The solver maximises the worst corner's rejection, tap 1 gets enough units for its mismatch, and the
+       target before layout is a worst sample of 32 dB at every corner.
+     - Open, held by ``plan:study:parasitics`` until the next issue builds it on schematic. The benches carry no via
+       stack, bus or bypass inductance yet, and ``make weights`` nulls the corners' mean.
+   * - 27
+     - The vcc rail is part of every W-amp's RF network
+     - serious
+     - The sense node reaches vcc through 24 to 176 Ω and the comparator's PMOS capacitances. With the estimated
+       TopMetal1 rail at half its length, the rejection at typical falls from 43.06 to 26.62 dB (chain_sp).
+     - A local RF bypass at each W-amp's vcc pin inside its cell, the rail drawn as a traced path, and the sp bench
+       repeated at 0.5 and 1.5 times the rail's length.
+     - Open, held by ``plan:study:parasitics`` (bypass and rail variants) and ``plan:check:tracer`` (the traced
+       rail).
+   * - 28
+     - The bypass MIMs' series inductance is in no model
+     - moderate
+     - Magic extracts no inductance and cap_cmim has none. 2 pH in series with every bypass MIM moved the rejection to
+       25.8, 23.2 and 28.2 dB before the weights were re-solved, and the 1.6 pF bypasses of taps 2 and 3 resonate near
+       89 GHz with it.
+     - Each bypass MIM gets a closed-form series inductance in the composition, and is sized or split so that it
+       resonates above 200 GHz or its inductance is part of its network.
+     - Open, held by ``plan:study:parasitics``.
+   * - 29
+     - The passband is not centred on 140 GHz
+     - moderate
+     - S21 peaks 0.97 dB above its value at 140 GHz at 133.5 GHz at typical, and 2.33 dB above it at 131.8 GHz at
+       fast.
+     - The sizing study holds S21's maximum between 135 and 145 GHz at every corner.
+     - Open, held by ``plan:study:parasitics`` and then ``plan:study:sizing``. The filter's peak frequency and its
+       rejection over the mirrored band are reported per corner in the weighting amplifier document (Results).
 
 The hand analysis (Hand analysis document) bears on two points of the plan. On a lossless constant-Z0 line with M = 4,
 equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so

@@ -164,6 +164,17 @@ it.
 
 .. include:: wamp_tables.rst
 
+The bandwidth is the specification's: the contiguous band around 140 GHz in which S21 stays within 3 dB of its
+value at 140 GHz, with the edges interpolated between sweep points (chain_sp). S21 does not peak at 140 GHz. The
+row of the S21 peak gives the frequency of its maximum over the sweep, taken as the worse of the two runs (the one
+farther from 140 GHz), so the band measured from the peak would differ from the specification's. The runs with the
+supply lead alone peak at 133.5 GHz at typical and 131.8 GHz at fast (chain_sp, s_lead.txt), the figures of design
+review row 29. The row of the
+least rejection over the mirrored band takes every signal frequency f from 135 to 145 GHz against its image at
+245 GHz - f (110 to 100 GHz) and gives the least ratio of the two. The specification gates only the fixed image at
+105 GHz, so these two rows are datasheet figures. Both are computed by ``runtap.benches.report`` from the S-parameter
+files of the chain_sp runs, and the filter's post script prints them in later runs.
+
 The untrimmed Monte Carlo row and the supply current row hold together on schematic, at the fast corner too. In
 the kit's 40-sample Monte Carlo of the schematic filter (HBT, rppd, cap_cmim and MOS mismatch together, trims
 nominal), every sample holds at least 30 dB at each corner, with the kit's mismatch sections of that corner

@@ -44,3 +44,53 @@ def test_the_driven_tap_is_the_only_port_pair():
     ports = [line for line in deck.splitlines() if line.startswith("vport")]
     assert ports == [f"vport1 tap3 0 dc 0 ac 1 portnum 1 z0 {design.WEIGHTING.load_ohm(2):.6g}",
                      "vport2 out3 0 dc 0 ac 0 portnum 2 z0 50"]
+
+
+def phase_network(tap, phase_deg, hertz=105e9):
+    """an ideal buffer and a 1 ohm RC section whose transfer from tap to out has that phase at hertz, and
+    the transfer's magnitude in dB"""
+    if 0 < phase_deg < 90:
+        sign, high_pass, shift = 1, True, 90 - phase_deg
+    elif -90 < phase_deg < 0:
+        sign, high_pass, shift = 1, False, -phase_deg
+    elif 90 < phase_deg < 180:
+        sign, high_pass, shift = -1, False, 180 - phase_deg
+    else:
+        sign, high_pass, shift = -1, True, -90 - phase_deg
+    farad = math.tan(math.radians(shift)) / (2 * math.pi * hertz)
+    if high_pass:
+        section = [f"c{tap} buffer{tap} out{tap} {farad:.9g}", f"r{tap} out{tap} 0 1"]
+        magnitude = math.sin(math.radians(shift))
+    else:
+        section = [f"r{tap} buffer{tap} out{tap} 1", f"c{tap} out{tap} 0 {farad:.9g}"]
+        magnitude = math.cos(math.radians(shift))
+    lines = [f"rfeed{tap} rf_in tap{tap} 1", f"e{tap} buffer{tap} 0 tap{tap} 0 {sign}", *section]
+    return lines, 20 * math.log10(magnitude)
+
+
+def test_weight_phases_near_180_degrees_keep_to_their_centres(tmp_path):
+    # taps 2 and 4 lie across 180 degrees from their centres, -170 and 165
+    phases = (-140.0, 178.0, -155.0, -176.0)
+    lines = ["weights", ".param lead=1", "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50",
+             "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50", "rthrough rf_in rf_out 50"]
+    magnitudes = []
+    for tap, phase in enumerate(phases, start=1):
+        network, magnitude = phase_network(tap, phase)
+        lines += network
+        magnitudes.append(magnitude)
+    deck = decks.chain_mc(centres_deg=(-150, -170, -162, 165))
+    (tmp_path / "weights.sp").write_text("\n".join(lines + [control_block(deck)]))
+    result = subprocess.run(["ngspice", "-b", "weights.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    printed = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in result.stdout.splitlines()
+               if line.startswith("weight")}
+    assert printed["weight1_deg"] == pytest.approx(-140.0, abs=0.01)
+    assert printed["weight2_deg"] == pytest.approx(-182.0, abs=0.01)
+    assert printed["weight3_deg"] == pytest.approx(-155.0, abs=0.01)
+    assert printed["weight4_deg"] == pytest.approx(184.0, abs=0.01)
+    for tap, magnitude in enumerate(magnitudes, start=1):
+        assert printed[f"weight{tap}_db"] == pytest.approx(magnitude, abs=0.01)
+
+
+def test_chain_mc_refuses_centres_that_do_not_match_the_taps():
+    with pytest.raises(ValueError, match=r"centres_deg \(-150, 10\)"):
+        decks.chain_mc(centres_deg=(-150, 10))

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -113,9 +114,9 @@ def test_width_for_refuses_one_ohm_past_its_range(impedance, frequency):
 
 
 def test_width_for_without_a_width_names_impedance_and_frequency():
-    # at 1 THz the narrowest width searched gives only 124.5 ohm
-    with pytest.raises(line_model.ModelError, match="125 ohm at 1000 GHz"):
-        line_model.width_for(125.0, 1e12)
+    # at 0.1 GHz the widest width searched gives 14.1 ohm
+    with pytest.raises(line_model.ModelError, match="10 ohm at 0.1 GHz"):
+        line_model.width_for(10.0, 0.1e9)
 
 
 def test_open_end_against_hammerstad():
@@ -209,3 +210,78 @@ def test_covered_line_against_the_quasi_static_solve():
     assert solve.worst_change < 0.005
     assert model.impedance == pytest.approx(solve.solution.z0_ohm, rel=0.01)
     assert model.permittivity == pytest.approx(solve.solution.eps_eff, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency", [140.0, 0.0999e9, 300.1e9, math.nan, "140e9", None, True])
+def test_frequency_outside_the_band_fails(frequency):
+    # 140 taken as Hz gave |Z0| of 173 kOhm
+    for call in (lambda: line_model.line(15.58e-6, frequency), lambda: line_model.width_for(50.0, frequency),
+                 lambda: line_model.open_end(15.58e-6, frequency),
+                 lambda: line_model.dispersed_permittivity(15.58e-6, UNCOVERED, frequency)):
+        with pytest.raises(line_model.ModelError, match="^frequency"):
+            call()
+
+
+@pytest.mark.parametrize("frequency", [0.1e9, 300e9, np.float32(140e9)])
+def test_frequency_at_the_band_edges_is_taken(frequency):
+    assert line_model.line(15.58e-6, frequency).frequency == float(frequency)
+
+
+@pytest.mark.parametrize("tangent", [-1e-4, 1.01, math.nan, math.inf, "0.005", True])
+def test_garbled_loss_tangent_fails(tangent):
+    # a tangent of nan dropped the ladder's loss branch and wrote "loss tangent nan" into the deck
+    with pytest.raises(line_model.ModelError, match="^loss tangent"):
+        line_model.line(15.58e-6, 140e9, tangent=tangent)
+    with pytest.raises(line_model.ModelError, match="^loss tangent"):
+        line_model.subcircuit("piece", 15.58e-6, 100e-6, tangent=tangent)
+
+
+def test_loss_tangent_of_the_section_is_checked():
+    section = line_model.cross_section()
+    with pytest.raises(line_model.ModelError, match="^loss tangent nan"):
+        line_model.line(15.58e-6, 140e9, replace(section, loss_tangent=math.nan))
+
+
+def test_loss_tangent_at_its_limits_is_taken():
+    assert line_model.line(15.58e-6, 140e9, tangent=0.0).conductance == 0.0
+    lossy = line_model.line(15.58e-6, 140e9, tangent=1.0)
+    assert lossy.conductance > line_model.line(15.58e-6, 140e9).conductance
+
+
+@pytest.mark.parametrize("name", ["a b", "", "Piece", "1piece", "piece$1", None, 5])
+def test_bad_subcircuit_name_fails(name):
+    # 'a b' wrote .subckt a b a b g
+    with pytest.raises(line_model.ModelError, match="^subcircuit name"):
+        line_model.subcircuit(name, 15.58e-6, 100e-6)
+
+
+def test_length_past_the_longest_fails():
+    # 100 um given as 100 m built a string of gigabytes
+    longest = 10e-3
+    assert line_model.subcircuit("piece", 15.58e-6, longest).startswith(".subckt piece a b g")
+    for length in (longest * (1 + 1e-9), 100.0):
+        with pytest.raises(line_model.ModelError, match="at most 0.01 m"):
+            line_model.subcircuit("piece", 15.58e-6, length)
+    with pytest.raises(line_model.ModelError, match="length '100u' m is not a number"):
+        line_model.subcircuit("piece", 15.58e-6, "100u")
+
+
+@pytest.mark.parametrize("count", [2.5, "9", True])
+def test_garbled_section_count_fails(count):
+    with pytest.raises(line_model.ModelError, match="section count"):
+        line_model.subcircuit("piece", 15.58e-6, 100e-6, count=count)
+
+
+@pytest.mark.parametrize("impedance", ["50", None, math.nan])
+def test_garbled_impedance_fails(impedance):
+    with pytest.raises(line_model.ModelError, match="^impedance"):
+        line_model.width_for(impedance)
+
+
+def test_numpy_scalars_are_taken_as_numbers():
+    width = line_model.width_for(np.float64(50.0), np.float64(140e9))
+    assert width == line_model.width_for(50.0, 140e9)
+    assert line_model.quasi_static(np.float32(15.5e-6), UNCOVERED).impedance == pytest.approx(
+        line_model.quasi_static(15.5e-6, UNCOVERED).impedance)
+    text = line_model.subcircuit("piece", 15.58e-6, np.float64(100e-6), count=np.int64(9))
+    assert text == line_model.subcircuit("piece", 15.58e-6, 100e-6, count=9)

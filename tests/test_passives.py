@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from runtap.cells import netlist, passives, wilkinson
@@ -148,3 +149,62 @@ def test_array_plate_at_its_limit():
 def test_committed_schematics_are_current():
     for name in netlist.LUMPED:
         assert (ROOT / "cells" / f"{name}.spice").read_text() == netlist.lumped_schematic(name)
+
+
+@pytest.mark.parametrize("grounded", ["no", None, 0, 1])
+def test_grounded_other_than_true_or_false_is_refused(grounded):
+    # 'no' drew a grounded termination
+    with pytest.raises(LayoutError, match="^grounded .* must be True or False"):
+        passives.rppd_termination(devices.new_layout(), 50.0, grounded=grounded)
+
+
+def test_span_off_the_grid_is_refused():
+    # the 100 ohm body is 1 um long: 10.805 um leaves 4.9025 um on each side, which was snapped without a word
+    assert passives.resistor_plan(100.0, 1.52).length == 1.0
+    for span in (10.805, 10.815):
+        with pytest.raises(LayoutError, match=f"^span {span} um would put the bars half a grid step off"):
+            passives.rppd_termination(devices.new_layout(), 100.0, grounded=False, span=span)
+    with pytest.raises(LayoutError, match="^span 10.802 um is off the 0.005 um grid"):
+        passives.rppd_termination(devices.new_layout(), 100.0, grounded=False, span=10.802)
+    with pytest.raises(LayoutError, match="^span '10.8' um is not a number"):
+        passives.rppd_termination(devices.new_layout(), 100.0, grounded=False, span="10.8")
+    layout = devices.new_layout()
+    found = pads(passives.rppd_termination(layout, 100.0, grounded=False, span=10.81))
+    assert found["b"].y - found["a"].y == pytest.approx(10.81, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["a b", "", "Rterm", "r$1", 7])
+def test_bad_cell_name_is_refused(name):
+    layout = devices.new_layout()
+    with pytest.raises(LayoutError, match="^cell name"):
+        passives.rppd_termination(layout, 50.0, name=name)
+    with pytest.raises(LayoutError, match="^cell name"):
+        passives.cmim_array(layout, 2, 2, 5.0, name=name)
+
+
+def test_repeated_name_is_refused():
+    layout = devices.new_layout()
+    passives.rppd_termination(layout, 50.0)
+    with pytest.raises(LayoutError, match="^cell 'rterm_r50' is drawn already"):
+        passives.rppd_termination(layout, 50.0)
+    passives.cmim_array(layout, 2, 2, 5.0)
+    with pytest.raises(LayoutError, match="^cell 'cmim_r2_c2_u5' is drawn already"):
+        passives.cmim_array(layout, 2, 2, 5.0)
+
+
+def test_layout_of_a_coarser_database_unit_is_refused():
+    layout = devices.new_layout()
+    layout.dbu = 0.01
+    with pytest.raises(LayoutError, match="^layout database unit 0.01 um"):
+        passives.rppd_termination(layout, 50.0)
+    with pytest.raises(LayoutError, match="^layout database unit 0.01 um"):
+        passives.cmim_array(layout, 2, 2, 5.0)
+
+
+def test_numpy_scalars_are_taken_as_numbers():
+    plain = passives.cmim_array(devices.new_layout(), 2, 2, 5.0)
+    scalars = passives.cmim_array(devices.new_layout(), np.int64(2), np.int64(2), np.float32(5.0))
+    assert scalars.schematic == plain.schematic and scalars.spice == plain.spice
+    assert passives.resistor_plan(np.int64(50), np.float64(1.5)) == passives.resistor_plan(50.0, 1.5)
+    with pytest.raises(LayoutError, match="^series resistance '1.5' ohm is not a number"):
+        passives.resistor_plan(50.0, "1.5")

@@ -1,6 +1,12 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from runtap.benches import report
+from runtap.benches import decks, report
 from runtap.benches.report import ReportError
 
 
@@ -42,3 +48,142 @@ def test_the_monte_carlo_summary_counts_the_samples_at_the_limit(tmp_path):
     assert summary["median"] == 30.0
     with pytest.raises(ReportError, match="no run.log"):
         report.mc_summary(report.Runs(tmp_path), 4)
+
+
+def sweep_file(path, centre_ghz, image_db=-20.0):
+    """a chain_sp sweep file, 0.5 to 300 GHz, with S21 peaking at centre_ghz and 100 to 110 GHz at image_db"""
+    frequency = np.arange(1, 601) * 0.5e9
+    s21 = 4.0 / np.sqrt(1 + ((frequency - centre_ghz * 1e9) / 10e9) ** 2)
+    s21[(frequency >= 100e9 - 1) & (frequency <= 110e9 + 1)] = 10 ** (image_db / 20)
+    flat = np.full(len(frequency), 0.1)
+    columns = []
+    for values in (flat, flat * 0.01, s21, flat):
+        columns += [frequency, values, np.zeros(len(frequency))]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def filter_runs(root, peaks={"lead": 133.0, "bare": 134.0}):
+    figures_of = {"chain_sp": ("gain_db", "rejection_db", "s11_worst_db", "s22_worst_db", "bw3db_ghz", "mu_min",
+                               "mu_min_low"),
+                  "chain_noise": ("nf_db",), "chain_op": ("icc_ma",), "bias_startup": ("settle_us",),
+                  **{f"wamp_sp_tap{tap}": ("mu_min",) for tap in range(1, 5)}}
+    for number, corner in enumerate(report.CORNERS, start=1):
+        for bench, names in figures_of.items():
+            run_folder(root, bench, corner, "".join(f"{name} = {number}.{index}\n" for index, name in enumerate(names)))
+        for variant, centre in peaks.items():
+            sweep_file(root / f"fir4.sim.chain_sp/spec/chain_sp/{corner}/s_{variant}.txt", centre + number,
+                       -20.0 - number)
+
+
+def test_the_filter_table_has_a_column_for_each_corner(tmp_path):
+    filter_runs(tmp_path)
+    lines = report.filter_table(report.Runs(tmp_path)).splitlines()
+    assert lines[3:8] == ["   * - figure", "     - typical", "     - slow", "     - fast", "     - run"]
+    rows = {}
+    for index, line in enumerate(lines):
+        if line.startswith("   * - "):
+            rows[line[7:]] = [cell[7:] for cell in lines[index + 1:index + 5]]
+    assert rows["gain at 140 GHz (dB)"] == ["1.00", "2.00", "3.00", "chain_sp"]
+    assert rows["supply current (mA)"] == ["1.00", "2.00", "3.00", "chain_op"]
+    assert rows["least mu of the weighting amplifiers, 1 to 300 GHz"] == ["1.00", "2.00", "3.00", "wamp_sp_tap1 to 4"]
+    # peaks at 133 and 134 GHz moved up by the corner's number; the one farther from 140 GHz is kept
+    assert rows["frequency of the S21 peak (GHz)"] == ["134.00", "135.00", "136.00", "chain_sp"]
+    mirrored = rows["least rejection, 135 to 145 GHz over its image at 110 to 100 GHz (dB)"]
+    assert mirrored[3] == "chain_sp"
+    assert float(mirrored[0]) < float(mirrored[1]) < float(mirrored[2])
+
+
+def test_the_band_figures_are_the_worse_of_the_two_variants_in_either_order(tmp_path):
+    for first, second in ((-25.0, -30.0), (-30.0, -25.0)):
+        for corner in ("typical",):
+            folder = tmp_path / f"{first}" / "fir4.sim.chain_sp/spec/chain_sp" / corner
+            folder.mkdir(parents=True)
+            sweep_file(folder / "s_lead.txt", 133.0, first)
+            sweep_file(folder / "s_bare.txt", 137.0, second)
+        bands = report.chain_sp_bands(report.Runs(tmp_path / f"{first}"), "typical")
+        assert bands["peak_ghz"] == pytest.approx(133.0)
+        lead_level = 20 * np.log10(4.0 / np.sqrt(1 + ((np.arange(270, 291) * 0.5 - 133.0) / 10) ** 2))
+        bare_level = 20 * np.log10(4.0 / np.sqrt(1 + ((np.arange(270, 291) * 0.5 - 137.0) / 10) ** 2))
+        expected = min((lead_level - first).min(), (bare_level - second).min())
+        assert bands["mirrored_rejection_db"] == pytest.approx(expected)
+
+
+def test_a_missing_or_short_sweep_file_fails(tmp_path):
+    folder = tmp_path / "fir4.sim.chain_sp/spec/chain_sp/slow"
+    folder.mkdir(parents=True)
+    sweep_file(folder / "s_lead.txt", 133.0)
+    with pytest.raises(ReportError, match="chain_sp at slow: .*s_bare.txt: no such file"):
+        report.chain_sp_bands(report.Runs(tmp_path), "slow")
+    table = np.loadtxt(folder / "s_lead.txt")
+    np.savetxt(folder / "s_bare.txt", table[table[:, 0] <= 140e9])
+    with pytest.raises(ReportError, match="chain_sp at slow: the sweep runs from 0.5 to 140 GHz"):
+        report.chain_sp_bands(report.Runs(tmp_path), "slow")
+
+
+def test_weight_phases_on_both_sides_of_180_degrees(tmp_path):
+    # chain_mc prints the phase as the centre plus the weight's angle from it, so 181 is not wrapped to -179
+    for sample, value in enumerate((178.5, 180.0, 181.5, 175.0 + 90.0, 175.0 - 90.0), start=1):
+        run_folder(tmp_path, "chain_mc", f"typical_sample_{sample}", f"weight2_deg = {value}\n")
+    runs = report.Runs(tmp_path)
+    centres = (-150.0, 175.0)
+    assert report.weight_phases(runs, 2, 3, centres_deg=centres) == [178.5, 180.0, 181.5]
+    assert report.weight_phases(runs, 2, 5, centres_deg=centres)[3:] == [265.0, 85.0]
+    for value in (-179.0, 175.0 + 90.01, 175.0 - 90.01):
+        run_folder(tmp_path, "chain_mc", "typical_sample_6", f"weight2_deg = {value}\n")
+        with pytest.raises(ReportError, match=f"typical_sample_6: weight2_deg = {value:g} lies more than 90 degrees "
+                                              "from the tap's centre, 175"):
+            report.weight_phases(runs, 2, 6, centres_deg=centres)
+        (tmp_path / "fir4.sim.chain_mc/spec/chain_mc/typical_sample_6/run.log").unlink()
+        (tmp_path / "fir4.sim.chain_mc/spec/chain_mc/typical_sample_6").rmdir()
+    with pytest.raises(ReportError, match="tap 3 has no weight centre"):
+        report.weight_phases(runs, 3, 1, centres_deg=centres)
+
+
+def test_the_report_holds_the_phases_to_the_decks_own_centres(tmp_path):
+    deck = decks.chain_mc()
+    centres = [float(line.split()[3]) for line in deck.splitlines() if line.startswith("let centre = ")]
+    assert len(centres) == 4
+    for tap, centre in enumerate(centres, start=1):
+        run_folder(tmp_path, "chain_mc", "typical_sample_1", f"weight{tap}_deg = {centre + 90.5}\n")
+        with pytest.raises(ReportError, match=f"from the tap's centre, {centre:g}"):
+            report.weight_phases(report.Runs(tmp_path), tap, 1)
+        (tmp_path / "fir4.sim.chain_mc/spec/chain_mc/typical_sample_1/run.log").write_text(
+            f"weight{tap}_deg = {centre + 89.5}\n")
+        assert report.weight_phases(report.Runs(tmp_path), tap, 1) == [centre + 89.5]
+        (tmp_path / "fir4.sim.chain_mc/spec/chain_mc/typical_sample_1/run.log").unlink()
+        (tmp_path / "fir4.sim.chain_mc/spec/chain_mc/typical_sample_1").rmdir()
+
+
+def test_a_count_corner_or_path_of_the_wrong_type_fails(tmp_path):
+    run_folder(tmp_path, "chain_mc", "typical_sample_1", "rejection_db = 40.0\n")
+    runs = report.Runs(tmp_path)
+    assert report.mc_summary(runs, np.int64(1))["worst"] == 40.0
+    for count in ("1", 1.0, True, 0):
+        with pytest.raises(ReportError, match="count is not a whole number"):
+            report.mc_summary(runs, count)
+    with pytest.raises(ReportError, match="corner 'nominal' is not one of typical, slow, fast"):
+        report.mc_summary(runs, 1, "nominal")
+    with pytest.raises(ReportError, match="root is not a path: None"):
+        report.Runs(None)
+    with pytest.raises(ReportError, match="folder is not a path: 3"):
+        report.figures(3)
+
+
+def run_module(*arguments):
+    root = Path(__file__).resolve().parents[1]
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    return subprocess.run([sys.executable, "-m", "runtap.benches.report", *arguments], capture_output=True,
+                          text=True, cwd=root, env=environment, timeout=120)
+
+
+def test_the_command_prints_one_line_for_a_refused_input(tmp_path):
+    output = tmp_path / "tables.rst"
+    for arguments, message in (([str(tmp_path), str(output), "40"], "no run.log"),
+                               ([str(tmp_path), str(output), "forty"], "count 'forty' is not a whole number"),
+                               ([str(tmp_path), str(output), "1"], "count is not a whole number from 2 up: 1")):
+        result = run_module(*arguments)
+        assert result.returncode != 0
+        assert "Traceback" not in result.stderr
+        assert len(result.stderr.splitlines()) == 1
+        assert message in result.stderr
+    assert not output.exists()

@@ -77,3 +77,24 @@ def test_subcircuit_name_is_the_last():
     assert spice.subcircuit_name(netlist) == "whole"
     with pytest.raises(spice.SpiceError, match="no subcircuit"):
         spice.subcircuit_name("r1 a b 50\n")
+
+
+def test_subcircuit_line_without_a_name_fails():
+    with pytest.raises(spice.SpiceError, match="without a name"):
+        spice.subcircuit_name(".subckt part a b\n.ends\n.subckt \n.ends\n")
+
+
+@pytest.mark.parametrize("netlist", [None, b".subckt part a b\n"])
+def test_netlist_other_than_text_fails(netlist):
+    with pytest.raises(spice.SpiceError, match="^netlist .* is not text"):
+        spice.subcircuit_name(netlist)
+    with pytest.raises(spice.SpiceError, match="^output .* is not text"):
+        spice.parse(netlist, ["gain"])
+
+
+@pytest.mark.parametrize("timeout_s", [0, -1.0, float("nan"), float("inf"), "300", None])
+def test_garbled_timeout_fails(tmp_path, timeout_s):
+    (tmp_path / "divider.sp").write_text(DECK)
+    with pytest.raises(spice.SpiceError, match="^timeout"):
+        spice.run(tmp_path / "divider.sp", tmp_path / "run", ["half"], timeout_s=timeout_s)
+    assert not (tmp_path / "run").exists()

@@ -107,3 +107,17 @@ def test_layer_file_without_layers_fails(fake_kit):
              text="<layer-properties>\n <properties><name>Metal1.drawing</name></properties>\n</layer-properties>\n")
     with pytest.raises(stack.KitError, match="no layers"):
         stack.layers()
+
+
+@pytest.mark.parametrize("kit", [None, "", 5])
+def test_kit_other_than_a_name_fails(kit):
+    with pytest.raises(stack.KitError, match="is not a kit's name"):
+        stack.kit_root(kit)
+
+
+@pytest.mark.parametrize("name", [None, ["TopMetal2.drawing"], 134])
+def test_layer_or_rule_other_than_a_name_fails(name):
+    with pytest.raises(stack.KitError, match="is not in kit"):
+        stack.layer(name)
+    with pytest.raises(stack.KitError, match="is not in kit"):
+        stack.rule(name)

@@ -196,3 +196,32 @@ def test_missing_and_garbled_gds_fail(tmp_path):
 def test_a_cell_without_topmetal2_reads_no_path():
     layout = devices.new_layout()
     assert tracer.read_back(layout.create_cell("empty")) == []
+
+
+def test_a_line_drawn_as_a_polygon_is_refused(tmp_path):
+    # read_gds gave an empty list for it
+    layout = devices.new_layout()
+    cell = layout.create_cell("polygon")
+    outline = db.DPolygon([db.DPoint(0, -1), db.DPoint(10, -1), db.DPoint(10, 1), db.DPoint(0, 1)])
+    cell.shapes(draw.index(layout, "TopMetal2.drawing")).insert(outline)
+    with pytest.raises(TraceError, match=r"^polygon: a TopMetal2 shape from \(0, -1\) to \(10, 1\) in polygon is "
+                                         r"neither a path nor a pin's pad"):
+        tracer.read_back(cell)
+    path = tmp_path / "polygon.gds"
+    layout.write(str(path))
+    with pytest.raises(TraceError, match="neither a path nor a pin's pad"):
+        tracer.read_gds(path)
+
+
+def test_a_pad_under_its_pin_is_read_and_a_box_past_it_is_refused():
+    layout = devices.new_layout()
+    child = layout.create_cell("pad")
+    draw.pin(child, "TopMetal2", "a", 0.0, 0.0, 4.0, 4.0)
+    top = layout.create_cell("top")
+    draw.instance(top, child, 20.0, 0.0)
+    top.shapes(draw.index(layout, "TopMetal2.drawing")).insert(db.DPath([db.DPoint(0, 2), db.DPoint(20, 2)], 2.0))
+    trace, = tracer.read_back(top)
+    assert trace.points == ((0.0, 2.0), (20.0, 2.0))
+    draw.box(child, "TopMetal2.drawing", 0.0, 0.0, 4.0, 4.005)
+    with pytest.raises(TraceError, match=r"^pad: a TopMetal2 shape from \(20, 0\) to \(24, 4.005\) in top"):
+        tracer.read_back(top)

@@ -34,11 +34,42 @@ def test_lower_centre_frequency_gives_longer_arms():
     (50.0, 0.0, "positive number"),
     (50.0, math.nan, "positive number"),
     (None, 140e9, "positive number"),
-    (50.0, 2e12, "shorter than"),
+    ("50", 140e9, "positive number"),
 ])
 def test_impossible_dividers_fail(impedance, frequency, message):
     with pytest.raises(LayoutError, match=message):
         wilkinson.wilkinson_plan(impedance, frequency)
+
+
+@pytest.mark.parametrize("frequency", [1e9, 89.99e9, 200.01e9, 600e9, 140.0])
+def test_frequency_outside_the_ladders_fit_is_refused(frequency):
+    # 1 GHz and 600 GHz drew dividers whose ladders were fitted from 90 to 200 GHz
+    with pytest.raises(LayoutError, match="^frequency .* GHz is outside the 90 to 200 GHz"):
+        wilkinson.wilkinson_plan(50.0, frequency)
+
+
+@pytest.mark.parametrize("frequency", [90e9, 200e9, np.float64(140e9)])
+def test_frequency_at_the_ladders_fit_is_taken(frequency):
+    assert wilkinson.wilkinson_plan(np.int64(50), frequency).frequency == float(frequency)
+
+
+def test_bad_or_repeated_name_is_refused():
+    layout = devices.new_layout()
+    for name in ("a b", "Divider", "", 3):
+        with pytest.raises(LayoutError, match="^cell name"):
+            wilkinson.wilkinson(layout, 50.0, 140e9, name=name)
+    wilkinson.wilkinson(layout, 50.0, 140e9, name="divider")
+    with pytest.raises(LayoutError, match="^cell 'divider' is drawn already"):
+        wilkinson.wilkinson(layout, 50.0, 140e9, name="divider")
+    with pytest.raises(LayoutError, match="^subcircuit name 'a b'"):
+        wilkinson.wilkinson_spice("a b", None, None, None)
+
+
+def test_layout_of_a_coarser_database_unit_is_refused():
+    layout = devices.new_layout()
+    layout.dbu = 0.01
+    with pytest.raises(LayoutError, match="^layout database unit 0.01 um"):
+        wilkinson.wilkinson(layout, 50.0, 140e9)
 
 
 def test_divider_ports_and_resistor():

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from runtap.kit import inputs
 from runtap.models import spice
 from runtap.kit.rst import list_table
 
@@ -327,4 +328,5 @@ def tables(folder) -> str:
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.analysis.distributed")
     print(tables(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "reference" / "distributed"))

@@ -8,7 +8,7 @@ import numpy as np
 
 from runtap.analysis import fir
 from runtap.models import spice
-from runtap.kit import files
+from runtap.kit import files, inputs
 from runtap.kit.rst import list_table
 
 NOTICE = "* written by runtap.analysis.reference from its reference cases; edit those, not this file"
@@ -344,6 +344,7 @@ def report(printed_path, deck_folder, run_folder):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.analysis.reference")
     if len(sys.argv) == 3 and sys.argv[1] == "decks":
         write_decks(sys.argv[2])
     elif len(sys.argv) == 6 and sys.argv[1] == "report":

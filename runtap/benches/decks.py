@@ -3,7 +3,7 @@ from pathlib import Path
 
 from runtap import design
 from runtap.cells import chain
-from runtap.kit import files
+from runtap.kit import files, inputs
 
 NOTICE = "* written by runtap.benches.decks from runtap.design; edit those, not this file"
 # 105, 135, 140 and 145 GHz are points of the sweep, and the low sweep covers the supply lead's
@@ -119,16 +119,27 @@ def chain_sp(parameters=design.WEIGHTING):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def chain_mc(parameters=design.WEIGHTING):
+# each tap's weight phase at 105 GHz, the mean of chain_mc's 120 samples at typical, slow and fast
+# rounded to the degree; every sample lay within 13 degrees of it
+WEIGHT_CENTRES_DEG = (-150, -170, -162, 165)
+
+
+def chain_mc(parameters=design.WEIGHTING, centres_deg=WEIGHT_CENTRES_DEG):
+    if len(centres_deg) != parameters.taps:
+        raise ValueError(f"centres_deg {centres_deg} does not give one centre for each of {parameters.taps} taps")
     lines = _filter("chain_mc: image rejection of the schematic filter in one mismatch sample, trims nominal",
                     ["vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"])
     lines += ["* 105 and 140 GHz are the sweep's ends; a tap's weight is the transfer from its tap to its",
-              "* combiner port", ".control",
+              "* combiner port, and its phase is taken after turning it back by the tap's centre, so that a",
+              "* weight near 180 degrees cannot wrap; the report refuses a phase more than 90 degrees off centre",
+              ".control",
               "sp lin 36 105G 140G 0", "let rejection = db(s_2_1[35]) - db(s_2_1[0])",
               'set lead_value = "$&rejection"', "ac lin 36 105G 140G"]
-    for tap in range(1, parameters.taps + 1):
+    for tap, centre in zip(range(1, parameters.taps + 1), centres_deg):
         lines += [f"let weight = v(out{tap})[0] / v(tap{tap})[0]",
-                  "let weight_db = db(weight)", "let weight_deg = 180 / pi * cph(weight)",
+                  "let weight_db = db(weight)", f"let centre = {centre:g} * pi / 180",
+                  "let turned = weight * (cos(centre) - j(sin(centre)))",
+                  "let weight_deg = 180 / pi * (centre + ph(turned))",
                   f"echo weight{tap}_db = $&weight_db", f"echo weight{tap}_deg = $&weight_deg"]
     lines += ["alterparam lead = 0", "reset",
               "sp lin 36 105G 140G 0", "let rejection_bare_db = db(s_2_1[35]) - db(s_2_1[0])",
@@ -205,4 +216,5 @@ def write(folder, parameters=design.WEIGHTING):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.benches.decks")
     write(sys.argv[1] if len(sys.argv) > 1 else "benches")

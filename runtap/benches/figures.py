@@ -1,4 +1,5 @@
 import math
+import numbers
 import os
 import sys
 from pathlib import Path
@@ -10,6 +11,12 @@ IMAGE_HZ = 105e9
 MATCH_BAND_HZ = (135e9, 145e9)
 STABILITY_BAND_HZ = (1e9, 300e9)
 LOWEST_HZ = 0.1e9
+LOW_TOP_HZ = 1e9
+# the image of a signal frequency f is SIGNAL_HZ + IMAGE_HZ - f
+MIRROR_HZ = SIGNAL_HZ + IMAGE_HZ
+# the filter draws about 15 to 19 mA against a 24 mA limit; a current outside this range is a dead bias or a
+# file in other units (one written in mA and read as A gives about 17,000 mA)
+SUPPLY_MA = (1.0, 100.0)
 # the figures of each variant of a bench, and whether the worse is the least or the greatest
 WORSE = {"gain_db": min, "rejection_db": min, "s11_worst_db": max, "s22_worst_db": max,
          "bw3db_ghz": min, "mu_min": min, "mu_min_low": min, "settle_us": max, "icc_final_ma": max,
@@ -20,9 +27,67 @@ class FigureError(ValueError):
     pass
 
 
+def _shown(value):
+    text = " ".join(repr(value).split())
+    return text if len(text) <= 60 else text[:57] + "..."
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise FigureError(f"{name} is not a finite number: {_shown(value)}")
+    return float(value)
+
+
+def _path(name, value):
+    if not isinstance(value, (str, os.PathLike)):
+        raise FigureError(f"{name} is not a path: {_shown(value)}")
+    return Path(value)
+
+
+def _whole(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
+        raise FigureError(f"{name} is not a whole number from {least} up: {_shown(value)}")
+    return int(value)
+
+
+def _vector(name, value, length=None):
+    """value as a one-dimensional array of finite numbers, of that length if given"""
+    try:
+        array = np.asarray(value)
+    except (TypeError, ValueError):
+        array = None
+    if array is None or array.ndim != 1 or array.dtype.kind not in "iufc" or len(array) < 2:
+        raise FigureError(f"{name} is not a vector of numbers: {_shown(value)}")
+    if length is not None and len(array) != length:
+        raise FigureError(f"{name} has {len(array)} values, not {length}")
+    if not np.all(np.isfinite(array)):
+        raise FigureError(f"{name} holds a value that is not finite: {_shown(value)}")
+    return array
+
+
+def _sweep(frequency, **vectors):
+    """the frequency, which must rise, and each named vector at its points"""
+    frequency = _vector("frequency", frequency)
+    if frequency.dtype.kind == "c":
+        raise FigureError(f"frequency is complex: {_shown(frequency)}")
+    falls = np.nonzero(np.diff(frequency) <= 0)[0]
+    if len(falls):
+        raise FigureError(f"frequency {frequency[falls[0] + 1]:g} Hz does not rise above {frequency[falls[0]]:g} Hz")
+    return frequency, *[_vector(name, value, len(frequency)) for name, value in vectors.items()]
+
+
+def _band(band):
+    if not isinstance(band, (tuple, list)) or len(band) != 2:
+        raise FigureError(f"band is not a pair of frequencies: {_shown(band)}")
+    low, high = (_number("band", edge) for edge in band)
+    if not low < high:
+        raise FigureError(f"band {_shown(band)} does not rise")
+    return low, high
+
+
 def load(path, columns):
     """the numbers of an ngspice wrdata file, which must have that many columns and all finite"""
-    path = Path(path)
+    path = _path("path", path)
     if not path.is_file():
         raise FigureError(f"{path}: no such file")
     try:
@@ -40,13 +105,22 @@ def read(path, names):
     """complex vectors from an ngspice wrdata file: a frequency, real and imaginary column per vector"""
     table = load(path, 3 * len(names))
     frequency = table[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise FigureError(f"{path}: frequencies do not rise")
+    for index, name in enumerate(names[1:], start=1):
+        differs = np.nonzero(table[:, 3 * index] != frequency)[0]
+        if len(differs):
+            raise FigureError(f"{path}: the frequency column of {name} (column {3 * index + 1}) differs from the "
+                              f"first in row {differs[0] + 1}, {table[differs[0], 3 * index]:g} Hz")
+    falls = np.nonzero(np.diff(frequency) <= 0)[0]
+    if len(falls):
+        raise FigureError(f"{path}: the frequency of row {falls[0] + 2}, {frequency[falls[0] + 1]:g} Hz, does not "
+                          f"rise above {frequency[falls[0]]:g} Hz")
     return frequency, {name: table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]
                        for index, name in enumerate(names)}
 
 
 def index_at(frequency, target):
+    frequency, = _sweep(frequency)
+    target = _number("target", target)
     index = int(np.argmin(abs(frequency - target)))
     if abs(frequency[index] - target) > 1e-6 * target:
         raise FigureError(f"{target / 1e9:g} GHz is not a point of the sweep")
@@ -58,6 +132,7 @@ def decibels(values):
 
 
 def gain_db(frequency, s21, at=SIGNAL_HZ):
+    frequency, s21 = _sweep(frequency, s21=s21)
     return float(decibels(s21[index_at(frequency, at)]))
 
 
@@ -66,6 +141,8 @@ def rejection_db(frequency, s21):
 
 
 def worst_in_band(frequency, values, band=MATCH_BAND_HZ):
+    frequency, values = _sweep(frequency, values=values)
+    band = _band(band)
     inside = (frequency >= band[0] - 1) & (frequency <= band[1] + 1)
     if frequency[0] > band[0] + 1 or frequency[-1] < band[1] - 1:
         raise FigureError(f"the sweep does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
@@ -74,6 +151,8 @@ def worst_in_band(frequency, values, band=MATCH_BAND_HZ):
 
 def bandwidth_ghz(frequency, s21, at=SIGNAL_HZ, drop_db=3.0):
     """the contiguous band around the signal within drop_db of its gain, edges interpolated"""
+    frequency, s21 = _sweep(frequency, s21=s21)
+    drop_db = _number("drop_db", drop_db)
     centre = index_at(frequency, at)
     level = decibels(s21)
     floor = level[centre] - drop_db
@@ -97,11 +176,49 @@ def mu(s11, s12, s21, s22):
 
 
 def mu_min(frequency, parameters, band=STABILITY_BAND_HZ):
+    if not isinstance(parameters, (tuple, list)) or len(parameters) != 4:
+        raise FigureError(f"parameters are not s11, s12, s21 and s22: {_shown(parameters)}")
+    frequency, *parameters = _sweep(frequency, s11=parameters[0], s12=parameters[1], s21=parameters[2],
+                                    s22=parameters[3])
+    band = _band(band)
     inside = (frequency >= band[0] - 1) & (frequency <= band[1] + 1)
     if frequency[0] > band[0] + 1 or frequency[-1] < band[1] - 1:
         raise FigureError(f"the sweep does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
     values = mu(*parameters)[inside]
     return float(values.min()), float(frequency[inside][np.argmin(values)])
+
+
+def peak_ghz(frequency, s21):
+    """the frequency of the greatest |S21|, at the top of a parabola through it and its neighbours in dB"""
+    frequency, s21 = _sweep(frequency, s21=s21)
+    level = decibels(s21)
+    top = np.nonzero(level == level.max())[0]
+    if top[0] == 0 or top[-1] == len(frequency) - 1:
+        raise FigureError(f"the greatest S21 lies at the sweep's end, {frequency[top[-1]] / 1e9:g} GHz")
+    if top[-1] - top[0] != len(top) - 1:
+        raise FigureError(f"S21 has two separate greatest points, {frequency[top[0]] / 1e9:g} and "
+                          f"{frequency[top[-1]] / 1e9:g} GHz")
+    if len(top) > 1:
+        return float((frequency[top[0]] + frequency[top[-1]]) / 2e9)
+    index = top[0]
+    before, after = frequency[index - 1] - frequency[index], frequency[index + 1] - frequency[index]
+    fall_before, fall_after = level[index] - level[index - 1], level[index] - level[index + 1]
+    offset = (after ** 2 * fall_before - before ** 2 * fall_after) / (2 * (after * fall_before - before * fall_after))
+    return float((frequency[index] + offset) / 1e9)
+
+
+def mirrored_rejection_db(frequency, s21, band=MATCH_BAND_HZ):
+    """the least |S21(f)| / |S21(MIRROR_HZ - f)| in dB over the signal band, whose ends are points of the sweep"""
+    frequency, s21 = _sweep(frequency, s21=s21)
+    low, high = _band(band)
+    if frequency[0] > MIRROR_HZ - high + 1 or frequency[-1] < high - 1:
+        raise FigureError(f"the sweep runs from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz and does not "
+                          f"cover {(MIRROR_HZ - high) / 1e9:g} to {high / 1e9:g} GHz")
+    for edge in (low, high):
+        index_at(frequency, edge)
+    level = decibels(s21)
+    inside = np.nonzero((frequency >= low - 1) & (frequency <= high + 1))[0]
+    return float(min(level[index] - level[index_at(frequency, MIRROR_HZ - frequency[index])] for index in inside))
 
 
 def two_port(path):
@@ -110,10 +227,11 @@ def two_port(path):
 
 
 def lowest_mu(path):
-    """the least mu of the low sweep, from 0.1 GHz up"""
+    """the least mu of the low sweep, which must cover 0.1 to 1 GHz"""
     frequency, parameters = two_port(path)
-    if frequency[0] > LOWEST_HZ * (1 + 1e-6):
-        raise FigureError(f"{path}: the low sweep starts above {LOWEST_HZ / 1e9:g} GHz")
+    if frequency[0] > LOWEST_HZ * (1 + 1e-6) or frequency[-1] < LOW_TOP_HZ * (1 - 1e-6):
+        raise FigureError(f"{path}: the low sweep runs from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz "
+                          f"and does not cover {LOWEST_HZ / 1e9:g} to {LOW_TOP_HZ / 1e9:g} GHz")
     return float(mu(*parameters).min())
 
 
@@ -127,11 +245,26 @@ def filter_figures(path, low_path):
             "mu_min_low": low}
 
 
-def worse(variants):
+def band_figures(path):
+    frequency, (s11, s12, s21, s22) = two_port(path)
+    return {"peak_ghz": peak_ghz(frequency, s21), "mirrored_rejection_db": mirrored_rejection_db(frequency, s21)}
+
+
+def _farthest_from_signal(values):
+    return max(values, key=lambda value: abs(value - SIGNAL_HZ / 1e9))
+
+
+BAND_WORSE = {"peak_ghz": _farthest_from_signal, "mirrored_rejection_db": min}
+
+
+def worse(variants, rules=WORSE):
     """each figure's worse value over the variants (name to figures)"""
+    if not isinstance(variants, dict) or not variants \
+            or not all(isinstance(figures, dict) for figures in variants.values()):
+        raise FigureError(f"variants are not figures by variant: {_shown(variants)}")
     names = set.intersection(*(set(figures) for figures in variants.values()))
     result = {}
-    for name, pick in WORSE.items():
+    for name, pick in rules.items():
         if name in names:
             result[name] = pick(figures[name] for figures in variants.values())
     return result
@@ -139,6 +272,8 @@ def worse(variants):
 
 def show(figures, suffix=""):
     for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise FigureError(f"{name} is not a number: {_shown(value)}")
         if not math.isfinite(value):
             raise FigureError(f"{name} is {value}")
         print(f"{name}{suffix} = {value:.6g}")
@@ -159,6 +294,7 @@ def amplifier_figures(path, low_path):
 def area_figures(folder, tap, variant):
     """change of S21 (file areaN) and of the weight (file weightN) at the image and the signal for one
     unit's area moved up and down"""
+    folder, tap = _path("folder", folder), _whole("tap", tap)
     figures = {}
     for stem, name in (("area", ""), ("weight", "weight_")):
         frequency, nominal = read(folder / f"{stem}{tap}_nominal_{variant}.txt", ["s21"])
@@ -175,6 +311,7 @@ def area_figures(folder, tap, variant):
 
 
 def area_main(folder, taps):
+    folder, taps = _path("folder", folder), _whole("taps", taps)
     measured = {variant: {} for variant in ("lead", "bare")}
     for variant in measured:
         for tap in range(1, taps + 1):
@@ -186,8 +323,14 @@ def area_main(folder, taps):
 def settle_us(time, current, ramp_end=1e-6, band=0.01):
     """time after the ramp's end until the current stays within band of its final value; the last
     fifth of the run must hold a tenth of the band, or the final value is not known"""
-    if len(time) < 10 or np.any(np.diff(time) <= 0):
-        raise FigureError("the transient has too few points or its time does not rise")
+    time = _vector("time", time)
+    current = _vector("current", current, len(time))
+    ramp_end, band = _number("ramp_end", ramp_end), _number("band", band)
+    if len(time) < 10:
+        raise FigureError(f"the transient has {len(time)} points, fewer than 10")
+    falls = np.nonzero(np.diff(time) <= 0)[0]
+    if len(falls):
+        raise FigureError(f"the transient's time {time[falls[0] + 1]:g} s does not rise above {time[falls[0]]:g} s")
     final = current[-1]
     if not final > 0:
         raise FigureError(f"the final supply current {final:g} A is not positive")
@@ -204,11 +347,16 @@ def settle_us(time, current, ramp_end=1e-6, band=0.01):
 def startup_figures(path):
     table = load(path, 2)
     time, current = table[:, 0], table[:, 1]
-    return {"settle_us": settle_us(time, current), "icc_final_ma": 1000 * current[-1],
-            "icc_peak_ma": 1000 * current.max()}
+    figures = {"settle_us": settle_us(time, current), "icc_final_ma": 1000 * current[-1],
+               "icc_peak_ma": 1000 * current.max()}
+    for name in ("icc_final_ma", "icc_peak_ma"):
+        if not SUPPLY_MA[0] <= figures[name] <= SUPPLY_MA[1]:
+            raise FigureError(f"{path}: {name} = {figures[name]:g} is outside {SUPPLY_MA[0]:g} to {SUPPLY_MA[1]:g} mA")
+    return figures
 
 
 def startup_main(folder):
+    folder = _path("folder", folder)
     measured = {variant: startup_figures(folder / f"startup_{variant}.txt") for variant in ("lead", "bare")}
     for variant, figures in measured.items():
         show(figures, f"_{variant}")
@@ -226,6 +374,8 @@ def main(arguments):
     measure = KINDS[arguments[0]]
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     if arguments[0] == "area":
+        if len(arguments) > 2 and not arguments[2].isdigit():
+            raise FigureError(f"taps {arguments[2]!r} is not a whole number")
         area_main(folder, int(arguments[2]) if len(arguments) > 2 else 4)
         return
     if arguments[0] == "startup":
@@ -238,7 +388,15 @@ def main(arguments):
         for variant, figures in measured.items():
             show({prefix + key: value for key, value in figures.items()}, f"_{variant}")
         show({prefix + key: value for key, value in worse(measured).items()})
+        if arguments[0] == "filter":
+            bands = {variant: band_figures(folder / f"{name}_{variant}.txt") for variant in ("lead", "bare")}
+            for variant, figures in bands.items():
+                show({prefix + key: value for key, value in figures.items()}, f"_{variant}")
+            show({prefix + key: value for key, value in worse(bands, BAND_WORSE).items()})
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except (FigureError, OSError) as error:
+        sys.exit(" ".join(f"runtap.benches.figures: {error}".split()))

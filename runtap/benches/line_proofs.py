@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from runtap.cells import lines
-from runtap.kit import devices, files, stack
+from runtap.kit import devices, files, inputs, stack
 from runtap.models import line_model, spice
 from runtap.kit.rst import list_table
 
@@ -221,4 +221,5 @@ def main(arguments):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.benches.line_proofs")
     main(sys.argv[1:])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from runtap.cells import passives, wilkinson
-from runtap.kit import devices, files, stack
+from runtap.kit import devices, files, inputs, stack
 from runtap.models import line_model, spice
 from runtap.cells.lines import LayoutError
 from runtap.kit.rst import list_table
@@ -197,7 +197,7 @@ def main(arguments):
     try:
         dividers, arrays, terminations = run(arguments[0])
     except LayoutError as error:
-        print(f"passive proof failed: {error}")
+        print(f"passive proof failed: {error}", file=sys.stderr)
         raise SystemExit(1) from None
     files.write_text(arguments[1], "\n\n".join([divider_table(dividers), array_table(arrays),
                                                termination_table(terminations)]) + "\n")
@@ -211,4 +211,5 @@ def main(arguments):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.benches.passive_proofs")
     main(sys.argv[1:])

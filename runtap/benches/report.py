@@ -1,16 +1,21 @@
 import math
+import numbers
+import os
 import re
 import statistics
 import sys
 from pathlib import Path
 
 from runtap import design
+from runtap.benches import decks
+from runtap.benches.figures import BAND_WORSE, FigureError, band_figures, worse
 from runtap.cells import passives, wamp
 from runtap.kit import files, rst
 
 CORNERS = ("typical", "slow", "fast")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LIMIT_DB = 30.0
+PHASE_WINDOW_DEG = 90.0
 # at 27 C
 THERMAL_VOLTAGE = 0.025865
 FORMS_DECK = Path(__file__).resolve().parents[2] / "benches" / "wamp_forms.sp"
@@ -20,9 +25,21 @@ class ReportError(ValueError):
     pass
 
 
+def _count(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
+        raise ReportError(f"{name} is not a whole number from {least} up: {value!r}")
+    return int(value)
+
+
+def _path(name, value):
+    if not isinstance(value, (str, os.PathLike)):
+        raise ReportError(f"{name} is not a path: {value!r}")
+    return Path(value)
+
+
 def figures(folder):
     """every 'name = value' line of a run's ngspice log and its post script's log"""
-    folder = Path(folder)
+    folder = _path("folder", folder)
     logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
     if not logs:
         raise ReportError(f"{folder}: no run.log")
@@ -51,7 +68,7 @@ class Runs:
     """figures of signoff sim's runs under build/signoff"""
 
     def __init__(self, root):
-        self.root = Path(root)
+        self.root = _path("root", root)
 
     def folder(self, bench, point):
         return self.root / f"fir4.sim.{bench}" / "spec" / bench / point
@@ -60,6 +77,7 @@ class Runs:
         return pick(figures(self.folder(bench, point)), name, f"{bench} at {point}")
 
     def samples(self, bench, name, count, corner="typical"):
+        count = _count("count", count)
         values = []
         for sample in range(1, count + 1):
             values.append(self.get(bench, f"{corner}_sample_{sample}", name))
@@ -72,9 +90,12 @@ def _row(cells):
 
 FILTER_FIGURES = (("gain at 140 GHz (dB)", "chain_sp", "gain_db"),
                   ("rejection at 105 GHz (dB)", "chain_sp", "rejection_db"),
+                  ("least rejection, 135 to 145 GHz over its image at 110 to 100 GHz (dB)", "chain_sp",
+                   "mirrored_rejection_db"),
                   ("worst S11, 135 to 145 GHz (dB)", "chain_sp", "s11_worst_db"),
                   ("worst S22, 135 to 145 GHz (dB)", "chain_sp", "s22_worst_db"),
                   ("3 dB bandwidth (GHz)", "chain_sp", "bw3db_ghz"),
+                  ("frequency of the S21 peak (GHz)", "chain_sp", "peak_ghz"),
                   ("noise figure at 140 GHz (dB)", "chain_noise", "nf_db"),
                   ("supply current (mA)", "chain_op", "icc_ma"),
                   ("least mu of the filter, 1 to 300 GHz", "chain_sp", "mu_min"),
@@ -82,11 +103,28 @@ FILTER_FIGURES = (("gain at 140 GHz (dB)", "chain_sp", "gain_db"),
                   ("settling after the vcc ramp (us)", "bias_startup", "settle_us"))
 
 
-def filter_table(runs, corner):
-    rows = [_row([label, runs.get(bench, corner, name), bench]) for label, bench, name in FILTER_FIGURES]
-    least = min(runs.get(f"wamp_sp_tap{tap}", corner, "mu_min") for tap in range(1, 5))
-    rows.append(_row(["least mu of the weighting amplifiers, 1 to 300 GHz", least, "wamp_sp_tap1 to 4"]))
-    return _table(["figure", corner, "run"], rows)
+def chain_sp_bands(runs, corner):
+    """peak_ghz and mirrored_rejection_db, the worse of the two variants, from chain_sp's own sweep files,
+    because signoff's runs of chain_sp may come from a post script that did not print them"""
+    folder = runs.folder("chain_sp", corner)
+    try:
+        return worse({variant: band_figures(folder / f"s_{variant}.txt") for variant in ("lead", "bare")},
+                     BAND_WORSE)
+    except FigureError as error:
+        raise ReportError(f"chain_sp at {corner}: {error}") from None
+
+
+def filter_table(runs):
+    bands = {corner: chain_sp_bands(runs, corner) for corner in CORNERS}
+
+    def value(bench, corner, name):
+        return bands[corner][name] if name in BAND_WORSE else runs.get(bench, corner, name)
+
+    rows = [_row([label, *[value(bench, corner, name) for corner in CORNERS], bench])
+            for label, bench, name in FILTER_FIGURES]
+    least = [min(runs.get(f"wamp_sp_tap{tap}", corner, "mu_min") for tap in range(1, 5)) for corner in CORNERS]
+    rows.append(_row(["least mu of the weighting amplifiers, 1 to 300 GHz", *least, "wamp_sp_tap1 to 4"]))
+    return _table(["figure", *CORNERS, "run"], rows)
 
 
 def _table(header, rows):
@@ -148,10 +186,32 @@ def closed_form_rows(runs):
 MONTE_CARLO = {"typical": "chain_mc", "slow": "chain_mc_slow", "fast": "chain_mc_fast"}
 
 
+def _monte_carlo(corner):
+    if corner not in MONTE_CARLO:
+        raise ReportError(f"corner {corner!r} is not one of {', '.join(MONTE_CARLO)}")
+    return MONTE_CARLO[corner]
+
+
 def mc_summary(runs, count, corner="typical"):
-    values = runs.samples(MONTE_CARLO[corner], "rejection_db", count, corner)
+    values = runs.samples(_monte_carlo(corner), "rejection_db", count, corner)
     return {"worst": min(values), "held": sum(value >= LIMIT_DB for value in values), "count": count,
             "median": statistics.median(values), "values": values}
+
+
+def weight_phases(runs, tap, count, corner="typical", centres_deg=decks.WEIGHT_CENTRES_DEG):
+    """one tap's weight phase in each Monte Carlo sample; chain_mc measures it from the tap's centre, so a
+    phase more than 90 degrees off centre means that the design has moved away from the centres"""
+    tap = _count("tap", tap)
+    if tap > len(centres_deg):
+        raise ReportError(f"tap {tap} has no weight centre in {centres_deg}")
+    centre = centres_deg[tap - 1]
+    bench = _monte_carlo(corner)
+    values = runs.samples(bench, f"weight{tap}_deg", count, corner)
+    for sample, value in enumerate(values, start=1):
+        if abs(value - centre) > PHASE_WINDOW_DEG:
+            raise ReportError(f"{bench} at {corner}_sample_{sample}: weight{tap}_deg = {value:g} lies more than "
+                              f"{PHASE_WINDOW_DEG:g} degrees from the tap's centre, {centre:g}")
+    return values
 
 
 def weight_spread_table(runs, count, parameters=design.WEIGHTING):
@@ -163,7 +223,7 @@ def weight_spread_table(runs, count, parameters=design.WEIGHTING):
     for tap in range(1, parameters.taps + 1):
         units = parameters.units[tap - 1]
         magnitude = runs.samples("chain_mc", f"weight{tap}_db", count)
-        phase = runs.samples("chain_mc", f"weight{tap}_deg", count)
+        phase = weight_phases(runs, tap, count)
         get = lambda name: runs.get("wamp_area", "typical", name)
         model_db = abs(get(f"tap{tap}_plus_weight_image_db") - get(f"tap{tap}_minus_weight_image_db")) / 2 \
             * math.sqrt(units)
@@ -211,14 +271,16 @@ def out_amp_table(runs):
 def main(arguments):
     root = Path(arguments[0] if arguments else "build/signoff")
     output = Path(arguments[1] if len(arguments) > 1 else "doc/wamp_tables.rst")
+    if len(arguments) > 2 and not arguments[2].isdigit():
+        raise ReportError(f"count {arguments[2]!r} is not a whole number")
+    count = _count("count", int(arguments[2]) if len(arguments) > 2 else 40, least=2)
     runs = Runs(root)
     parts = [".. generated by runtap.benches.report from signoff sim's runs; edit that, not this file", "",
              "Feedback forms", "--------------", "", forms_table(runs),
              "Output amplifier", "----------------", "", out_amp_table(runs),
-             "Filter", "------", "", *[filter_table(runs, corner) for corner in CORNERS],
+             "Filter", "------", "", filter_table(runs),
              "Weighting amplifiers", "--------------------", "", amplifier_table(runs),
              "Area of one unit", "----------------", "", area_table(runs)]
-    count = int(arguments[2]) if len(arguments) > 2 else 40
     summaries = {corner: mc_summary(runs, count, corner) for corner in CORNERS}
     parts += ["Monte Carlo", "-----------", "",
               _table(["corner", "samples", "at 30 dB or more", "worst (dB)", "median (dB)", "run"],
@@ -229,4 +291,7 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except (ReportError, FigureError, OSError) as error:
+        sys.exit(" ".join(f"runtap.benches.report: {error}".split()))

@@ -3,7 +3,7 @@ import sys
 from runtap import design
 from runtap.cells import netlist
 from runtap.checks import emitter_return, mesh, readback
-from runtap.kit import files
+from runtap.kit import files, inputs
 from runtap.kit.rst import list_table
 
 
@@ -97,4 +97,5 @@ def main(arguments):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.benches.row_return")
     sys.exit(main(sys.argv[1:]))

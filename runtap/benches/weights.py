@@ -10,7 +10,7 @@ import numpy as np
 
 from runtap import design
 from runtap.cells import chain, wamp
-from runtap.kit import stack
+from runtap.kit import inputs, stack
 from runtap.models import spice
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "fir4.limits.toml"
@@ -163,4 +163,5 @@ def main(arguments):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.benches.weights")
     main(sys.argv[1:])

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from runtap import design
 from runtap.cells import gallery, netlist, npn, tap_row
-from runtap.kit import devices, files
+from runtap.kit import devices, files, inputs
 
 
 def drawn(parameters=design.DEFAULT):
@@ -35,4 +35,5 @@ def write(folder, parameters=design.DEFAULT):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.cells.build")
     write(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

@@ -1,11 +1,12 @@
 import math
+import numbers
 from dataclasses import dataclass
 
 import klayout.db as db
 import numpy as np
 
 from runtap.checks import tracer
-from runtap.kit import draw, stack
+from runtap.kit import draw, inputs, stack
 from runtap.models import line_model
 
 LAYER = "TopMetal2"
@@ -61,8 +62,7 @@ def _on_grid(name, value):
 
 
 def _check_width(width):
-    if not isinstance(width, (int, float)) or not math.isfinite(width):
-        raise LayoutError(f"width {width!r} um is not a number")
+    width = inputs.number("width", width, "um", LayoutError)
     least = stack.rule("TM2_a")
     if width < least - 1e-9:
         raise LayoutError(f"width {width} um is below TopMetal2's minimum of {least} um (TM2.a)")
@@ -74,12 +74,23 @@ def _check_width(width):
     steps = width / draw.GRID_UM
     if abs(steps - round(steps)) > 1e-6 or round(steps) % 2:
         raise LayoutError(f"width {width} um puts the path's edges off the {draw.GRID_UM} um grid")
+    return width
 
 
 def _check_length(name, value):
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
         raise LayoutError(f"{name} {value!r} um must be a positive number")
+    value = float(value)
+    if value > inputs.LONGEST_UM:
+        raise LayoutError(f"{name} {value} um is over the library's longest of {inputs.LONGEST_UM:g} um")
     _on_grid(name, value)
+    return value
+
+
+def _check_name(name, layout):
+    inputs.name("cell name", name, LayoutError)
+    if layout.has_cell(name):
+        raise LayoutError(f"cell {name!r} is drawn already")
 
 
 def _name(kind, **values):
@@ -128,11 +139,12 @@ def least_lead(width):
 
 
 def meander_plan(width, length, spacing, legs=2, leads=None):
-    _check_width(width)
-    _check_length("length", length)
-    _check_length("spacing", spacing)
-    if isinstance(legs, bool) or not isinstance(legs, int) or legs < 2 or legs % 2:
+    width = _check_width(width)
+    length = _check_length("length", length)
+    spacing = _check_length("spacing", spacing)
+    if isinstance(legs, bool) or not isinstance(legs, numbers.Integral) or legs < 2 or legs % 2:
         raise LayoutError(f"legs {legs!r} must be an even number of at least 2, so that both ports face sideways")
+    legs = int(legs)
     if legs > MOST_LEGS:
         raise LayoutError(f"legs {legs} are more than the {MOST_LEGS} over which the leg coupling was computed")
     least = least_spacing()
@@ -140,9 +152,12 @@ def meander_plan(width, length, spacing, legs=2, leads=None):
         raise LayoutError(f"spacing {spacing} um is below the {least:g} um ({SPACING_HEIGHTS} substrate heights) "
                           f"that the meander model needs, where it neglects coupling between legs")
     shortest = least_lead(width)
-    leads = (shortest, shortest) if leads is None else tuple(leads)
+    if leads is None:
+        leads = (shortest, shortest)
+    elif not isinstance(leads, (tuple, list)) or len(leads) != 2:
+        raise LayoutError(f"leads {leads!r} must be two lengths in um, the lead at port a and the lead at port b")
+    leads = tuple(_check_length("lead", lead) for lead in leads)
     for lead in leads:
-        _check_length("lead", lead)
         if lead < shortest - 1e-9:
             raise LayoutError(f"lead {lead} um is shorter than the {shortest:g} um that keeps the ground's "
                               f"margin beyond the outer legs")
@@ -151,11 +166,44 @@ def meander_plan(width, length, spacing, legs=2, leads=None):
     if plan.leg < 2 * width - 1e-9:
         raise LayoutError(f"length {length} um is too short to fold into {legs} legs at {spacing} um spacing: "
                           f"each leg would be {plan.leg:.3f} um, under the {2 * width:g} um that two bends need")
+    drawn = plan.trace().length
+    if abs(drawn - length) > 1e-6:
+        raise LayoutError(f"length {length} um is not what the meander's spine draws, {drawn:.3f} um")
     return plan
+
+
+def _check_trace(trace):
+    """a path that the line model takes: straights of some length joined by right-angle bends"""
+    if not isinstance(trace, tracer.Trace):
+        raise LayoutError(f"trace {trace!r} is not a tracer.Trace")
+    inputs.number("trace width", trace.width, "um", LayoutError)
+    points = trace.points
+    if len(points) < 2:
+        raise LayoutError(f"trace {points!r} has fewer than two points, so no line to model")
+    for point in points:
+        if not isinstance(point, (tuple, list)) or len(point) != 2:
+            raise LayoutError(f"trace point {point!r} is not an x and a y")
+        for value in point:
+            inputs.number("trace coordinate", value, "um", LayoutError)
+    if not trace.manhattan():
+        raise LayoutError(f"{tracer.describe(trace)} runs off the x and y axes, and the line model "
+                          f"takes right-angle bends only")
+    for (x0, y0), (x1, y1), (x2, y2) in zip(points, points[1:], points[2:]):
+        if abs((x1 - x0) * (x2 - x1) + (y1 - y0) * (y2 - y1)) > 1e-9:
+            raise LayoutError(f"{tracer.describe(trace)} does not turn by a right angle at ({x1:g}, {y1:g}), "
+                              f"where the line model has a right-angle bend")
+    for index, piece in enumerate(trace.straights()):
+        if piece <= 1e-9:
+            raise LayoutError(f"{tracer.describe(trace)} leaves straight {index} {piece:g} um long between "
+                              f"the bends' reference planes")
+    if trace.length > inputs.LONGEST_UM:
+        raise LayoutError(f"{tracer.describe(trace)} is {trace.length:g} um long, over the library's longest of "
+                          f"{inputs.LONGEST_UM:g} um")
 
 
 def trace_abcd(trace, frequency, section=None):
     """a Manhattan path as its straights and right-angle bends"""
+    _check_trace(trace)
     section = section or line_model.cross_section()
     width = trace.width * stack.MICRON
     model = line_model.line(width, frequency, section)
@@ -266,9 +314,11 @@ def _ground_region(cell, points, width):
 
 def microstrip(layout, width, length, name=None):
     """a straight line on TopMetal2 along +x over a Metal1 ground strip; ports a (west) and b (east)"""
-    _check_width(width)
-    _check_length("length", length)
-    name = name or _name("microstrip", width=width, length=length)
+    draw.check_layout(layout, LayoutError)
+    width = _check_width(width)
+    length = _check_length("length", length)
+    name = _name("microstrip", width=width, length=length) if name is None else name
+    _check_name(name, layout)
     cell = layout.create_cell(name)
     points = [(0.0, 0.0), (length, 0.0)]
     line = _path(cell, points, width)
@@ -290,6 +340,8 @@ def bend_spice(prefix, left, right, corner):
 
 def trace_spice(name, trace, section=None):
     """a Manhattan path as ladders of its straights and tees of its bends"""
+    inputs.name("subcircuit name", name, LayoutError)
+    _check_trace(trace)
     section = section or line_model.cross_section()
     width = trace.width * stack.MICRON
     corner = line_model.bend(width, section)
@@ -309,8 +361,11 @@ def trace_spice(name, trace, section=None):
 
 def meander(layout, width, length, spacing, legs=2, leads=None, name=None):
     """a serpentine on TopMetal2 over a Metal1 ground; ports a (west) and b (east) on y = 0"""
+    draw.check_layout(layout, LayoutError)
     plan = meander_plan(width, length, spacing, legs, leads)
-    name = name or _name("meander", width=width, length=length, spacing=spacing, n=legs)
+    name = _name("meander", width=plan.width, length=plan.length, spacing=plan.spacing, n=plan.legs) \
+        if name is None else name
+    _check_name(name, layout)
     cell = layout.create_cell(name)
     points = plan.spine()
     line = _path(cell, points, width)

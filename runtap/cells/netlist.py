@@ -3,7 +3,7 @@ from pathlib import Path
 
 from runtap import design
 from runtap.cells import chain, gallery as gallery_cell, out_amp, passives, shared, tap_bias, wamp, wilkinson
-from runtap.kit import devices, files
+from runtap.kit import devices, files, inputs
 from runtap.models import spice
 from runtap.cells.gallery import LINES, PARTS
 
@@ -115,4 +115,5 @@ def write(folder, parameters=design.DEFAULT):
 
 
 if __name__ == "__main__":
+    inputs.one_line_errors("runtap.cells.netlist")
     write(sys.argv[1] if len(sys.argv) > 1 else "cells")

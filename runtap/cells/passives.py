@@ -1,11 +1,12 @@
 import math
+import numbers
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from runtap import design
-from runtap.kit import devices, draw, stack
-from runtap.cells.lines import LayoutError, Port, Primitive, _name
+from runtap.kit import devices, draw, inputs, stack
+from runtap.cells.lines import LayoutError, Port, Primitive, _check_name, _name, _on_grid
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -86,8 +87,10 @@ def _grid(value, step=0.01):
 def resistor_plan(ohms, series=0.0):
     """the fewest bodies of at most WIDEST_BODY_UM that give the resistance less series ohms at
     BODY_LENGTH_UM, and longer bodies of the narrowest width for high values"""
-    if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not math.isfinite(ohms) or ohms <= 0:
+    if isinstance(ohms, bool) or not isinstance(ohms, numbers.Real) or not math.isfinite(ohms) or ohms <= 0:
         raise LayoutError(f"resistance {ohms!r} ohm must be a positive number")
+    ohms = float(ohms)
+    series = inputs.number("series resistance", series, "ohm", LayoutError)
     if ohms <= series:
         raise LayoutError(f"resistance {ohms:g} ohm is not above the {series:.2f} ohm of its via stacks")
     least_length = stack.rule("Rppd_e")
@@ -238,6 +241,11 @@ def rppd_termination(layout, ohms, grounded=True, span=None, name=None):
     """rppd bodies along y between TopMetal2 bars a (south) and b (north), b being gnd when grounded;
     span is the distance in um between the bars' centres, and the bodies take the stacks' resistance
     out of their own"""
+    draw.check_layout(layout, LayoutError)
+    inputs.flag("grounded", grounded, LayoutError)
+    if span is not None:
+        span = inputs.number("span", span, "um", LayoutError)
+        _on_grid("span", span)
     via, shape = rf_stack(layout, "Metal1")
     count, plan = 1, None
     for _ in range(3):
@@ -251,6 +259,9 @@ def rppd_termination(layout, ohms, grounded=True, span=None, name=None):
     least = plan.length + 2 * least_offset
     span = least if span is None else span
     offset = draw.snap((span - plan.length) / 2)
+    if abs(offset - (span - plan.length) / 2) > 1e-6:
+        raise LayoutError(f"span {span:g} um would put the bars half a grid step off around a {plan.length:g} um "
+                          f"body; the span must exceed the body by an even number of {draw.GRID_UM} um steps")
     if offset < least_offset - 1e-9:
         raise LayoutError(f"span {span} um leaves the pads of a {plan.length} um body closer than TM2.b allows; "
                           f"the least is {least:g} um")
@@ -259,9 +270,8 @@ def rppd_termination(layout, ohms, grounded=True, span=None, name=None):
         raise LayoutError(f"span {span} um puts {reach:.2f} um of Metal1 between a head and its via stack, over "
                           f"the {REACH_UM:g} um that extraction may hold without inductance")
     kind = "rterm" if grounded else "riso"
-    name = name or _name(kind, r=ohms)
-    if layout.has_cell(name):
-        raise LayoutError(f"cell {name!r} is drawn already")
+    name = _name(kind, r=ohms) if name is None else name
+    _check_name(name, layout)
     cell = layout.create_cell(name)
 
     # bodies side by side along x, each from y = 0 to its length
@@ -327,12 +337,13 @@ def mim_capacitance(side_um):
 def cmim_array(layout, rows, columns, unit, name=None):
     """rows by columns square cap_cmim units of side unit um; the top plates (a) joined on TopMetal1
     and reached from the west, the bottom plates (b) joined on Metal5 and reached from the east"""
+    draw.check_layout(layout, LayoutError)
     for label, count in (("rows", rows), ("columns", columns)):
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
             raise LayoutError(f"{label} {count!r} must be a whole number of at least 1")
+    rows, columns = int(rows), int(columns)
     least = stack.rule("Mim_a")
-    if isinstance(unit, bool) or not isinstance(unit, (int, float)) or not math.isfinite(unit):
-        raise LayoutError(f"unit {unit!r} um is not a number")
+    unit = inputs.number("unit", unit, "um", LayoutError)
     if not least - 1e-9 <= unit <= MIM_LARGEST_UM + 1e-9:
         raise LayoutError(f"unit {unit} um is outside the kit's cap_cmim sides of {least} (Mim.a) to "
                           f"{MIM_LARGEST_UM:g} um")
@@ -341,9 +352,8 @@ def cmim_array(layout, rows, columns, unit, name=None):
     pitch = unit + MIM_GAP_UM
     width = columns * pitch - MIM_GAP_UM
     height = rows * pitch - MIM_GAP_UM
-    name = name or _name("cmim", r=rows, c=columns, u=unit)
-    if layout.has_cell(name):
-        raise LayoutError(f"cell {name!r} is drawn already")
+    name = _name("cmim", r=rows, c=columns, u=unit) if name is None else name
+    _check_name(name, layout)
 
     # plate outline: west pads, array, east pads, ground pad below
     top_via, top_shape = rf_stack(layout, "TopMetal1")

@@ -1,5 +1,6 @@
 import cmath
 import math
+import numbers
 from dataclasses import dataclass, replace
 
 import klayout.db as db
@@ -8,7 +9,7 @@ from scipy.optimize import brentq
 
 from runtap.cells import lines, passives
 from runtap.checks import tracer
-from runtap.kit import draw, stack
+from runtap.kit import draw, inputs, stack
 from runtap.models import line_model, spice
 from runtap.cells.lines import LayoutError, Port
 
@@ -104,9 +105,16 @@ def _phase(abcd, reference):
 
 def wilkinson_plan(impedance=50.0, frequency=140e9):
     for label, value in (("impedance", impedance), ("frequency", frequency)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
                 or value <= 0:
             raise LayoutError(f"{label} {value!r} must be a positive number")
+    impedance, frequency = float(impedance), float(frequency)
+
+    # the divider's model is written as ladders, which hold only where they were fitted
+    low, high = line_model.FIT_BAND_HZ
+    if not low <= frequency <= high:
+        raise LayoutError(f"frequency {frequency / 1e9:g} GHz is outside the {low / 1e9:g} to {high / 1e9:g} GHz "
+                          f"over which the line model's ladders are fitted")
     arm_impedance = math.sqrt(2) * impedance
     arm_width = line_width_um(arm_impedance, frequency)
     least = stack.rule("TM2_a")
@@ -140,6 +148,7 @@ def wilkinson_plan(impedance=50.0, frequency=140e9):
 def wilkinson_spice(name, plan, isolation, traces):
     """the read feed and arms as ladders and bends, the tee's shunt capacitance at the junction, and the
     isolation resistor's model between the arms' last bends"""
+    inputs.name("subcircuit name", name, LayoutError)
     section = line_model.cross_section()
     feed, upper, lower = traces
     tee = line_model.tee(upper.width * stack.MICRON, lower.width * stack.MICRON, feed.width * stack.MICRON,
@@ -176,10 +185,10 @@ def wilkinson_spice(name, plan, isolation, traces):
 def wilkinson(layout, impedance=50.0, frequency=140e9, name=None):
     """two quarter-wave arms of sqrt(2) Z0 on TopMetal2 over a Metal1 ground, joined at port 1 by a tee
     and at ports 2 and 3 by an rppd of 2 Z0"""
+    draw.check_layout(layout, LayoutError)
     plan = wilkinson_plan(impedance, frequency)
-    name = name or f"wilkinson_z{impedance:g}_f{frequency / 1e9:g}".replace(".", "p")
-    if layout.has_cell(name):
-        raise LayoutError(f"cell {name!r} is drawn already")
+    name = f"wilkinson_z{plan.impedance:g}_f{plan.frequency / 1e9:g}".replace(".", "p") if name is None else name
+    lines._check_name(name, layout)
     isolation = passives.rppd_termination(layout, ISOLATION_OHM_PER_PORT * impedance, grounded=False,
                                           span=SPAN_UM, name=f"{name}_riso")
     cell = layout.create_cell(name)

@@ -56,18 +56,21 @@ class Trace:
         return max(offsets + [abs(self.width - other.width)])
 
 
-def _describe(trace):
+def describe(trace):
     # adding zero turns a negative zero into a zero
     (x0, y0), (x1, y1) = ((x + 0.0, y + 0.0) for x, y in trace.ends)
     return f"{trace.width:g} um path from ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}) with {len(trace.points)} points"
 
 
 def read(cell, layer=LAYER):
-    """every path on the layer's drawing in the cell and below it, in the cell's coordinates"""
+    """every path on the layer's drawing in the cell and below it, in the cell's coordinates; any other shape
+    there must be a pad, inside a shape on the layer's pin"""
     layout = cell.layout()
     index = layout.find_layer(*stack.layer(f"{layer}.drawing"))
     if index is None:
         return []
+    pins = layout.find_layer(*stack.layer(f"{layer}.pin"))
+    pads = db.Region() if pins is None else db.Region(cell.begin_shapes_rec(pins)).merged()
     found = []
     shapes = cell.begin_shapes_rec(index)
     while not shapes.at_end():
@@ -79,6 +82,13 @@ def read(cell, layer=LAYER):
                                  f"line model takes")
             points = tuple((round(point.x, 6), round(point.y, 6)) for point in path.each_point())
             found.append(Trace(points, round(path.width, 6)))
+        elif shape.polygon is not None:
+            outline = shape.polygon.transformed(shapes.trans())
+            if not (db.Region(outline) - pads).is_empty():
+                box = outline.bbox().to_dtype(layout.dbu)
+                raise TraceError(f"{shapes.cell().name}: a {layer} shape from ({box.left:g}, {box.bottom:g}) to "
+                                 f"({box.right:g}, {box.top:g}) in {cell.name} is neither a path nor a pin's pad, "
+                                 f"so no line model reads it")
         shapes.next()
     return found
 
@@ -118,7 +128,7 @@ def match(found, planned, name, tolerance=draw.GRID_UM):
         if offset > tolerance + 1e-9:
             nearest = left[index]
             raise TraceError(f"{name}: the read geometry differs from the plan by {offset:.3f} um, over one grid "
-                             f"step; plan {_describe(plan)}, read {_describe(nearest)}")
+                             f"step; plan {describe(plan)}, read {describe(nearest)}")
         trace = left.pop(index)
         ordered.append(trace if plan.distance(trace) <= plan.distance(trace.reversed()) else trace.reversed())
     return ordered

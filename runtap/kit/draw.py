@@ -14,6 +14,15 @@ def snap(value, up=False):
     return GRID_UM * (math.ceil(steps - 1e-6) if up else round(steps))
 
 
+def check_layout(layout, error):
+    """a layout whose database unit divides the grid, so that every point on the grid is drawn where it is asked"""
+    if not isinstance(layout, db.Layout):
+        raise error(f"layout {layout!r} is not a KLayout layout")
+    steps = GRID_UM / layout.dbu
+    if abs(steps - round(steps)) > 1e-6:
+        raise error(f"layout database unit {layout.dbu:g} um does not divide the {GRID_UM} um grid")
+
+
 def index(layout, name):
     layer, datatype = stack.layer(name)
     return layout.layer(layer, datatype)

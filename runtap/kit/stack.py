@@ -33,6 +33,8 @@ class Dielectric:
 
 
 def kit_root(kit=KIT):
+    if not isinstance(kit, str) or not kit:
+        raise KitError(f"kit {kit!r} is not a kit's name")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
@@ -69,7 +71,7 @@ def layers(kit=KIT):
 
 def layer(name, kit=KIT):
     table = layers(kit)
-    if name not in table:
+    if not isinstance(name, str) or name not in table:
         raise KitError(f"layer {name!r} is not in kit {kit!r}")
     return table[name]
 
@@ -168,6 +170,6 @@ def rules(kit=KIT):
 
 def rule(name, kit=KIT):
     table = rules(kit)
-    if name not in table:
+    if not isinstance(name, str) or name not in table:
         raise KitError(f"rule {name!r} is not in kit {kit!r}")
     return float(table[name])

@@ -1,11 +1,12 @@
 import math
+import numbers
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from runtap.kit import stack
+from runtap.kit import inputs, stack
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -23,6 +24,11 @@ LOSS_TANGENT_SOURCE = ("upper bound for fused silica from 320 MHz to 325 GHz (NI
 NO_SOLVER = "Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used."
 
 FIT_BAND_HZ = (90e9, 200e9)
+# the model is taken over the span of every bench that sweeps the ladders it writes; a frequency outside is
+# taken for a slip of units, such as 140 for 140 GHz
+BAND_HZ = (0.1e9, 300e9)
+# a tangent past 1 would have the oxide conduct more current than it displaces
+HIGHEST_TANGENT = 1.0
 
 # the fits weigh L and C this much above R and G, because the null depends on phase
 PHASE_WEIGHT = 30
@@ -116,12 +122,27 @@ def _widened(u, t, permittivity):
 
 
 def _check_width(width, section):
-    if not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
+    if isinstance(width, bool) or not isinstance(width, numbers.Real) or not math.isfinite(width) or width <= 0:
         raise ModelError(f"width {width!r} m must be a positive number")
     u = width / section.height
     if not 0.01 <= u <= 100:
         raise ModelError(f"width {width:.3e} m gives W/h = {u:.3g}, outside 0.01 to 100 where the model holds")
     return u
+
+
+def _check_frequency(frequency):
+    value = inputs.number("frequency", frequency, "Hz", ModelError)
+    low, high = BAND_HZ
+    if not low <= value <= high:
+        raise ModelError(f"frequency {value:g} Hz is outside the line model's {low / 1e9:g} to {high / 1e9:g} GHz")
+    return value
+
+
+def _check_tangent(tangent):
+    value = inputs.number("loss tangent", tangent, "", ModelError)
+    if not 0 <= value <= HIGHEST_TANGENT:
+        raise ModelError(f"loss tangent {value:g} is outside 0 to {HIGHEST_TANGENT:g}")
+    return value
 
 
 def inductance_air(width, section, thickness=None, height=None):
@@ -173,6 +194,7 @@ def dispersed_permittivity(width, section, frequency, static=None):
     """Kirschning and Jansen, Accurate model for effective dielectric constant of
     microstrip with validity up to millimetre-wave frequencies (1982), with the
     covered static value in place of the uncovered one"""
+    frequency = _check_frequency(frequency)
     static = static or quasi_static(width, section)
     u = width / section.height
     er = section.substrate_permittivity
@@ -240,8 +262,8 @@ class Line:
 def line(width, frequency, section=None, tangent=None):
     """R, L, G and C per metre of a strip of the given width (m) at one frequency (Hz)"""
     section = section or cross_section()
-    if not frequency > 0:
-        raise ModelError(f"frequency {frequency!r} Hz must be positive")
+    frequency = _check_frequency(frequency)
+    tangent = _check_tangent(section.loss_tangent if tangent is None else tangent)
     static = quasi_static(width, section)
     permittivity = dispersed_permittivity(width, section, frequency, static)
 
@@ -253,7 +275,6 @@ def line(width, frequency, section=None, tangent=None):
     internal = (_surface_impedance(section.strip_sheet_ohm, section.thickness, frequency, 2) * strip
                 + _surface_impedance(section.ground_sheet_ohm, section.ground_thickness, frequency, 1) * ground)
     capacitance = math.sqrt(permittivity) / (C0 * impedance)
-    tangent = section.loss_tangent if tangent is None else tangent
 
     # the dielectric's share of C, as (eeff - 1) / (er - 1) fills it
     dielectric = capacitance / permittivity * (permittivity - 1) * section.substrate_permittivity / (
@@ -268,6 +289,8 @@ def line(width, frequency, section=None, tangent=None):
 def width_for(impedance, frequency=140e9, section=None):
     """the width in m whose |Z0| at the frequency is the given impedance"""
     section = section or cross_section()
+    frequency = _check_frequency(frequency)
+    impedance = inputs.number("impedance", impedance, "ohm", ModelError)
 
     # the range stops at 125 ohm because the narrowest width searched, 0.02 h, gives only 127.8 ohm at 300 GHz
     if not 10 <= impedance <= 125:
@@ -322,6 +345,7 @@ def open_end(width, frequency=140e9, section=None):
     Koster, Accurate model for open end effect of microstrip lines (1981)"""
     section = section or cross_section()
     u = _check_width(width, section)
+    frequency = _check_frequency(frequency)
     er = section.substrate_permittivity
     permittivity = dispersed_permittivity(width, section, frequency)
     q6 = permittivity ** 0.81
@@ -464,10 +488,13 @@ def _value(number):
 def subcircuit(name, width, length, section=None, count=None, tangent=None):
     """an RLGC ladder of T-sections between ports a and b, with ground g"""
     section = section or cross_section()
-    if not length > 0:
-        raise ModelError(f"line {name}: length {length!r} m must be positive")
+    inputs.name("subcircuit name", name, ModelError)
+    length = inputs.number(f"line {name}: length", length, "m", ModelError)
+    longest = inputs.LONGEST_UM * stack.MICRON
+    if not 0 < length <= longest:
+        raise ModelError(f"line {name}: length {length:g} m must be above 0 and at most {longest:g} m")
     least = sections(length, width, section)
-    count = least if count is None else count
+    count = least if count is None else inputs.whole(f"line {name}: section count", count, ModelError)
     if count < least:
         raise ModelError(f"line {name}: {count} sections are fewer than the {least} that "
                          f"{SECTIONS_PER_WAVELENGTH} per wavelength at {HIGHEST_HZ / 1e9:g} GHz need")

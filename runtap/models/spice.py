@@ -1,4 +1,5 @@
 import math
+import numbers
 import os
 import re
 import shutil
@@ -16,6 +17,8 @@ class SpiceError(RuntimeError):
 
 def parse(text, names):
     """figures that a deck prints as 'figure NAME VALUE'; every name must be there once and finite"""
+    if not isinstance(text, str):
+        raise SpiceError(f"output {text!r} is not text")
     figures = {}
     for line in text.splitlines():
         line = line.strip()
@@ -42,7 +45,12 @@ def parse(text, names):
 
 def subcircuit_name(netlist):
     """the name of a netlist's last subcircuit, the one that the others serve"""
-    headers = [row.split()[1] for row in netlist.splitlines() if row.lower().startswith(".subckt ")]
+    if not isinstance(netlist, str):
+        raise SpiceError(f"netlist {netlist!r} is not text")
+    rows = [row.split() for row in netlist.splitlines() if row.lower().startswith(".subckt ")]
+    if any(len(row) < 2 for row in rows):
+        raise SpiceError("the netlist has a .subckt line without a name")
+    headers = [row[1] for row in rows]
     if not headers:
         raise SpiceError("the netlist defines no subcircuit")
     return headers[-1]
@@ -60,6 +68,9 @@ def kit_init(folder):
 
 def run(deck, folder, names, timeout_s=300):
     """one batch ngspice run of a deck in a folder of its own, on one thread"""
+    if isinstance(timeout_s, bool) or not isinstance(timeout_s, numbers.Real) \
+            or not 0 < timeout_s < math.inf:
+        raise SpiceError(f"timeout {timeout_s!r} s must be a positive number")
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     deck = Path(deck).resolve()

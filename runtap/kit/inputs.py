@@ -1,0 +1,57 @@
+import math
+import numbers
+import re
+import sys
+
+# lower case only, because ngspice folds the case of a subcircuit's name and GDS keeps it, so two cells
+# that differ in case alone would be one subcircuit
+NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+# a line or span past 10 mm is taken for a slip of units; the filter's longest line, a delay section,
+# is about 1.2 mm
+LONGEST_UM = 10000.0
+
+
+def number(label, value, unit, error):
+    """a finite real number as a float; numpy's scalars are taken, a bool or a string is not"""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise error(f"{label} {value!r}{' ' + unit if unit else ''} is not a number")
+    return float(value)
+
+
+def whole(label, value, error):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise error(f"{label} {value!r} is not a whole number")
+    return int(value)
+
+
+def flag(label, value, error):
+    if not isinstance(value, bool):
+        raise error(f"{label} {value!r} must be True or False")
+    return value
+
+
+def name(label, value, error):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise error(f"{label} {value!r} must be lower-case letters, digits and underscores, starting with a letter")
+    return value
+
+
+def first_line(error):
+    text = str(error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
+
+
+def one_line_errors(program):
+    """an uncaught error of the project's own or of the file system ends the run with one line on stderr
+    and status 1; any other keeps its traceback"""
+    shown = sys.excepthook
+
+    def hook(kind, error, trace):
+        # a module run with -m defines its own errors in __main__
+        if kind.__module__ == "__main__" or kind.__module__.startswith("runtap.") or issubclass(kind, OSError):
+            print(f"{program}: {first_line(error)}", file=sys.stderr)
+        else:
+            shown(kind, error, trace)
+
+    sys.excepthook = hook

@@ -42,7 +42,9 @@ The filter's hand analysis after the reference dissertation (response, delay lin
 
 ## Use
 
-The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, `signoff` and python3 with its venv module must be on the path. On first use `make` and `make test` create the project's Python environment in `~/.cache/runtap/venv` (the variable `VENV`), outside the tree so that signoff's fault copies do not carry it, and install the package there with the versions pinned in `constraints.txt`. After `git clone` the two commands below need no other step.
+The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, `signoff` and python3 with its venv module must be on the path. On first use `make` and `make test` create a Python environment with the packages pinned in `constraints.txt` in `~/.cache/runtap/venv-HASH` (the variable `VENV`, keyed by a hash of the pins), outside the tree so that signoff's fault copies do not carry it. The package itself is not installed there: make puts the clone's own tree first on `PYTHONPATH`, so two clones that share one HOME each run their own code. After `git clone` the two commands below need no other step.
+
+`make` rebuilds only what changed. Each target depends on the sources of its role and the roles below it and on its inputs, and each bench on its deck, the schematics, the layouts and the signoff configuration. Writers write under a temporary name, rename when done and leave a file whose text would not change untouched, and a failed target leaves no output that a later run trusts.
 
 | command | what it does |
 |---|---|
@@ -57,6 +59,12 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, 
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
 `.ci/run` does all of this from a clean clone.
+
+## Results
+
+The filter's figures at the three corners are in doc/wamp_tables.rst, which `make` writes from the runs of `signoff sim`. Each run keeps its own folder, build/signoff/fir4.sim.BENCH/spec/, with table.md and values.csv (every figure of every corner and sample) and one folder for each corner that holds the deck, the log and the files the post script reads. The filter's S-parameters are in build/signoff/fir4.sim.chain_sp/spec/chain_sp/CORNER/: s_lead.txt and s_bare.txt (0.5 to 300 GHz, with and without the supply lead) and s_lead_low.txt and s_bare_low.txt (the low sweep), written by ngspice's wrdata with a frequency, a real and an imaginary column for each of s11, s12, s21 and s22. The weighting amplifiers' files are in the same place under wamp_sp_tap1 to 4.
+
+While `signoff/pending` holds rows, `make test` ends in `SIGNOFF OPEN`: its `fail` lines are the open rows, each named in the pending list, and it exits 0. Any other failure ends in `SIGNOFF FAIL` and exits non-zero. build/signoff/fir4/report.json holds the verdict and every item.
 
 ## Sign-off
 
