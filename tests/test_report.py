@@ -159,13 +159,13 @@ def test_a_count_corner_or_path_of_the_wrong_type_fails(tmp_path):
     runs = report.Runs(tmp_path)
     assert report.mc_summary(runs, np.int64(1))["worst"] == 40.0
     for count in ("1", 1.0, True, 0):
-        with pytest.raises(ReportError, match="count is not a whole number"):
+        with pytest.raises(ReportError, match="count .* is not a whole number"):
             report.mc_summary(runs, count)
     with pytest.raises(ReportError, match="corner 'nominal' is not one of typical, slow, fast"):
         report.mc_summary(runs, 1, "nominal")
-    with pytest.raises(ReportError, match="root is not a path: None"):
+    with pytest.raises(ReportError, match="root None is not a path"):
         report.Runs(None)
-    with pytest.raises(ReportError, match="folder is not a path: 3"):
+    with pytest.raises(ReportError, match="folder 3 is not a path"):
         report.figures(3)
 
 
@@ -180,7 +180,7 @@ def test_the_command_prints_one_line_for_a_refused_input(tmp_path):
     output = tmp_path / "tables.rst"
     for arguments, message in (([str(tmp_path), str(output), "40"], "no run.log"),
                                ([str(tmp_path), str(output), "forty"], "count 'forty' is not a whole number"),
-                               ([str(tmp_path), str(output), "1"], "count is not a whole number from 2 up: 1")):
+                               ([str(tmp_path), str(output), "1"], "count 1 is not a whole number from 2 up")):
         result = run_module(*arguments)
         assert result.returncode != 0
         assert "Traceback" not in result.stderr

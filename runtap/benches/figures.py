@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from runtap.kit import inputs
+
 SIGNAL_HZ = 140e9
 IMAGE_HZ = 105e9
 MATCH_BAND_HZ = (135e9, 145e9)
@@ -30,24 +32,6 @@ class FigureError(ValueError):
 def _shown(value):
     text = " ".join(repr(value).split())
     return text if len(text) <= 60 else text[:57] + "..."
-
-
-def _number(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise FigureError(f"{name} is not a finite number: {_shown(value)}")
-    return float(value)
-
-
-def _path(name, value):
-    if not isinstance(value, (str, os.PathLike)):
-        raise FigureError(f"{name} is not a path: {_shown(value)}")
-    return Path(value)
-
-
-def _whole(name, value, least=1):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < least:
-        raise FigureError(f"{name} is not a whole number from {least} up: {_shown(value)}")
-    return int(value)
 
 
 def _vector(name, value, length=None):
@@ -79,7 +63,7 @@ def _sweep(frequency, **vectors):
 def _band(band):
     if not isinstance(band, (tuple, list)) or len(band) != 2:
         raise FigureError(f"band is not a pair of frequencies: {_shown(band)}")
-    low, high = (_number("band", edge) for edge in band)
+    low, high = (inputs.number("band", edge, "", FigureError) for edge in band)
     if not low < high:
         raise FigureError(f"band {_shown(band)} does not rise")
     return low, high
@@ -87,7 +71,7 @@ def _band(band):
 
 def load(path, columns):
     """the numbers of an ngspice wrdata file, which must have that many columns and all finite"""
-    path = _path("path", path)
+    path = inputs.path("path", path, FigureError)
     if not path.is_file():
         raise FigureError(f"{path}: no such file")
     try:
@@ -120,7 +104,7 @@ def read(path, names):
 
 def index_at(frequency, target):
     frequency, = _sweep(frequency)
-    target = _number("target", target)
+    target = inputs.number("target", target, "", FigureError)
     index = int(np.argmin(abs(frequency - target)))
     if abs(frequency[index] - target) > 1e-6 * target:
         raise FigureError(f"{target / 1e9:g} GHz is not a point of the sweep")
@@ -152,7 +136,7 @@ def worst_in_band(frequency, values, band=MATCH_BAND_HZ):
 def bandwidth_ghz(frequency, s21, at=SIGNAL_HZ, drop_db=3.0):
     """the contiguous band around the signal within drop_db of its gain, edges interpolated"""
     frequency, s21 = _sweep(frequency, s21=s21)
-    drop_db = _number("drop_db", drop_db)
+    drop_db = inputs.number("drop_db", drop_db, "", FigureError)
     centre = index_at(frequency, at)
     level = decibels(s21)
     floor = level[centre] - drop_db
@@ -294,7 +278,7 @@ def amplifier_figures(path, low_path):
 def area_figures(folder, tap, variant):
     """change of S21 (file areaN) and of the weight (file weightN) at the image and the signal for one
     unit's area moved up and down"""
-    folder, tap = _path("folder", folder), _whole("tap", tap)
+    folder, tap = inputs.path("folder", folder, FigureError), inputs.whole("tap", tap, FigureError, least=1)
     figures = {}
     for stem, name in (("area", ""), ("weight", "weight_")):
         frequency, nominal = read(folder / f"{stem}{tap}_nominal_{variant}.txt", ["s21"])
@@ -311,7 +295,7 @@ def area_figures(folder, tap, variant):
 
 
 def area_main(folder, taps):
-    folder, taps = _path("folder", folder), _whole("taps", taps)
+    folder, taps = inputs.path("folder", folder, FigureError), inputs.whole("taps", taps, FigureError, least=1)
     measured = {variant: {} for variant in ("lead", "bare")}
     for variant in measured:
         for tap in range(1, taps + 1):
@@ -325,7 +309,7 @@ def settle_us(time, current, ramp_end=1e-6, band=0.01):
     fifth of the run must hold a tenth of the band, or the final value is not known"""
     time = _vector("time", time)
     current = _vector("current", current, len(time))
-    ramp_end, band = _number("ramp_end", ramp_end), _number("band", band)
+    ramp_end, band = inputs.number("ramp_end", ramp_end, "", FigureError), inputs.number("band", band, "", FigureError)
     if len(time) < 10:
         raise FigureError(f"the transient has {len(time)} points, fewer than 10")
     falls = np.nonzero(np.diff(time) <= 0)[0]
@@ -356,7 +340,7 @@ def startup_figures(path):
 
 
 def startup_main(folder):
-    folder = _path("folder", folder)
+    folder = inputs.path("folder", folder, FigureError)
     measured = {variant: startup_figures(folder / f"startup_{variant}.txt") for variant in ("lead", "bare")}
     for variant, figures in measured.items():
         show(figures, f"_{variant}")

@@ -1,7 +1,9 @@
 import math
 import numbers
+import os
 import re
 import sys
+from pathlib import Path
 
 # lower case only, because ngspice folds the case of a subcircuit's name and GDS keeps it, so two cells
 # that differ in case alone would be one subcircuit
@@ -19,10 +21,16 @@ def number(label, value, unit, error):
     return float(value)
 
 
-def whole(label, value, error):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise error(f"{label} {value!r} is not a whole number")
+def whole(label, value, error, least=None):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or (least is not None and value < least):
+        raise error(f"{label} {value!r} is not a whole number{'' if least is None else f' from {least} up'}")
     return int(value)
+
+
+def path(label, value, error):
+    if not isinstance(value, (str, os.PathLike)):
+        raise error(f"{label} {value!r} is not a path")
+    return Path(value)
 
 
 def flag(label, value, error):
