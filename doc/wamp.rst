@@ -172,8 +172,8 @@ supply lead alone peak at 133.5 GHz at typical and 131.8 GHz at fast (chain_sp, 
 review row 29. The row of the
 least rejection over the mirrored band takes every signal frequency f from 135 to 145 GHz against its image at
 245 GHz - f (110 to 100 GHz) and gives the least ratio of the two. The specification gates only the fixed image at
-105 GHz, so these two rows are datasheet figures. Both are computed by ``runtap.benches.report`` from the S-parameter
-files of the chain_sp runs, and the filter's post script prints them in later runs.
+105 GHz, so these two rows are datasheet figures. The filter's post script (``runtap.benches.figures``) computes
+both from the S-parameter files of the chain_sp runs.
 
 The untrimmed Monte Carlo row and the supply current row hold together on schematic, at the fast corner too. In
 the kit's 40-sample Monte Carlo of the schematic filter (HBT, rppd, cap_cmim and MOS mismatch together, trims

@@ -388,8 +388,10 @@ def test_the_filter_post_prints_the_band_figures_after_the_others(tmp_path, caps
     assert printed["peak_ghz"] == pytest.approx(133.0)
     assert printed["mirrored_rejection_db"] == min(printed["mirrored_rejection_db_lead"],
                                                    printed["mirrored_rejection_db_bare"])
-    assert figures.worse({"lead": {"peak_ghz": 146.5}, "bare": {"peak_ghz": 134.0}},
-                         figures.BAND_WORSE) == {"peak_ghz": 146.5}
+    for lead, bare in ((146.5, 134.0), (134.0, 146.5)):
+        assert figures.worse({"lead": {"peak_ghz": lead, "mirrored_rejection_db": lead - 120},
+                              "bare": {"peak_ghz": bare, "mirrored_rejection_db": bare - 120}},
+                             figures.BAND_WORSE) == {"peak_ghz": 146.5, "mirrored_rejection_db": 14.0}
 
 
 def test_a_wrong_type_or_a_numpy_scalar_gets_a_figure_error(tmp_path):

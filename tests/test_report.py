@@ -50,29 +50,14 @@ def test_the_monte_carlo_summary_counts_the_samples_at_the_limit(tmp_path):
         report.mc_summary(report.Runs(tmp_path), 4)
 
 
-def sweep_file(path, centre_ghz, image_db=-20.0):
-    """a chain_sp sweep file, 0.5 to 300 GHz, with S21 peaking at centre_ghz and 100 to 110 GHz at image_db"""
-    frequency = np.arange(1, 601) * 0.5e9
-    s21 = 4.0 / np.sqrt(1 + ((frequency - centre_ghz * 1e9) / 10e9) ** 2)
-    s21[(frequency >= 100e9 - 1) & (frequency <= 110e9 + 1)] = 10 ** (image_db / 20)
-    flat = np.full(len(frequency), 0.1)
-    columns = []
-    for values in (flat, flat * 0.01, s21, flat):
-        columns += [frequency, values, np.zeros(len(frequency))]
-    np.savetxt(path, np.column_stack(columns))
-
-
-def filter_runs(root, peaks={"lead": 133.0, "bare": 134.0}):
-    figures_of = {"chain_sp": ("gain_db", "rejection_db", "s11_worst_db", "s22_worst_db", "bw3db_ghz", "mu_min",
-                               "mu_min_low"),
+def filter_runs(root):
+    figures_of = {"chain_sp": ("gain_db", "rejection_db", "mirrored_rejection_db", "s11_worst_db", "s22_worst_db",
+                               "bw3db_ghz", "peak_ghz", "mu_min", "mu_min_low"),
                   "chain_noise": ("nf_db",), "chain_op": ("icc_ma",), "bias_startup": ("settle_us",),
                   **{f"wamp_sp_tap{tap}": ("mu_min",) for tap in range(1, 5)}}
     for number, corner in enumerate(report.CORNERS, start=1):
         for bench, names in figures_of.items():
             run_folder(root, bench, corner, "".join(f"{name} = {number}.{index}\n" for index, name in enumerate(names)))
-        for variant, centre in peaks.items():
-            sweep_file(root / f"fir4.sim.chain_sp/spec/chain_sp/{corner}/s_{variant}.txt", centre + number,
-                       -20.0 - number)
 
 
 def test_the_filter_table_has_a_column_for_each_corner(tmp_path):
@@ -86,38 +71,9 @@ def test_the_filter_table_has_a_column_for_each_corner(tmp_path):
     assert rows["gain at 140 GHz (dB)"] == ["1.00", "2.00", "3.00", "chain_sp"]
     assert rows["supply current (mA)"] == ["1.00", "2.00", "3.00", "chain_op"]
     assert rows["least mu of the weighting amplifiers, 1 to 300 GHz"] == ["1.00", "2.00", "3.00", "wamp_sp_tap1 to 4"]
-    # peaks at 133 and 134 GHz moved up by the corner's number; the one farther from 140 GHz is kept
-    assert rows["frequency of the S21 peak (GHz)"] == ["134.00", "135.00", "136.00", "chain_sp"]
-    mirrored = rows["least rejection, 135 to 145 GHz over its image at 110 to 100 GHz (dB)"]
-    assert mirrored[3] == "chain_sp"
-    assert float(mirrored[0]) < float(mirrored[1]) < float(mirrored[2])
-
-
-def test_the_band_figures_are_the_worse_of_the_two_variants_in_either_order(tmp_path):
-    for first, second in ((-25.0, -30.0), (-30.0, -25.0)):
-        for corner in ("typical",):
-            folder = tmp_path / f"{first}" / "fir4.sim.chain_sp/spec/chain_sp" / corner
-            folder.mkdir(parents=True)
-            sweep_file(folder / "s_lead.txt", 133.0, first)
-            sweep_file(folder / "s_bare.txt", 137.0, second)
-        bands = report.chain_sp_bands(report.Runs(tmp_path / f"{first}"), "typical")
-        assert bands["peak_ghz"] == pytest.approx(133.0)
-        lead_level = 20 * np.log10(4.0 / np.sqrt(1 + ((np.arange(270, 291) * 0.5 - 133.0) / 10) ** 2))
-        bare_level = 20 * np.log10(4.0 / np.sqrt(1 + ((np.arange(270, 291) * 0.5 - 137.0) / 10) ** 2))
-        expected = min((lead_level - first).min(), (bare_level - second).min())
-        assert bands["mirrored_rejection_db"] == pytest.approx(expected)
-
-
-def test_a_missing_or_short_sweep_file_fails(tmp_path):
-    folder = tmp_path / "fir4.sim.chain_sp/spec/chain_sp/slow"
-    folder.mkdir(parents=True)
-    sweep_file(folder / "s_lead.txt", 133.0)
-    with pytest.raises(ReportError, match="chain_sp at slow: .*s_bare.txt: no such file"):
-        report.chain_sp_bands(report.Runs(tmp_path), "slow")
-    table = np.loadtxt(folder / "s_lead.txt")
-    np.savetxt(folder / "s_bare.txt", table[table[:, 0] <= 140e9])
-    with pytest.raises(ReportError, match="chain_sp at slow: the sweep runs from 0.5 to 140 GHz"):
-        report.chain_sp_bands(report.Runs(tmp_path), "slow")
+    assert rows["frequency of the S21 peak (GHz)"] == ["1.60", "2.60", "3.60", "chain_sp"]
+    assert rows["least rejection, 135 to 145 GHz over its image at 110 to 100 GHz (dB)"] == [
+        "1.20", "2.20", "3.20", "chain_sp"]
 
 
 def test_weight_phases_on_both_sides_of_180_degrees(tmp_path):

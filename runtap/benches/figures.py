@@ -380,7 +380,5 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (FigureError, OSError) as error:
-        sys.exit(" ".join(f"runtap.benches.figures: {error}".split()))
+    inputs.one_line_errors("runtap.benches.figures")
+    main(sys.argv[1:])

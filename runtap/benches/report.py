@@ -6,7 +6,6 @@ from pathlib import Path
 
 from runtap import design
 from runtap.benches import decks
-from runtap.benches.figures import BAND_WORSE, FigureError, band_figures, worse
 from runtap.cells import passives, wamp
 from runtap.kit import files, inputs, rst
 
@@ -89,24 +88,8 @@ FILTER_FIGURES = (("gain at 140 GHz (dB)", "chain_sp", "gain_db"),
                   ("settling after the vcc ramp (us)", "bias_startup", "settle_us"))
 
 
-def chain_sp_bands(runs, corner):
-    """peak_ghz and mirrored_rejection_db, the worse of the two variants, from chain_sp's own sweep files,
-    because signoff's runs of chain_sp may come from a post script that did not print them"""
-    folder = runs.folder("chain_sp", corner)
-    try:
-        return worse({variant: band_figures(folder / f"s_{variant}.txt") for variant in ("lead", "bare")},
-                     BAND_WORSE)
-    except FigureError as error:
-        raise ReportError(f"chain_sp at {corner}: {error}") from None
-
-
 def filter_table(runs):
-    bands = {corner: chain_sp_bands(runs, corner) for corner in CORNERS}
-
-    def value(bench, corner, name):
-        return bands[corner][name] if name in BAND_WORSE else runs.get(bench, corner, name)
-
-    rows = [_row([label, *[value(bench, corner, name) for corner in CORNERS], bench])
+    rows = [_row([label, *[runs.get(bench, corner, name) for corner in CORNERS], bench])
             for label, bench, name in FILTER_FIGURES]
     least = [min(runs.get(f"wamp_sp_tap{tap}", corner, "mu_min") for tap in range(1, 5)) for corner in CORNERS]
     rows.append(_row(["least mu of the weighting amplifiers, 1 to 300 GHz", *least, "wamp_sp_tap1 to 4"]))
@@ -277,7 +260,5 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (ReportError, FigureError, OSError) as error:
-        sys.exit(" ".join(f"runtap.benches.report: {error}".split()))
+    inputs.one_line_errors("runtap.benches.report")
+    main(sys.argv[1:])
