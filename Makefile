@@ -59,9 +59,10 @@ build/stamps/netlists: $(CELLS) runtap/benches/decks.py | environment
 	$(PYTHON) -m runtap.benches.decks benches
 	@mkdir -p $(@D) && touch $@
 
-# the fractions of the tap weights and the delay sections' length that null 105 GHz in the filter as built
-weights: netlists
-	$(PYTHON) -m runtap.benches.weights build/weights
+# the fractions of the tap weights and the delay sections' length that null 105 GHz in the filter as built,
+# with the termination that signoff extracted for chain_sp
+weights: build/sims/chain_sp
+	$(PYTHON) -m runtap.benches.weights build/weights build/signoff/fir4.sim.chain_sp/netlists/rterm.spice
 
 # hand analysis against ngspice on the dissertation's reference case
 reference: build/stamps/reference
@@ -127,6 +128,9 @@ $(eval $(call simulation,unit_vbe,benches/unit_vbe.sp,unit_vbe --corner typical)
 $(eval $(call simulation,out_amp_sp,benches/out_amp_sp.sp,out_amp_sp))
 $(eval $(call simulation,out_amp_op,benches/out_amp_op.sp,out_amp_op))
 $(eval $(call simulation,chain_sp,benches/chain_sp.sp,chain_sp))
+$(eval $(call simulation,parasitic_study,runtap/benches/parasitic_study.py $(CELLS) runtap/benches/decks.py \
+	runtap/benches/weights.py,parasitic_study))
+$(foreach rail,half long,$(eval $(call simulation,chain_sp_rail_$(rail),benches/chain_sp_rail_$(rail).sp,chain_sp_rail_$(rail))))
 $(eval $(call simulation,chain_noise,benches/chain_noise.sp,chain_noise))
 $(eval $(call simulation,chain_op,benches/chain_op.sp,chain_op))
 $(eval $(call simulation,bias_startup,benches/bias_startup.sp,bias_startup))

@@ -521,21 +521,21 @@ xdut tap1 tap2 tap3 tap4 out1 out2 out3 out4 rail1 rail2 rail3 rail4 sense1 sens
 xbias vcc vcc vcc sense1 sense2 sense3 sense4 trim1 trim2 trim3 trim4 0 tap_bias
 * every tap driven through its line load, outputs at the combiner's 50 ohm
 vsource1 source1 0 dc 0 ac 1
-rtap1 source1 tap1 750
+rtap1 source1 tap1 675
 rout1 out1 0 50
 vsource2 source2 0 dc 0 ac 1
-rtap2 source2 tap2 125
+rtap2 source2 tap2 225
 rout2 out2 0 50
 vsource3 source3 0 dc 0 ac 1
-rtap3 source3 tap3 125
+rtap3 source3 tap3 192.857
 rout3 out3 0 50
 vsource4 source4 0 dc 0 ac 1
-rtap4 source4 tap4 375
+rtap4 source4 tap4 450
 rout4 out4 0 50
 .control
 alter @q.xdut.xwamp1.xq1.qnpn13g2[area] = 1.0
 op
-let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic]
+let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic] + @q.xdut.xwamp1.xq2.qnpn13g2[ic]
 set current_nominal = "$&current"
 ac lin 36 105G 140G
 wrdata area1_nominal_lead.txt v(out1)
@@ -543,7 +543,7 @@ let weight = v(out1) / v(tap1)
 wrdata weight1_nominal_lead.txt weight
 alter @q.xdut.xwamp1.xq1.qnpn13g2[area] = 1.1
 op
-let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic]
+let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic] + @q.xdut.xwamp1.xq2.qnpn13g2[ic]
 set current_plus = "$&current"
 ac lin 36 105G 140G
 wrdata area1_plus_lead.txt v(out1)
@@ -551,7 +551,7 @@ let weight = v(out1) / v(tap1)
 wrdata weight1_plus_lead.txt weight
 alter @q.xdut.xwamp1.xq1.qnpn13g2[area] = 0.9
 op
-let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic]
+let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic] + @q.xdut.xwamp1.xq2.qnpn13g2[ic]
 set current_minus = "$&current"
 ac lin 36 105G 140G
 wrdata area1_minus_lead.txt v(out1)
@@ -597,7 +597,7 @@ let current_pct = 100 * ($current_minus / $current_nominal - 1)
 echo tap2_minus_current_pct_lead = $&current_pct
 alter @q.xdut.xwamp3.xq1.qnpn13g2[area] = 1.0
 op
-let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic]
+let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic] + @q.xdut.xwamp3.xq7.qnpn13g2[ic]
 set current_nominal = "$&current"
 ac lin 36 105G 140G
 wrdata area3_nominal_lead.txt v(out3)
@@ -605,7 +605,7 @@ let weight = v(out3) / v(tap3)
 wrdata weight3_nominal_lead.txt weight
 alter @q.xdut.xwamp3.xq1.qnpn13g2[area] = 1.1
 op
-let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic]
+let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic] + @q.xdut.xwamp3.xq7.qnpn13g2[ic]
 set current_plus = "$&current"
 ac lin 36 105G 140G
 wrdata area3_plus_lead.txt v(out3)
@@ -613,7 +613,7 @@ let weight = v(out3) / v(tap3)
 wrdata weight3_plus_lead.txt weight
 alter @q.xdut.xwamp3.xq1.qnpn13g2[area] = 0.9
 op
-let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic]
+let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic] + @q.xdut.xwamp3.xq7.qnpn13g2[ic]
 set current_minus = "$&current"
 ac lin 36 105G 140G
 wrdata area3_minus_lead.txt v(out3)
@@ -628,7 +628,7 @@ let current_pct = 100 * ($current_minus / $current_nominal - 1)
 echo tap3_minus_current_pct_lead = $&current_pct
 alter @q.xdut.xwamp4.xq1.qnpn13g2[area] = 1.0
 op
-let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic]
+let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic] + @q.xdut.xwamp4.xq3.qnpn13g2[ic]
 set current_nominal = "$&current"
 ac lin 36 105G 140G
 wrdata area4_nominal_lead.txt v(out4)
@@ -636,7 +636,7 @@ let weight = v(out4) / v(tap4)
 wrdata weight4_nominal_lead.txt weight
 alter @q.xdut.xwamp4.xq1.qnpn13g2[area] = 1.1
 op
-let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic]
+let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic] + @q.xdut.xwamp4.xq3.qnpn13g2[ic]
 set current_plus = "$&current"
 ac lin 36 105G 140G
 wrdata area4_plus_lead.txt v(out4)
@@ -644,7 +644,7 @@ let weight = v(out4) / v(tap4)
 wrdata weight4_plus_lead.txt weight
 alter @q.xdut.xwamp4.xq1.qnpn13g2[area] = 0.9
 op
-let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic]
+let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic] + @q.xdut.xwamp4.xq3.qnpn13g2[ic]
 set current_minus = "$&current"
 ac lin 36 105G 140G
 wrdata area4_minus_lead.txt v(out4)
@@ -661,7 +661,7 @@ alterparam lead = 0
 reset
 alter @q.xdut.xwamp1.xq1.qnpn13g2[area] = 1.0
 op
-let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic]
+let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic] + @q.xdut.xwamp1.xq2.qnpn13g2[ic]
 set current_nominal = "$&current"
 ac lin 36 105G 140G
 wrdata area1_nominal_bare.txt v(out1)
@@ -669,7 +669,7 @@ let weight = v(out1) / v(tap1)
 wrdata weight1_nominal_bare.txt weight
 alter @q.xdut.xwamp1.xq1.qnpn13g2[area] = 1.1
 op
-let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic]
+let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic] + @q.xdut.xwamp1.xq2.qnpn13g2[ic]
 set current_plus = "$&current"
 ac lin 36 105G 140G
 wrdata area1_plus_bare.txt v(out1)
@@ -677,7 +677,7 @@ let weight = v(out1) / v(tap1)
 wrdata weight1_plus_bare.txt weight
 alter @q.xdut.xwamp1.xq1.qnpn13g2[area] = 0.9
 op
-let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic]
+let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic] + @q.xdut.xwamp1.xq2.qnpn13g2[ic]
 set current_minus = "$&current"
 ac lin 36 105G 140G
 wrdata area1_minus_bare.txt v(out1)
@@ -723,7 +723,7 @@ let current_pct = 100 * ($current_minus / $current_nominal - 1)
 echo tap2_minus_current_pct_bare = $&current_pct
 alter @q.xdut.xwamp3.xq1.qnpn13g2[area] = 1.0
 op
-let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic]
+let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic] + @q.xdut.xwamp3.xq7.qnpn13g2[ic]
 set current_nominal = "$&current"
 ac lin 36 105G 140G
 wrdata area3_nominal_bare.txt v(out3)
@@ -731,7 +731,7 @@ let weight = v(out3) / v(tap3)
 wrdata weight3_nominal_bare.txt weight
 alter @q.xdut.xwamp3.xq1.qnpn13g2[area] = 1.1
 op
-let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic]
+let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic] + @q.xdut.xwamp3.xq7.qnpn13g2[ic]
 set current_plus = "$&current"
 ac lin 36 105G 140G
 wrdata area3_plus_bare.txt v(out3)
@@ -739,7 +739,7 @@ let weight = v(out3) / v(tap3)
 wrdata weight3_plus_bare.txt weight
 alter @q.xdut.xwamp3.xq1.qnpn13g2[area] = 0.9
 op
-let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic]
+let current = @q.xdut.xwamp3.xq1.qnpn13g2[ic] + @q.xdut.xwamp3.xq2.qnpn13g2[ic] + @q.xdut.xwamp3.xq3.qnpn13g2[ic] + @q.xdut.xwamp3.xq4.qnpn13g2[ic] + @q.xdut.xwamp3.xq5.qnpn13g2[ic] + @q.xdut.xwamp3.xq6.qnpn13g2[ic] + @q.xdut.xwamp3.xq7.qnpn13g2[ic]
 set current_minus = "$&current"
 ac lin 36 105G 140G
 wrdata area3_minus_bare.txt v(out3)
@@ -754,7 +754,7 @@ let current_pct = 100 * ($current_minus / $current_nominal - 1)
 echo tap3_minus_current_pct_bare = $&current_pct
 alter @q.xdut.xwamp4.xq1.qnpn13g2[area] = 1.0
 op
-let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic]
+let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic] + @q.xdut.xwamp4.xq3.qnpn13g2[ic]
 set current_nominal = "$&current"
 ac lin 36 105G 140G
 wrdata area4_nominal_bare.txt v(out4)
@@ -762,7 +762,7 @@ let weight = v(out4) / v(tap4)
 wrdata weight4_nominal_bare.txt weight
 alter @q.xdut.xwamp4.xq1.qnpn13g2[area] = 1.1
 op
-let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic]
+let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic] + @q.xdut.xwamp4.xq3.qnpn13g2[ic]
 set current_plus = "$&current"
 ac lin 36 105G 140G
 wrdata area4_plus_bare.txt v(out4)
@@ -770,7 +770,7 @@ let weight = v(out4) / v(tap4)
 wrdata weight4_plus_bare.txt weight
 alter @q.xdut.xwamp4.xq1.qnpn13g2[area] = 0.9
 op
-let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic]
+let current = @q.xdut.xwamp4.xq1.qnpn13g2[ic] + @q.xdut.xwamp4.xq2.qnpn13g2[ic] + @q.xdut.xwamp4.xq3.qnpn13g2[ic]
 set current_minus = "$&current"
 ac lin 36 105G 140G
 wrdata area4_minus_bare.txt v(out4)

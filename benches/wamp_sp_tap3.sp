@@ -520,13 +520,13 @@ xdut tap1 tap2 tap3 tap4 out1 out2 out3 out4 rail1 rail2 rail3 rail4 sense1 sens
 * trims at their nominal setting; the output amplifier's bias sinks feed from vcc
 xbias vcc vcc vcc sense1 sense2 sense3 sense4 trim1 trim2 trim3 trim4 0 tap_bias
 * taps at their line loads, outputs at the combiner's 50 ohm
-rtap1 tap1 0 750
+rtap1 tap1 0 675
 rout1 out1 0 50
-rtap2 tap2 0 125
+rtap2 tap2 0 225
 rout2 out2 0 50
-vport1 tap3 0 dc 0 ac 1 portnum 1 z0 125
+vport1 tap3 0 dc 0 ac 1 portnum 1 z0 192.857
 vport2 out3 0 dc 0 ac 0 portnum 2 z0 50
-rtap4 tap4 0 375
+rtap4 tap4 0 450
 rout4 out4 0 50
 .control
 sp lin 600 0.5G 300G 0

@@ -9,11 +9,11 @@ xmbias1 bias1 master gnd gnd sg13_lv_nmos w=4u l=1u ng=2
 xmbias2 bias2 master gnd gnd sg13_lv_nmos w=4u l=1u ng=2
 * tap trims
 xrtrim1 master trim1 gnd rppd w=0.5u l=48.955u b=0
-xmtrim1 tsink1 trim1 gnd gnd sg13_lv_nmos w=4u l=1u ng=2
+xmtrim1 tsink1 trim1 gnd gnd sg13_lv_nmos w=8u l=1u ng=4
 xrtrim2 master trim2 gnd rppd w=0.5u l=48.955u b=0
 xmtrim2 tsink2 trim2 gnd gnd sg13_lv_nmos w=24u l=1u ng=12
 xrtrim3 master trim3 gnd rppd w=0.5u l=48.955u b=0
-xmtrim3 tsink3 trim3 gnd gnd sg13_lv_nmos w=24u l=1u ng=12
+xmtrim3 tsink3 trim3 gnd gnd sg13_lv_nmos w=28u l=1u ng=14
 xrtrim4 master trim4 gnd rppd w=0.5u l=48.955u b=0
-xmtrim4 tsink4 trim4 gnd gnd sg13_lv_nmos w=8u l=1u ng=4
+xmtrim4 tsink4 trim4 gnd gnd sg13_lv_nmos w=12u l=1u ng=6
 .ends

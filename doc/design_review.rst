@@ -304,8 +304,14 @@ layout's planned parasitics in copies of the project's netlists. Pending rows ar
      - The schematic, the weight solver and every bench carry the stacks, the bypass inductance and the buses before
        layout. The solver maximises the worst corner's rejection, tap 1 gets enough units for its mismatch, and the
        target before layout is a worst sample of 32 dB at every corner.
-     - Open, held by ``plan:study:parasitics`` until the next issue builds it on schematic. The benches carry no via
-       stack, bus or bypass inductance yet, and ``make weights`` nulls the corners' mean.
+     - Fixed on schematic. Every cell carries its planned stacks, buses and bypass leads (``runtap.cells.planned``,
+       the weighting amplifier document, Planned parasitics), with 1.415 Ω and 5.51 pH at base and collector and
+       0.264 Ω and 1.20 pH at the emitter. ``make weights`` maximises the worst of the three corners with and without
+       the supply lead, and its linear program has tests in both orders, with a changing worst case and with garbled
+       input. Tap 1 has two units. It still carries the largest share of the null's spread, 40 to 42% against 31 to 32% for
+       tap 2 and 19 to 22% for tap 3, where one unit carried about 55% by an estimate from the nominal outputs.
+       The kit's 40 samples hold 43.18, 39.00 and 45.92 dB at worst at typical, slow and fast (chain_mc,
+       chain_mc_slow, chain_mc_fast). After extraction the row stays with ``fir4:spec:image_rejection_mc``.
    * - 27
      - The vcc rail is part of every W-amp's RF network
      - serious
@@ -313,8 +319,10 @@ layout's planned parasitics in copies of the project's netlists. Pending rows ar
        TopMetal1 rail at half its length, the rejection at typical falls from 43.06 to 26.62 dB (chain_sp).
      - A local RF bypass at each W-amp's vcc pin inside its cell, the rail drawn as a traced path, and the sp bench
        repeated at 0.5 and 1.5 times the rail's length.
-     - Open, held by ``plan:study:parasitics`` (bypass and rail variants) and ``plan:check:tracer`` (the traced
-       rail).
+     - The bypass and the rail variants are built. Each W-amp bypasses its vcc pin with 3 pF at n̄, and the rail at
+       0.5 and 1.5 times its length moves the rejection by at most 0.86 dB at any corner (chain_sp_rail_half and
+       chain_sp_rail_long against chain_sp). With a 1 pF bypass it moved it by 5.32 dB at typical, in a run before
+       the last. The traced rail stays open in ``plan:check:tracer``.
    * - 28
      - The bypass MIMs' series inductance is in no model
      - moderate
@@ -323,15 +331,19 @@ layout's planned parasitics in copies of the project's netlists. Pending rows ar
        89 GHz with it.
      - Each bypass MIM gets a closed-form series inductance in the composition, and is sized or split so that it
        resonates above 200 GHz or its inductance is part of its network.
-     - Open, held by ``plan:study:parasitics``.
+     - Fixed on schematic. Every bypass MIM has a closed-form lead (rise and via field, 1.45 to 1.51 pH) and is
+       split into MIMs of their own lead until each resonates above 200 GHz (203 to 274 GHz). The closed form of
+       its via field is 14% under a filament sum, a listed miss of the test suite.
    * - 29
      - The passband is not centred on 140 GHz
      - moderate
      - S21 peaks 0.97 dB above its value at 140 GHz at 133.5 GHz at typical, and 2.33 dB above it at 131.8 GHz at
        fast.
      - The sizing study holds S21's maximum between 135 and 145 GHz at every corner.
-     - Open, held by ``plan:study:parasitics`` and then ``plan:study:sizing``. The filter's peak frequency and its
-       rejection over the mirrored band are reported per corner in the weighting amplifier document (Results).
+     - Fixed on schematic. The W-amps' networks and the output amplifier were retuned, and S21 peaks at 136.23,
+       135.38 and 137.28 GHz at typical, slow and fast (chain_sp). The margin at slow is 0.4 GHz, and it cost the
+       plan's 5 dB gain target at slow, missed at 4.78 dB (Sizing attempts in the weighting amplifier document).
+       ``plan:study:sizing`` takes the three targets up together.
 
 The hand analysis (Hand analysis document) bears on two points of the plan. On a lossless constant-Z0 line with M = 4,
 equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so

@@ -68,29 +68,30 @@ class Weighting:
     """the four weighting amplifiers, each one held-current common-emitter stage; the networks are
     drawn for the mean unit count and impedance-scaled by mean/units to every tap"""
 
-    units: tuple = (1, 6, 6, 2)
+    units: tuple = (2, 6, 7, 3)
     # each tap's held current against its units times the unit current; sets the weight's fraction
-    fractions: tuple = (0.9591, 0.8323, 1.2378, 1.0016)
-    loading: float = 4.0
+    fractions: tuple = (0.6001, 1.0720, 1.2241, 0.6001)
+    loading: float = 6.0
     # each delay section's electrical length at 140 GHz, set so that the null falls on 105 GHz
-    delay_degrees: float = 360.073
+    delay_degrees: float = 373.172
     # "resistor": the base is fed from the sense node; "amplifier": an error amplifier holds the
     # sense drop to a reference drop
     feedback: str = "amplifier"
     # sense resistor of one unit at fraction 1, and the base feed of one unit
     unit_sense_ohm: float = 440.0
     unit_feed_ohm: float = 40000.0
-    amplifier_unit_sense_ohm: float = 176.0
+    amplifier_unit_sense_ohm: float = 250.0
     amplifier_unit_feed_ohm: float = 41600.0
     amplifier_unit_base_ohm: float = 16800.0
     # networks at the mean unit count, 140 GHz
-    input_mim_ff: float = 60.0
+    input_mim_ff: float = 54.0
     input_stub_ohm: float = 40.0
-    input_stub_degrees: float = 57.0
-    output_mim_ff: float = 150.0
+    input_stub_degrees: float = 51.3
+    output_mim_ff: float = 135.0
     output_stub_ohm: float = 40.0
-    output_stub_degrees: float = 58.0
+    output_stub_degrees: float = 52.2
     bypass_pf: float = 1.0
+    vcc_bypass_pf: float = 3.0
     # series damping of each stub's bypass
     input_damping_ohm: float = 0.0
     output_damping_ohm: float = 8.0
@@ -132,3 +133,50 @@ class Weighting:
 
 
 WEIGHTING = Weighting()
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    """the layout's planned parasitics, carried on schematic before any of the cells is drawn; lengths
+    in um. Each kind can be left out for the study of its effect."""
+
+    stacks: bool = True
+    buses: bool = True
+    bypass_leads: bool = True
+    lines: bool = True
+    # base and collector: a square via stack from Metal1 to TopMetal2 and the wiring rule's longest
+    # lateral run to its foot
+    stack_um: float = 4.0
+    lateral_um: float = 5.0
+    lateral_width_um: float = 1.0
+    lateral_metal: str = "Metal2"
+    # emitter: a Metal2 strap to the ring's Metal1 beside the device
+    emitter_um: float = 3.0
+    emitter_width_um: float = 1.0
+    # TopMetal2 buses over the units, fed at the middle of the row
+    bus_width_um: float = 4.0
+    # the TopMetal2 feed that rises to a bypass MIM's top plate
+    mim_feed_um: float = 4.0
+    # a bypass is split into branches of their own lead until each resonates above this
+    bypass_resonance_hz: float = 200e9
+    # first floor plan: W-amp outputs at this pitch along the row, the combiners above them
+    tap_pitch_um: float = 300.0
+    clearance_um: float = 20.0
+
+    def validate(self):
+        for name in ("stacks", "buses", "bypass_leads", "lines"):
+            if not isinstance(getattr(self, name), bool):
+                raise ValueError(f"{name} = {getattr(self, name)!r}: True or False")
+        for name in ("stack_um", "lateral_width_um", "emitter_um", "emitter_width_um", "bus_width_um",
+                     "mim_feed_um", "tap_pitch_um", "clearance_um", "bypass_resonance_hz"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} = {getattr(self, name)}: must be positive")
+        if not 0 < self.lateral_um <= 5.0:
+            raise ValueError(f"lateral_um = {self.lateral_um}: the wiring rule allows 0 to 5 um")
+        if self.bus_width_um < 2.0 or self.mim_feed_um < 2.0:
+            raise ValueError("a TopMetal2 bus or feed under the kit's 2 um")
+        return self
+
+
+PARASITICS = Parasitics()
+NONE = Parasitics(stacks=False, buses=False, bypass_leads=False, lines=False)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -169,7 +170,8 @@ def test_corner_changes_need_the_nominal_and_another_corner():
 
 
 def test_tap_load_deck_drives_one_tap_and_loads_the_rest():
-    deck = delay_budget.tap_load_deck(design.WEIGHTING, "typical", 2)
+    parameters = dataclasses.replace(design.WEIGHTING, units=(1, 6, 6, 2), loading=4.0)
+    deck = delay_budget.tap_load_deck(parameters, "typical", 2)
     assert "vport1 tap2 0 dc 0 ac 1 portnum 1 z0 125" in deck
     assert "vport2 out2 0 dc 0 ac 0 portnum 2 z0 50" in deck
     assert "rtap1 tap1 0 750" in deck and "rtap4 tap4 0 375" in deck

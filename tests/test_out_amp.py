@@ -24,7 +24,7 @@ def test_one_instance_per_unit():
     parameters = out_amp.DEFAULT
     rows = cell_rows(out_amp.schematic())
     for stage, units in enumerate(parameters.units, start=1):
-        stage_rows = [row for row in rows if row.startswith(f"xq{stage}_")]
+        stage_rows = [row for row in rows if row.startswith(f"xq{stage}_") and " npn13G2 " in row]
         assert len(stage_rows) == units
         assert all(row.endswith(" npn13G2 Nx=1 le=0.9u we=0.07u") for row in stage_rows)
         assert len([row for row in rows if row.startswith(f"xqreference{stage}_")]) == parameters.reference_units
@@ -37,6 +37,10 @@ def test_kit_devices_and_own_lines_only():
     for row in cell_rows(text):
         if row.startswith("*"):
             continue
+        # the planned leads of stacks, emitters and bypasses are the only lumped elements
+        if row[0] in "rl":
+            assert row.split()[0].endswith(("_lead", "_collector", "_base", "_emitter")), row
+            continue
         assert row.startswith("x"), row
         model = [word for word in row.split() if "=" not in word][-1]
         assert model in kit | defined, row
@@ -45,13 +49,22 @@ def test_kit_devices_and_own_lines_only():
         assert all(row[0] in "*rlc" for row in body.strip().splitlines()), name
 
 
+def bypassed(node, rows):
+    """a cap_cmim from the node to gnd, directly or through its series lead"""
+    ends = {node}
+    for kind in "rl":
+        ends |= {row.split()[2] for row in rows if row[0] == kind and row.split()[1] in ends}
+    return any(row.split()[1] in ends and row.split()[2] == "gnd" and "cap_cmim" in row for row in rows)
+
+
 def test_stubs_to_vcc_end_on_a_bypass():
     rows = cell_rows(out_amp.schematic())
     for row in rows:
         if row.startswith("xlcollector"):
             end = row.split()[2]
-            assert end == "vcc" or any(other.split()[1:3] == [end, "gnd"] and "cap_cmim" in other for other in rows)
-    assert any(row.split()[1:3] == ["vcc", "gnd"] and "cap_cmim" in row for row in rows)
+            assert end == "vcc" or bypassed(end, rows)
+    assert bypassed("vcc", rows)
+    assert not bypassed("in", rows)
 
 
 def test_stage_and_reference_feeds_scale_with_units():

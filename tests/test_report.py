@@ -143,3 +143,95 @@ def test_the_command_prints_one_line_for_a_refused_input(tmp_path):
         assert len(result.stderr.splitlines()) == 1
         assert message in result.stderr
     assert not output.exists()
+
+
+def test_the_monte_carlo_summary_counts_the_samples_at_the_target(tmp_path):
+    for sample, value in enumerate((31.99, 32.0, 30.5), start=1):
+        run_folder(tmp_path, "chain_mc", f"typical_sample_{sample}", f"rejection_db = {value}\n")
+    summary = report.mc_summary(report.Runs(tmp_path), 3)
+    assert summary["target"] == 1
+    assert summary["held"] == 3
+
+
+def rail_runs(root, nominal, half, long):
+    for number, corner in enumerate(report.CORNERS):
+        for bench, value in (("chain_sp", nominal), ("chain_sp_rail_half", half), ("chain_sp_rail_long", long)):
+            run_folder(root, bench, corner, f"rejection_db = {value + number}\ngain_db = 5.0\n")
+
+
+@pytest.mark.parametrize("half, long", [(40.5, 41.2), (41.2, 40.5)])
+def test_the_rail_move_is_the_larger_change_in_either_order(tmp_path, half, long):
+    rail_runs(tmp_path, 40.0, half, long)
+    moves = report.rail_moves(report.Runs(tmp_path))
+    assert moves == pytest.approx({corner: 1.2 for corner in report.CORNERS})
+    assert "largest change of the rejection (dB)" in report.rail_table(report.Runs(tmp_path))
+
+
+def test_a_rail_variant_below_the_nominal_counts_by_its_size(tmp_path):
+    rail_runs(tmp_path, 40.0, 38.9, 40.0)
+    assert report.rail_moves(report.Runs(tmp_path))["slow"] == pytest.approx(1.1)
+
+
+def test_a_missing_rail_variant_fails(tmp_path):
+    rail_runs(tmp_path, 40.0, 40.5, 40.5)
+    (tmp_path / "fir4.sim.chain_sp_rail_long" / "spec" / "chain_sp_rail_long" / "fast" / "run.log").write_text("x\n")
+    with pytest.raises(ReportError, match="no figure rejection_db"):
+        report.rail_moves(report.Runs(tmp_path))
+
+
+def share_runs(root, phases):
+    """two samples for each tap; tap 2 spreads ten times more in phase than the others"""
+    for sample in (1, 2):
+        lines = []
+        for tap, centre in enumerate(decks.WEIGHT_CENTRES_DEG, start=1):
+            spread = phases[tap - 1] * (1 if sample == 1 else -1)
+            lines += [f"weight{tap}_db = {-10 + 0.01 * (sample - 1)}", f"weight{tap}_deg = {centre + spread}",
+                      f"tap{tap}_db = -6"]
+        run_folder(root, "chain_mc", f"typical_sample_{sample}", "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("phases, largest", [((0.1, 1.0, 0.1, 0.1), 1), ((1.0, 0.1, 0.1, 0.1), 0)])
+def test_the_largest_share_of_the_spread_follows_the_tap(tmp_path, phases, largest):
+    share_runs(tmp_path, phases)
+    shares = report.spread_shares(report.Runs(tmp_path), 2, "typical")
+    values = [share for _, _, share in shares]
+    assert sum(values) == pytest.approx(100)
+    assert max(range(4), key=lambda index: values[index]) == largest
+    assert values[largest] > 90
+
+
+def test_weights_that_do_not_spread_fail(tmp_path):
+    for sample in (1, 2):
+        lines = []
+        for tap, centre in enumerate(decks.WEIGHT_CENTRES_DEG, start=1):
+            lines += [f"weight{tap}_db = -10", f"weight{tap}_deg = {centre}", f"tap{tap}_db = -6"]
+        run_folder(tmp_path, "chain_mc", f"typical_sample_{sample}", "\n".join(lines) + "\n")
+    with pytest.raises(ReportError, match="do not spread"):
+        report.spread_shares(report.Runs(tmp_path), 2, "typical")
+
+
+def test_the_parasitic_table_has_a_column_for_each_variant(tmp_path):
+    from runtap.benches import parasitic_study
+    for number, corner in enumerate(report.CORNERS):
+        run_folder(tmp_path, "parasitic_study", corner, "".join(
+            f"{figure}_{name} = {number}.{index}\n" for figure in parasitic_study.FIGURES
+            for index, name in enumerate(parasitic_study.variants())))
+    text = report.parasitic_table(report.Runs(tmp_path))
+    assert "     - unit buses" in text and "     - all" in text
+    rows = text.split("   * - ")
+    row = next(row for row in rows if row.startswith("rejection at 105 GHz (dB), slow"))
+    assert row.splitlines()[1:] == ["     - 1.00", "     - 1.10", "     - 1.20", "     - 1.30", "     - 1.40",
+                                    "     - 1.50"]
+
+
+def test_the_shares_match_a_hand_calculation(tmp_path):
+    # equal levels and no magnitude spread, so each share is its phase variance over the sum: 4 / 7 for tap 2
+    share_runs(tmp_path, (1.0, 2.0, 1.0, 1.0))
+    shares = report.spread_shares(report.Runs(tmp_path), 2, "typical")
+    assert [share for _, _, share in shares] == pytest.approx([100 / 7, 400 / 7, 100 / 7, 100 / 7], rel=1e-3)
+    assert shares[1][1] == pytest.approx(2 * 2 ** 0.5)
+
+
+def test_a_command_bench_gives_its_figures_from_its_log(tmp_path):
+    (tmp_path / "command.log").write_text("rejection_db_all = 57.0\n")
+    assert report.figures(tmp_path) == {"rejection_db_all": 57.0}

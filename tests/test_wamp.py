@@ -4,13 +4,13 @@ import math
 import pytest
 
 from runtap import design
-from runtap.cells import chain, passives, wamp
+from runtap.cells import chain, passives, planned, wamp
 from runtap.models import line_model
 
 
 def test_mim_side_inverts_the_kit_capacitance():
     for farads in (20e-15, 150e-15, 1.5e-12):
-        side = wamp.mim_side_um(farads)
+        side = planned.mim_side_um(farads)
         assert passives.mim_capacitance(side) == pytest.approx(farads, rel=2e-3)
 
 
@@ -79,4 +79,5 @@ def test_the_transformer_matches_the_loaded_line():
     uniform = dataclasses.replace(design.WEIGHTING, units=(4, 4, 4, 4), loading=4.0)
     assert chain.transformer_ohm(uniform) == pytest.approx(math.sqrt(50 * 50 * 4 / 8))
     # per-tap loads in parallel give the same input impedance
-    assert chain.transformer_ohm(design.WEIGHTING) == pytest.approx(math.sqrt(50 * 50 * 4 / 8))
+    mixed = dataclasses.replace(design.WEIGHTING, units=(1, 6, 6, 2), loading=4.0)
+    assert chain.transformer_ohm(mixed) == pytest.approx(math.sqrt(50 * 50 * 4 / 8))

@@ -2,6 +2,7 @@ import dataclasses
 
 import numpy as np
 import pytest
+from scipy.optimize import minimize
 
 from runtap import design
 from runtap.benches import weights
@@ -64,3 +65,230 @@ def test_header_refuses_an_unknown_corner():
 def test_rejection_of_a_residual():
     assert weights.rejection_db(0.01) == pytest.approx(40.0)
     assert weights.rejection_db(-0.0316227766j) == pytest.approx(30.0)
+
+
+def minimax(residuals, jacobian, trust):
+    knobs = jacobian.shape[1]
+
+    def margin(point):
+        return point[-1] - np.abs(residuals + jacobian @ point[:knobs]) ** 2
+
+    best = np.inf
+    for start in np.linspace(-trust, trust, 5):
+        change = np.full(knobs, start)
+        found = minimize(lambda point: point[-1], np.r_[change, np.max(np.abs(residuals + jacobian @ change)) ** 2],
+                         method="SLSQP", constraints=[dict(type="ineq", fun=margin)],
+                         bounds=[(-trust, trust)] * knobs + [(0, None)])
+        best = min(best, found.fun)
+    return np.sqrt(best)
+
+
+def largest(residuals, jacobian, change):
+    return np.max(np.abs(np.asarray(residuals) + np.asarray(jacobian) @ change))
+
+
+def test_worst_step_gives_the_same_change_in_either_order():
+    generator = np.random.default_rng(4)
+    residuals = 0.1 * (generator.normal(size=5) + 1j * generator.normal(size=5))
+    jacobian = generator.normal(size=(5, 3)) + 1j * generator.normal(size=(5, 3))
+    order = np.array([3, 0, 4, 2, 1])
+    change = weights.worst_step(residuals, jacobian, 0.2)
+    reordered = weights.worst_step(residuals[order], jacobian[order], 0.2)
+    assert reordered == pytest.approx(change, abs=1e-9)
+    assert largest(residuals[order], jacobian[order], reordered) == pytest.approx(largest(residuals, jacobian, change),
+                                                                                rel=1e-9)
+
+
+def test_worst_picks_the_same_case_in_either_order():
+    values = [0.01 + 0.002j, -0.03j, 0.02 + 0.01j]
+    index, rejection = weights.worst(values)
+    reversed_index, reversed_rejection = weights.worst(values[::-1])
+    assert values[index] == values[::-1][reversed_index] == -0.03j
+    assert rejection == reversed_rejection == pytest.approx(weights.rejection_db(0.03))
+
+
+def test_worst_step_beats_the_mean_null_when_the_worst_case_moves():
+    residuals = np.array([-0.007 - 0.012j, 0.02 + 0.013j, 0.008 - 0.029j])
+    jacobian = np.array([[0.06 + 0.03j, -0.06 - 0.06j], [0.06 + 0.2j, 0.04 + 0.08j], [-0.08 - 0.12j, 0.05 - 0.1j]])
+    change = weights.worst_step(residuals, jacobian, 1.0)
+    mean_null = weights.step([residuals.mean()], [jacobian.mean(axis=0)])
+    after = np.abs(residuals + jacobian @ change)
+
+    # the worst case before the step is no longer the worst after it
+    assert np.argmax(np.abs(residuals)) == 2
+    assert after[2] < 0.8 * after.max()
+
+    assert after.max() < 0.5 * largest(residuals, jacobian, mean_null)
+    optimum = minimax(residuals, jacobian, 1.0)
+    assert optimum <= after.max() <= 1.002 * optimum
+
+
+def test_worst_step_stays_inside_the_trust():
+    jacobian = np.array([[0.5, 0.2j]])
+    for trust in (0.1, 0.03):
+        change = weights.worst_step([-0.5 * (trust + 1e-4) + 0j], jacobian, trust)
+        assert np.max(np.abs(change)) <= trust + 1e-12
+        assert np.max(np.abs(change)) == pytest.approx(trust, abs=1e-6)
+
+
+@pytest.mark.xfail(strict=True, reason="the least-size pass may give up 0.1% of the worst residual plus 1e-6 of "
+                                       "the largest, so a clipped change stops about 1e-7 short of the trust")
+def test_worst_step_clips_a_change_just_past_the_trust():
+    change = weights.worst_step([-0.5 * (0.1 + 1e-6) + 0j], [[0.5, 0.2j]], 0.1)
+    assert np.max(np.abs(change)) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_worst_step_keeps_the_held_sum_and_the_room():
+    residuals = np.array([0.02 + 0.01j, -0.015 + 0.02j, 0.03 - 0.01j])
+    jacobian = np.array([[0.1 + 0.05j, -0.08j, 0.02], [0.12 - 0.02j, 0.05 + 0.1j, 0.01j],
+                         [0.2 + 0.1j, -0.1 + 0.04j, -0.03]])
+    held = np.array([1.0, 6.0, 2.0])
+    room = [(-0.01, 0.2), (-0.2, 0.02), (-0.05, 0.05)]
+    change = weights.worst_step(residuals, jacobian, 0.1, held, room)
+    assert held @ change == pytest.approx(0.0, abs=1e-9)
+    for amount, (least, most) in zip(change, room):
+        assert least - 1e-9 <= amount <= most + 1e-9
+
+
+def test_worst_step_refuses_room_that_excludes_no_change():
+    with pytest.raises(WeightError, match="outside its room"):
+        weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], 0.1, room=[(0.01, 0.05), (-0.05, 0.05)])
+    with pytest.raises(WeightError, match="outside its room"):
+        weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], 0.1, room=[(-0.05, 0.05), (-0.05, -0.001)])
+
+
+def test_worst_step_refuses_room_for_the_wrong_knobs():
+    with pytest.raises(WeightError, match="2 ranges for 3 knobs"):
+        weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j, 0.1]], 0.1, room=[(-0.05, 0.05)] * 2)
+
+
+@pytest.mark.parametrize("held", [[1.0], [1.0, 6.0, 2.0], [1.0, float("nan")], [[1.0, 6.0]]])
+def test_worst_step_refuses_held_that_is_not_one_per_knob(held):
+    with pytest.raises(WeightError, match="one finite weight per knob"):
+        weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], 0.1, held)
+
+
+@pytest.mark.parametrize("residuals, jacobian", [
+    ([complex("nan"), 0.01], [[0.1, 0.2j], [0.1j, 0.3]]),
+    ([0.01, complex("inf")], [[0.1, 0.2j], [0.1j, 0.3]]),
+    ([0.01, 0.02j], [[0.1, float("inf")], [0.1j, 0.3]]),
+    ([0.01, 0.02j], [[0.1, 0.2j]]),
+    ([0.01, 0.02j], [[0.1, 0.2j], [0.1j, 0.3], [0.2, 0.1]]),
+    ("garbled", [[0.1, 0.2j]]),
+    ([0.01, 0.02j], "garbled"),
+    ([0.01, None], [[0.1, 0.2j], [0.1j, 0.3]]),
+])
+def test_worst_step_refuses_garbled_input(residuals, jacobian):
+    with pytest.raises(WeightError):
+        weights.worst_step(residuals, jacobian, 0.1)
+
+
+@pytest.mark.parametrize("trust", [0, 0.0, -0.1, float("nan"), float("inf"), "0.1", None, True])
+def test_worst_step_refuses_a_trust_that_is_not_positive(trust):
+    with pytest.raises(WeightError, match="trust"):
+        weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], trust)
+
+
+@pytest.mark.parametrize("values", [[], [0.01, complex("nan")], [complex("inf")], None])
+def test_worst_refuses_values_that_are_empty_or_not_finite(values):
+    with pytest.raises(WeightError, match="empty or not finite"):
+        weights.worst(values)
+
+
+def test_worst_refuses_a_string():
+    with pytest.raises(WeightError):
+        weights.worst(["garbled", 0.01])
+
+
+@pytest.mark.parametrize("call", [lambda: weights.worst(["0.01", "0.02j"]),
+                                  lambda: weights.worst_step(["0.01+0.01j"], [[0.1, 0.2j]], 0.1)])
+def test_numeric_strings_are_refused(call):
+    with pytest.raises(WeightError):
+        call()
+
+
+def test_worst_step_keeps_still_on_a_perfect_null():
+    change = weights.worst_step([0j, 0j], [[0.1 + 0.05j, -0.08j], [0.12 - 0.02j, 0.05 + 0.1j]], 0.1)
+    assert change == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
+# each corner gives LEVEL * offset above and below a common linear term, which no point can beat and
+# the target reaches
+TARGET_FRACTIONS = np.array([1.0391, 0.8123, 1.2578, 0.9616])
+TARGET_DELAY = 361.5
+LEVEL = 0.004
+SENSITIVITIES = {"typical": np.array([0.3, -0.05j, -0.04, 0.2j, 0.03 + 0.02j]),
+                 "slow": np.array([0.28 + 0.03j, -0.06j, -0.05 + 0.01j, 0.18j, 0.025 + 0.02j]),
+                 "fast": np.array([0.31 - 0.02j, 0.01 - 0.045j, -0.035, 0.22j, 0.035 + 0.015j])}
+OFFSETS = {"typical": 1.0, "slow": 1j, "fast": np.exp(0.7j)}
+# a starting point of its own, so that the model does not follow the design's values
+START = dataclasses.replace(design.WEIGHTING, units=(1, 6, 6, 2), fractions=(0.9591, 0.8323, 1.2378, 1.0016),
+                            delay_degrees=360.073)
+
+
+def linear_residual(parameters, corner, label):
+    change = np.r_[np.array(parameters.fractions) - TARGET_FRACTIONS,
+                   (parameters.delay_degrees - TARGET_DELAY) / weights.DELAY_STEP_DEGREES]
+    common = SENSITIVITIES[corner] @ change
+    return [common + LEVEL * OFFSETS[corner], common - LEVEL * OFFSETS[corner]]
+
+
+def test_solve_reaches_the_worst_case_optimum_of_a_linear_model():
+    units = np.array(START.units)
+    assert units @ TARGET_FRACTIONS == pytest.approx(units @ START.fractions)
+    visited = []
+
+    def residual(parameters, corner, label):
+        # probes carry the knob's name after the corner
+        if label.count("_") == 1:
+            visited.append(parameters)
+        return linear_residual(parameters, corner, label)
+
+    iterations = 4
+    solved = weights.solve(START, residual, list(SENSITIVITIES), iterations=iterations, workers=1,
+                           log=lambda text: None)
+    values = np.concatenate([linear_residual(solved, corner, "") for corner in SENSITIVITIES])
+    _, rejection = weights.worst(values)
+    assert rejection >= weights.rejection_db(LEVEL) - 0.5
+
+    # each step rounds every fraction to 4 decimals
+    drift = iterations * units.sum() * 0.5e-4
+    for parameters in visited + [solved]:
+        assert units @ parameters.fractions == pytest.approx(units @ START.fractions, abs=drift)
+        assert all(weights.LEAST_FRACTION <= value <= weights.MOST_FRACTION for value in parameters.fractions)
+
+
+def test_solve_fails_when_the_residual_raises():
+    def residual(parameters, corner, label):
+        if label == "i1_slow":
+            raise RuntimeError("ngspice stopped")
+        return linear_residual(parameters, corner, label)
+
+    with pytest.raises(RuntimeError, match="ngspice stopped"):
+        weights.solve(START, residual, list(SENSITIVITIES), iterations=2, workers=1, log=lambda text: None)
+
+
+@pytest.mark.parametrize("label", ["i0_fast", "i0_fast_fraction3", "i1_typical", "i2_slow"])
+def test_solve_fails_when_the_residual_is_not_finite(label):
+    def residual(parameters, corner, given):
+        values = linear_residual(parameters, corner, given)
+        return [complex("nan"), values[1]] if given == label else values
+
+    with pytest.raises(WeightError, match="not finite"):
+        weights.solve(START, residual, list(SENSITIVITIES), iterations=2, workers=1, log=lambda text: None)
+
+
+def test_solve_probes_stay_inside_the_design_range():
+    def residual(parameters, corner, label):
+        parameters.validate()
+        common = 0.3 * (parameters.fractions[2] - 1.6)
+        return [common + 0.001, common - 0.001]
+
+    solved = weights.solve(START, residual, list(SENSITIVITIES), iterations=3, workers=1,
+                           log=lambda text: None)
+    assert solved.fractions[2] == pytest.approx(weights.MOST_FRACTION, abs=1e-3)
+
+
+def test_the_solver_refuses_a_missing_termination(tmp_path):
+    with pytest.raises(WeightError, match="no termination netlist"):
+        weights.main([str(tmp_path / "runs"), str(tmp_path / "rterm.spice")])

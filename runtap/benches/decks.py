@@ -17,11 +17,8 @@ def lead(source="{vdd}"):
             "llead lead_end vcc {lead ? 1n : 1f}"]
 
 
-def rail_lines(parameters):
-    return ["* estimated vcc routing to the amplifiers", chain.rail("chain_rail_feed", chain.RAIL_FEED_UM),
-            chain.rail("chain_rail", chain.RAIL_PITCH_UM),
-            "xrail_feed vcc rail1 0 chain_rail_feed",
-            *[f"xrail{tap} rail{tap} rail{tap + 1} 0 chain_rail" for tap in range(1, parameters.taps)]]
+def rail_lines(parameters, scale=1.0):
+    return ["* estimated vcc routing to the amplifiers", *chain.rail_lines(parameters, scale)]
 
 
 def amplifier_lines(parameters):
@@ -102,14 +99,22 @@ def wamp_area(parameters=design.WEIGHTING):
     return "\n".join(lines)
 
 
-def _filter(title, body, source="{vdd}"):
-    return [title, NOTICE, *lead(source), *body, *chain.composition()]
+def _filter(parameters, title, body, source="{vdd}", rail=1.0):
+    return [title, NOTICE, *lead(source), *body, *rail_lines(parameters, rail), *chain.composition()]
 
 
-def chain_sp(parameters=design.WEIGHTING):
-    lines = _filter("chain_sp: S-parameters of the schematic filter, with and without the supply lead",
-                    ["* ports; trims open, at their nominal setting",
-                     "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"])
+# the rail's variants of the sp bench, by the scale of its estimated length
+RAILS = {"chain_sp_rail_half": 0.5, "chain_sp_rail_long": 1.5}
+
+
+def chain_sp(parameters=design.WEIGHTING, rail=1.0):
+    title = "chain_sp: S-parameters of the schematic filter, with and without the supply lead"
+    if rail != 1.0:
+        name = next(name for name, scale in RAILS.items() if scale == rail)
+        title = f"{name}: S-parameters of the schematic filter with the vcc rail at {rail:g} times its length"
+    lines = _filter(parameters, title, ["* ports; trims open, at their nominal setting",
+                            "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"],
+                    rail=rail)
     lines += [".control", "op", "let icc_ma = -1000 * i(vsupply)", "print icc_ma"]
     for variant in ("lead", "bare"):
         if variant == "bare":
@@ -119,15 +124,15 @@ def chain_sp(parameters=design.WEIGHTING):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-# each tap's weight phase at 105 GHz, the mean of chain_mc's 120 samples at typical, slow and fast
-# rounded to the degree; every sample lay within 13 degrees of it
-WEIGHT_CENTRES_DEG = (-150, -170, -162, 165)
+# each tap's weight phase at 105 GHz, the mean of the nominal filter's at typical, slow and fast rounded to
+# the degree; the report gives each sample's distance from it
+WEIGHT_CENTRES_DEG = (-175, -151, -155, -142)
 
 
 def chain_mc(parameters=design.WEIGHTING, centres_deg=WEIGHT_CENTRES_DEG):
     if len(centres_deg) != parameters.taps:
         raise ValueError(f"centres_deg {centres_deg} does not give one centre for each of {parameters.taps} taps")
-    lines = _filter("chain_mc: image rejection of the schematic filter in one mismatch sample, trims nominal",
+    lines = _filter(parameters, "chain_mc: image rejection of the schematic filter in one mismatch sample, trims nominal",
                     ["vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"])
     lines += ["* 105 and 140 GHz are the sweep's ends; a tap's weight is the transfer from its tap to its",
               "* combiner port, and its phase is taken after turning it back by the tap's centre, so that a",
@@ -140,7 +145,8 @@ def chain_mc(parameters=design.WEIGHTING, centres_deg=WEIGHT_CENTRES_DEG):
                   "let weight_db = db(weight)", f"let centre = {centre:g} * pi / 180",
                   "let turned = weight * (cos(centre) - j(sin(centre)))",
                   "let weight_deg = 180 / pi * (centre + ph(turned))",
-                  f"echo weight{tap}_db = $&weight_db", f"echo weight{tap}_deg = $&weight_deg"]
+                  f"echo weight{tap}_db = $&weight_db", f"echo weight{tap}_deg = $&weight_deg",
+                  f"let tap_db = db(v(tap{tap})[0])", f"echo tap{tap}_db = $&tap_db"]
     lines += ["alterparam lead = 0", "reset",
               "sp lin 36 105G 140G 0", "let rejection_bare_db = db(s_2_1[35]) - db(s_2_1[0])",
               "let rejection_lead_db = $lead_value", "let rejection_db = rejection_bare_db",
@@ -151,7 +157,7 @@ def chain_mc(parameters=design.WEIGHTING, centres_deg=WEIGHT_CENTRES_DEG):
 
 
 def chain_noise(parameters=design.WEIGHTING):
-    lines = _filter("chain_noise: noise figure of the schematic filter at 140 GHz from a 50 ohm source, "
+    lines = _filter(parameters, "chain_noise: noise figure of the schematic filter at 140 GHz from a 50 ohm source, "
                     "with and without the supply lead",
                     ["vin source 0 dc 0 ac 1", "rsource source rf_in 50",
                      "* the load is the next stage, so its noise is left out",
@@ -172,7 +178,7 @@ def chain_noise(parameters=design.WEIGHTING):
 
 
 def bias_startup(parameters=design.WEIGHTING):
-    lines = _filter("bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and "
+    lines = _filter(parameters, "bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and "
                     "without the supply lead",
                     ["rsource rf_in 0 50", "rload rf_out 0 50"], source="pwl(0 0 1u {vdd})")
     lines.append(".control")
@@ -186,7 +192,7 @@ def bias_startup(parameters=design.WEIGHTING):
 
 def chain_op(parameters=design.WEIGHTING):
     """supply current with every branch, and each weighting amplifier's collector current"""
-    lines = _filter("chain_op: operating point of the schematic filter, with and without the supply lead",
+    lines = _filter(parameters, "chain_op: operating point of the schematic filter, with and without the supply lead",
                     ["rsource rf_in 0 50", "rload rf_out 0 50"])
     lines.append(".control")
     for variant in ("lead", "bare"):
@@ -213,6 +219,8 @@ def write(folder, parameters=design.WEIGHTING):
         files.write_text(folder / f"wamp_sp_tap{tap}.sp", wamp_sp(parameters, tap))
     for name, generate in GENERATED.items():
         files.write_text(folder / f"{name}.sp", generate(parameters))
+    for name, scale in RAILS.items():
+        files.write_text(folder / f"{name}.sp", chain_sp(parameters, scale))
 
 
 if __name__ == "__main__":

@@ -5,13 +5,17 @@ import sys
 from pathlib import Path
 
 from runtap import design
-from runtap.benches import decks
-from runtap.cells import passives, wamp
+from runtap.benches import decks, parasitic_study
+from runtap.cells import passives
 from runtap.kit import files, inputs, rst
 
 CORNERS = ("typical", "slow", "fast")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LIMIT_DB = 30.0
+# the plan's margin before layout for the worst Monte Carlo sample at every corner
+TARGET_DB = 32.0
+# the rail's variants of the sp bench may move the rejection by less than this
+RAIL_MOVE_DB = 1.0
 PHASE_WINDOW_DEG = 90.0
 # at 27 C
 THERMAL_VOLTAGE = 0.025865
@@ -23,11 +27,11 @@ class ReportError(ValueError):
 
 
 def figures(folder):
-    """every 'name = value' line of a run's ngspice log and its post script's log"""
+    """every 'name = value' line of a run's ngspice log and its post script's log, or of a command bench's log"""
     folder = inputs.path("folder", folder, ReportError)
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
-        raise ReportError(f"{folder}: no run.log")
+        raise ReportError(f"{folder}: no run.log or command.log")
     found = {}
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
@@ -163,8 +167,44 @@ def _monte_carlo(corner):
 
 def mc_summary(runs, count, corner="typical"):
     values = runs.samples(_monte_carlo(corner), "rejection_db", count, corner)
-    return {"worst": min(values), "held": sum(value >= LIMIT_DB for value in values), "count": count,
+    return {"worst": min(values), "held": sum(value >= LIMIT_DB for value in values),
+            "target": sum(value >= TARGET_DB for value in values), "count": count,
             "median": statistics.median(values), "values": values}
+
+
+def parasitic_table(runs):
+    """the filter with no planned parasitic, each kind alone and all, a column for each"""
+    names = list(parasitic_study.variants())
+    labels = {"rejection_db": "rejection at 105 GHz (dB)", "gain_db": "gain at 140 GHz (dB)",
+              "peak_ghz": "frequency of the S21 peak (GHz)", "s11_worst_db": "worst S11, 135 to 145 GHz (dB)"}
+    rows = []
+    for figure in parasitic_study.FIGURES:
+        for corner in CORNERS:
+            rows.append(_row([f"{labels[figure]}, {corner}",
+                              *[runs.get("parasitic_study", corner, f"{figure}_{name}") for name in names]]))
+    return _table(["figure", *[parasitic_study.TITLES[name] for name in names]], rows)
+
+
+def rail_moves(runs):
+    """each corner's largest change of the rejection at 105 GHz between the sp bench and its rail variants"""
+    moves = {}
+    for corner in CORNERS:
+        nominal = runs.get("chain_sp", corner, "rejection_db")
+        moves[corner] = max(abs(runs.get(bench, corner, "rejection_db") - nominal) for bench in decks.RAILS)
+    return moves
+
+
+def rail_table(runs):
+    header = ["figure", *CORNERS, "run"]
+    rows = []
+    for bench, scale in [("chain_sp", 1.0), *decks.RAILS.items()]:
+        for label, name in (("rejection at 105 GHz (dB)", "rejection_db"), ("gain at 140 GHz (dB)", "gain_db")):
+            rows.append(_row([f"{label}, rail at {scale:g} times its length",
+                              *[runs.get(bench, corner, name) for corner in CORNERS], bench]))
+    moves = rail_moves(runs)
+    rows.append(_row(["largest change of the rejection (dB)", *[moves[corner] for corner in CORNERS],
+                      ", ".join(["chain_sp", *decks.RAILS])]))
+    return _table(header, rows)
 
 
 def weight_phases(runs, tap, count, corner="typical", centres_deg=decks.WEIGHT_CENTRES_DEG):
@@ -199,6 +239,33 @@ def weight_spread_table(runs, count, parameters=design.WEIGHTING):
         model_deg = abs(get(f"tap{tap}_plus_weight_image_deg") - get(f"tap{tap}_minus_weight_image_deg")) / 2 \
             * math.sqrt(units)
         rows.append(_row([tap, units, statistics.stdev(magnitude), model_db, statistics.stdev(phase), model_deg]))
+    return _table(header, rows)
+
+
+def spread_shares(runs, count, corner, parameters=design.WEIGHTING):
+    """each tap's share of the spread of the residual at 105 GHz: the tap's voltage times its weight's
+    complex spread over the Monte Carlo, squared, over the sum of the squares"""
+    bench = _monte_carlo(corner)
+    spreads = []
+    for tap in range(1, parameters.taps + 1):
+        magnitude = runs.samples(bench, f"weight{tap}_db", count, corner)
+        phase = weight_phases(runs, tap, count, corner)
+        level = statistics.mean(runs.samples(bench, f"tap{tap}_db", count, corner)) + statistics.mean(magnitude)
+        relative = math.hypot(statistics.stdev(magnitude) * math.log(10) / 20, math.radians(statistics.stdev(phase)))
+        spreads.append((statistics.stdev(magnitude), statistics.stdev(phase), 10 ** (level / 20) * relative))
+    total = sum(spread ** 2 for _, _, spread in spreads)
+    if not total > 0:
+        raise ReportError(f"{bench} at {corner}: the weights do not spread")
+    return [(magnitude, phase, 100 * spread ** 2 / total) for magnitude, phase, spread in spreads]
+
+
+def share_table(runs, count, parameters=design.WEIGHTING):
+    header = ["tap", "units", "corner", "sigma (dB)", "sigma (deg)", "share of the null's spread (%)", "run"]
+    rows = []
+    shares = {corner: spread_shares(runs, count, corner, parameters) for corner in CORNERS}
+    for tap in range(1, parameters.taps + 1):
+        for corner in CORNERS:
+            rows.append(_row([tap, parameters.units[tap - 1], corner, *shares[corner][tap - 1], MONTE_CARLO[corner]]))
     return _table(header, rows)
 
 
@@ -248,14 +315,18 @@ def main(arguments):
              "Feedback forms", "--------------", "", forms_table(runs),
              "Output amplifier", "----------------", "", out_amp_table(runs),
              "Filter", "------", "", filter_table(runs),
+             "Supply rail", "-----------", "", rail_table(runs),
+             "Planned parasitics", "------------------", "", parasitic_table(runs),
              "Weighting amplifiers", "--------------------", "", amplifier_table(runs),
              "Area of one unit", "----------------", "", area_table(runs)]
     summaries = {corner: mc_summary(runs, count, corner) for corner in CORNERS}
     parts += ["Monte Carlo", "-----------", "",
-              _table(["corner", "samples", "at 30 dB or more", "worst (dB)", "median (dB)", "run"],
-                     [_row([corner, item["count"], item["held"], item["worst"], item["median"], MONTE_CARLO[corner]])
+              _table(["corner", "samples", "at 30 dB or more", "at 32 dB or more", "worst (dB)", "median (dB)", "run"],
+                     [_row([corner, item["count"], item["held"], item["target"], item["worst"], item["median"],
+                            MONTE_CARLO[corner]])
                       for corner, item in summaries.items()]),
-              "Weight spread", "-------------", "", weight_spread_table(runs, count)]
+              "Weight spread", "-------------", "", weight_spread_table(runs, count),
+              "Share of the null's spread", "--------------------------", "", share_table(runs, count)]
     files.write_text(output, "\n".join(parts))
 
 

@@ -7,18 +7,23 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import linprog
 
 from runtap import design
+from runtap.benches import decks
 from runtap.cells import chain, wamp
 from runtap.kit import inputs, stack
 from runtap.models import spice
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "fir4.limits.toml"
+TERMINATION = Path("build/signoff/fir4.sim.chain_sp/netlists/rterm.spice")
 IMAGE_HZ = 105e9
 SIGNAL_HZ = 140e9
 # ngspice's sp gives a scalar for two points
 STEPS = 5
 DELAY_STEP_DEGREES = 10.0
+# the held current sets only a weight's fraction; the design's own range, inside by a step's rounding
+LEAST_FRACTION, MOST_FRACTION = 0.6001, 1.3999
 
 
 class WeightError(ValueError):
@@ -50,15 +55,31 @@ def header(corner, path=LIMITS):
                       f".temp {entry['temp']:g}", f".param vdd={entry['vdd']:g}", ""])
 
 
+def _numbers(values, name):
+    """an array of complex numbers; text is refused, though numpy would read a number from it"""
+    if isinstance(values, (str, bytes)) or (isinstance(values, (list, tuple))
+                                            and any(isinstance(value, (str, bytes)) for value in np.ravel(values))):
+        raise WeightError(f"{name} {values!r} are text, not numbers")
+    try:
+        return np.asarray(values, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise WeightError(f"{name} not numbers: {error}") from None
+
+
+def _finite(residuals, jacobians):
+    residuals = np.atleast_1d(_numbers(residuals, "residuals"))
+    jacobians = np.atleast_2d(_numbers(jacobians, "jacobian"))
+    if residuals.ndim != 1 or jacobians.ndim != 2 or jacobians.shape[0] != residuals.shape[0]:
+        raise WeightError(f"{jacobians.shape[0]} jacobian rows for {residuals.shape[0]} residuals")
+    if not (np.all(np.isfinite(residuals)) and np.all(np.isfinite(jacobians))):
+        raise WeightError("residuals or jacobian not finite")
+    return residuals, jacobians
+
+
 def step(residuals, jacobian):
     """the least change of the tap fractions that cancels the complex residuals to first order;
     with more taps than real equations the change of least norm"""
-    residuals = np.atleast_1d(np.asarray(residuals, dtype=complex))
-    jacobian = np.atleast_2d(np.asarray(jacobian, dtype=complex))
-    if jacobian.shape[0] != residuals.shape[0]:
-        raise WeightError(f"{jacobian.shape[0]} jacobian rows for {residuals.shape[0]} residuals")
-    if not (np.all(np.isfinite(residuals)) and np.all(np.isfinite(jacobian))):
-        raise WeightError("residuals or jacobian not finite")
+    residuals, jacobian = _finite(residuals, jacobian)
     matrix = np.vstack([jacobian.real, jacobian.imag])
     target = -np.concatenate([residuals.real, residuals.imag])
     change, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
@@ -67,42 +88,112 @@ def step(residuals, jacobian):
     return change
 
 
+# the magnitude of a complex residual as the largest of its projections on this many directions,
+# which is within 0.12% of it
+DIRECTIONS = 64
+
+
+def worst_step(residuals, jacobians, trust, held=None, room=None):
+    """the change, each knob within trust, that makes the largest of the residuals r + J change least
+    to first order: the worst case's rejection is maximised, not the mean's. held, a row of weights,
+    keeps their sum over the change at zero; room, a (least, most) pair per knob, narrows the trust."""
+    residuals, jacobians = _finite(residuals, jacobians)
+    trust = inputs.number("trust", trust, "", WeightError)
+    if not trust > 0:
+        raise WeightError(f"trust {trust} must be positive")
+    knobs = jacobians.shape[1]
+    # in units of the largest residual, so that the solver's tolerances mean the same at any depth
+    scale = float(np.abs(residuals).max())
+    if scale == 0:
+        return np.zeros(knobs)
+    residuals, jacobians = residuals / scale, jacobians / scale
+    angles = 2 * np.pi * np.arange(DIRECTIONS) / DIRECTIONS
+    turns = np.exp(-1j * angles)
+    # minimise t over (change, t): Re((r + J change) turn) <= t for every case and direction
+    rows, bounds = [], []
+    for residual, row in zip(residuals, jacobians):
+        for turn in turns:
+            rows.append(np.concatenate([(row * turn).real, [-1.0]]))
+            bounds.append(-(residual * turn).real)
+    cost = np.zeros(knobs + 1)
+    cost[-1] = 1.0
+    matrix, limits = np.array(rows), np.array(bounds)
+    if held is None:
+        held = np.zeros(knobs)
+    held = np.asarray(held, dtype=float)
+    if held.shape != (knobs,) or not np.all(np.isfinite(held)):
+        raise WeightError(f"held {held!r} is not one finite weight per knob")
+    limits_of = [(-trust, trust)] * knobs
+    if room is not None:
+        if len(room) != knobs:
+            raise WeightError(f"room gives {len(room)} ranges for {knobs} knobs")
+        limits_of = [(max(-trust, least), min(trust, most)) for least, most in room]
+        if any(least > 0 or most < 0 for least, most in limits_of):
+            raise WeightError(f"a knob lies outside its room: {room}")
+    result = linprog(cost, A_ub=matrix, b_ub=limits, A_eq=np.concatenate([held, [0.0]])[None, :], b_eq=[0.0],
+                     bounds=limits_of + [(0, None)], method="highs")
+    if result.status != 0:
+        raise WeightError(f"the worst-case step was not found: {result.message}")
+    # of the changes that reach that worst case, the one of least total size, so that no knob moves
+    # further than the null needs; change = up - down
+    ceiling = result.x[-1] * (1 + 1e-3) + 1e-6
+    parts = np.hstack([matrix[:, :knobs], -matrix[:, :knobs]])
+    result = linprog(np.ones(2 * knobs), A_ub=parts, b_ub=limits + ceiling,
+                     A_eq=np.concatenate([held, -held])[None, :], b_eq=[0.0],
+                     bounds=[(0, most) for _, most in limits_of] + [(0, -least) for least, _ in limits_of],
+                     method="highs")
+    if result.status != 0:
+        raise WeightError(f"the least worst-case step was not found: {result.message}")
+    return result.x[:knobs] - result.x[knobs:]
+
+
+def worst(values):
+    """index and rejection in dB of the case of the largest residual"""
+    values = np.atleast_1d(_numbers(values, "residuals"))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise WeightError(f"residuals {values!r} are empty or not finite")
+    index = int(np.argmax(np.abs(values)))
+    return index, rejection_db(values[index])
+
+
 def rejection_db(residual):
     return -20 * math.log10(max(abs(residual), 1e-12))
 
 
+VARIANTS = ("lead", "bare")
+
+
 def image_deck(parameters, corner, cells):
-    """the filter at the image and the signal frequency, trims nominal"""
-    return header(corner) + cells + "\n".join([
-        "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50",
-        "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50",
-        "vsupply vcc 0 {vdd}",
-        *chain.composition(),
-        ".control",
-        "op",
-        f"sp lin {STEPS + 1} {IMAGE_HZ:g} {SIGNAL_HZ:g} 0",
-        f"let image = s_2_1[0] / s_2_1[{STEPS}]",
-        "let image_real = real(image)",
-        "echo figure image_real $&image_real",
-        "let image_imaginary = imag(image)",
-        "echo figure image_imaginary $&image_imaginary",
-        ".endc", ".end", ""])
+    """the filter at the image and the signal frequency, trims nominal, with the supply lead and then
+    without it"""
+    rows = [*decks.lead(), "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50",
+            *chain.rail_lines(parameters), *chain.composition(), ".control"]
+    for variant in VARIANTS:
+        if variant == "bare":
+            rows += ["alterparam lead = 0", "reset"]
+        rows += [f"sp lin {STEPS + 1} {IMAGE_HZ:g} {SIGNAL_HZ:g} 0",
+                 f"let image = s_2_1[0] / s_2_1[{STEPS}]",
+                 "let image_real = real(image)", f"echo figure image_real_{variant} $&image_real",
+                 "let image_imaginary = imag(image)", f"echo figure image_imaginary_{variant} $&image_imaginary"]
+    return header(corner) + cells + "\n".join(rows + [".endc", ".end", ""])
 
 
-def filter_cells(parameters, rterm):
+def filter_cells(parameters, rterm, plan=design.PARASITICS, amplifier=None):
     from runtap.cells import out_amp, tap_bias
-    return "\n".join([rterm, wamp.schematic(parameters), tap_bias.schematic(), out_amp.schematic(),
-                      chain.schematic(parameters)])
+    amplifier = amplifier or out_amp.DEFAULT
+    return "\n".join([rterm, wamp.schematic(parameters, plan), tap_bias.schematic(), out_amp.schematic(amplifier, plan),
+                      chain.schematic(parameters, plan)])
 
 
-def image_residual(parameters, corner, folder, rterm):
-    """S21 at the image over S21 at the signal, from one ngspice run"""
+def image_residual(parameters, corner, folder, rterm, plan=design.PARASITICS):
+    """S21 at the image over S21 at the signal with the lead and without it, from one ngspice run"""
     deck = Path(folder) / "image.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(image_deck(parameters, corner, filter_cells(parameters, rterm)))
+    deck.write_text(image_deck(parameters, corner, filter_cells(parameters, rterm, plan)))
     spice.kit_init(folder)
-    figures = spice.run(deck, folder, ["image_real", "image_imaginary"])
-    return complex(figures["image_real"], figures["image_imaginary"])
+    names = [f"image_{part}_{variant}" for variant in VARIANTS for part in ("real", "imaginary")]
+    figures = spice.run(deck, folder, names)
+    return [complex(figures[f"image_real_{variant}"], figures[f"image_imaginary_{variant}"]) for variant in VARIANTS]
 
 
 def knobs(parameters):
@@ -121,45 +212,66 @@ def moved(parameters, knob, amount):
     return dataclasses.replace(parameters, fractions=tuple(fractions))
 
 
-def solve(parameters, residual, corner_names, iterations=3, delta=0.02, workers=4, log=print):
-    """fractions and delay that null the image on the mean of the corners; residual(parameters,
-    corner, label) gives the complex image residual of one run"""
-    for iteration in range(iterations):
-        names = knobs(parameters)
+def solve(parameters, residual, corner_names, iterations=5, delta=0.02, trust=0.1, workers=4, log=print):
+    """fractions and delay that maximise the worst case's rejection; residual(parameters, corner, label)
+    gives the complex image residuals of one corner's runs. A step that makes the worst case worse is
+    taken again from the best point at half the trust, and the best point seen is returned."""
+    names = knobs(parameters)
+    best, best_db = None, -math.inf
+    for iteration in range(iterations + 1):
+        last = iteration == iterations
         cases = [(parameters, corner, f"i{iteration}_{corner}") for corner in corner_names]
-        for knob in names:
-            cases += [(moved(parameters, knob, delta), corner, f"i{iteration}_{corner}_{knob}")
-                      for corner in corner_names]
+        # a fraction near the top of its range is probed downwards
+        signs = [-1.0 if knob != "delay" and parameters.fractions[index] + delta > MOST_FRACTION else 1.0
+                 for index, knob in enumerate(names)]
+        if not last:
+            for knob, sign in zip(names, signs):
+                cases += [(moved(parameters, knob, sign * delta), corner, f"i{iteration}_{corner}_{knob}")
+                          for corner in corner_names]
         with ThreadPoolExecutor(workers) as pool:
-            values = list(pool.map(lambda case: residual(*case), cases))
+            values = [np.atleast_1d(np.asarray(value, dtype=complex))
+                      for value in pool.map(lambda case: residual(*case), cases)]
         count = len(corner_names)
-        base = np.array(values[:count])
-        jacobian = np.array([[(values[count * (index + 1) + row] - base[row]) / delta
-                              for index in range(len(names))] for row in range(count)])
+        base = np.concatenate(values[:count])
+        _, worst_db = worst(base)
         log(f"iteration {iteration}: fractions " + " ".join(f"{value:.4f}" for value in parameters.fractions)
             + f", delay {parameters.delay_degrees:.3f} degrees; rejection "
-            + ", ".join(f"{name} {rejection_db(value):.1f} dB" for name, value in zip(corner_names, base)))
-        # the corners' residuals move almost alike, so their mean is nulled with the least change
-        change = step([base.mean()], [jacobian.mean(axis=0)])
+            + ", ".join(f"{rejection_db(value):.1f}" for value in base) + f" dB; worst {worst_db:.1f} dB")
+        if worst_db > best_db:
+            jacobian = None if last else np.column_stack(
+                [(np.concatenate(values[count * (knob + 1):count * (knob + 2)]) - base) / (signs[knob] * delta)
+                 for knob in range(len(names))])
+            best, best_db = (parameters, base, jacobian), worst_db
+        else:
+            trust /= 2
+        if last:
+            break
+        start, start_base, start_jacobian = best
+        # the tap currents' sum stays, so that the solver moves the weights and not the current
+        room = [(LEAST_FRACTION - value, MOST_FRACTION - value) for value in start.fractions] + [(-np.inf, np.inf)]
+        change = worst_step(start_base, start_jacobian, trust, [*start.units, 0.0], room)
+        parameters = start
         for knob, amount in zip(names, change):
             parameters = moved(parameters, knob, amount)
         parameters.validate()
-    return parameters
+    return best[0]
 
 
 def main(arguments):
     folder = Path(arguments[0] if arguments else "build/weights")
-    rterm = (Path(__file__).resolve().parents[2] / "cells" / "rterm.spice").read_text()
+    # the termination as signoff extracts it, which every bench of the filter uses
+    rterm = inputs.path("rterm", arguments[1] if len(arguments) > 1 else TERMINATION, WeightError)
+    if not rterm.is_file():
+        raise WeightError(f"{rterm}: no termination netlist; run make benches first, which extracts it")
+    rterm = rterm.read_text()
     parameters = design.WEIGHTING
+    # the combiner's layout is drawn once, before the threads
     chain.combiner()
     names = ("typical", "slow", "fast")
-    solved = solve(parameters, lambda p, corner, label: image_residual(p, corner, folder / label, rterm), names)
+    solved = solve(parameters, lambda p, corner, label: image_residual(p, corner, folder / label, rterm), names,
+                   workers=os.cpu_count() or 1)
     print("fractions = (" + ", ".join(f"{value:.4f}" for value in solved.fractions) + ")")
     print(f"delay_degrees = {solved.delay_degrees:.3f}")
-    with ThreadPoolExecutor(3) as pool:
-        finals = list(pool.map(lambda corner: image_residual(solved, corner, folder / f"final_{corner}", rterm), names))
-    for corner, value in zip(names, finals):
-        print(f"{corner}: rejection {rejection_db(value):.1f} dB")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import math
 from functools import lru_cache
 
 from runtap import design
-from runtap.cells import shared, wilkinson
+from runtap.cells import planned, shared, wilkinson
 from runtap.kit import devices
 from runtap.models import line_model, spice
 
@@ -39,48 +39,75 @@ def combiner():
     return wilkinson.wilkinson(devices.new_layout()).spice
 
 
-def lines(parameters):
-    return [line("chain_transformer", transformer_ohm(parameters), 90.0),
-            line("chain_delay", Z0_OHM, parameters.delay_degrees),
-            rail("chain_rail_feed", RAIL_FEED_UM),
-            rail("chain_rail", RAIL_PITCH_UM)]
+def floor_lines(plan):
+    return planned.floor_lines(plan, wilkinson.wilkinson_plan(Z0_OHM, FREQUENCY_HZ).end)
 
 
-LINE_PORTS = ("rf_in", "tap1", "tap2", "tap3", "tap4", "out1", "out2", "out3", "out4", "combined",
-              "vcc", "rail1", "rail2", "rail3", "rail4", "gnd")
+def lines(parameters, plan):
+    rows = [line("chain_transformer", transformer_ohm(parameters), 90.0),
+            line("chain_delay", Z0_OHM, parameters.delay_degrees)]
+    width = line_model.width_for(Z0_OHM, FREQUENCY_HZ)
+    for name, length in zip(("chain_wamp_line", "chain_tree_line"), floor_lines(plan)):
+        if length > 0:
+            rows.append(line_model.subcircuit(name, width, length * 1e-6))
+    return rows
 
 
-def line_network(parameters):
+LINE_PORTS = ("rf_in", "tap1", "tap2", "tap3", "tap4", "out1", "out2", "out3", "out4", "combined", "gnd")
+
+
+def line_network(parameters, plan):
     """every line of the filter from the design parameters: the transformer, the delay sections, the
-    vcc rail and the Wilkinson tree; the benches join the active cells to its ports"""
+    lines of the first floor plan and the Wilkinson tree; the benches join the active cells to its
+    ports"""
     taps = parameters.taps
     body = [".subckt chain_lines " + " ".join(LINE_PORTS),
             "xtransformer rf_in tap1 gnd chain_transformer"]
     for tap in range(1, taps):
         body.append(f"xdelay{tap} tap{tap} tap{tap + 1} gnd chain_delay")
 
-    # vcc rail from the pin to the row, then between amplifiers
-    body.append("xrail_feed vcc rail1 gnd chain_rail_feed")
-    for tap in range(1, taps):
-        body.append(f"xrail{tap} rail{tap} rail{tap + 1} gnd chain_rail")
+    # lines to the combiners, of equal length from every amplifier
+    wamp_line, tree_line = floor_lines(plan)
+    inputs = {}
+    for tap in range(1, taps + 1):
+        inputs[f"out{tap}"] = f"out{tap}"
+        if wamp_line > 0:
+            body.append(f"xwamp_line{tap} out{tap} combine{tap} gnd chain_wamp_line")
+            inputs[f"out{tap}"] = f"combine{tap}"
+    pairs = {"pair12": "pair12", "pair34": "pair34"}
+    if tree_line > 0:
+        for pair in pairs:
+            body.append(f"x{pair}_line {pair} {pair}_end gnd chain_tree_line")
+            pairs[pair] = f"{pair}_end"
 
-    # combiner tree, equal paths from every amplifier
+    # combiner tree
     combiner_name = spice.subcircuit_name(combiner())
-    body.append(f"xcombine12 pair12 out1 out2 gnd {combiner_name}")
-    body.append(f"xcombine34 pair34 out3 out4 gnd {combiner_name}")
-    body.append(f"xcombine combined pair12 pair34 gnd {combiner_name}")
+    body.append(f"xcombine12 pair12 {inputs['out1']} {inputs['out2']} gnd {combiner_name}")
+    body.append(f"xcombine34 pair34 {inputs['out3']} {inputs['out4']} gnd {combiner_name}")
+    body.append(f"xcombine combined {pairs['pair12']} {pairs['pair34']} gnd {combiner_name}")
     return body + [".ends", ""]
 
 
-def schematic(parameters=design.WEIGHTING):
+def schematic(parameters=design.WEIGHTING, plan=design.PARASITICS):
     parameters.validate()
-    return "\n".join(["* chain_lines", shared.NOTICE, *lines(parameters), combiner(), *line_network(parameters)])
+    plan.validate()
+    return "\n".join(["* chain_lines", shared.NOTICE, *lines(parameters, plan), combiner(),
+                      *line_network(parameters, plan)])
+
+
+def rail_lines(parameters, scale=1.0, ground="0"):
+    """the estimated vcc rail at scale times its length, from the pin to the row, then between the
+    amplifiers; a bench deck carries it, so that its variants need no cell of their own"""
+    rows = [rail("chain_rail_feed", RAIL_FEED_UM * scale), rail("chain_rail", RAIL_PITCH_UM * scale),
+            f"xrail_feed vcc rail1 {ground} chain_rail_feed"]
+    rows += [f"xrail{tap} rail{tap} rail{tap + 1} {ground} chain_rail" for tap in range(1, parameters.taps)]
+    return rows
 
 
 def composition(ground="0"):
     """the filter in a bench: the line network, the termination and the active cells, trims at the
-    pins trim1 to trim4"""
-    return [f"xlines rf_in tap1 tap2 tap3 tap4 out1 out2 out3 out4 combined vcc rail1 rail2 rail3 rail4 {ground} chain_lines",
+    pins trim1 to trim4; the deck adds the rail"""
+    return [f"xlines rf_in tap1 tap2 tap3 tap4 out1 out2 out3 out4 combined {ground} chain_lines",
             f"xtermination tap4 {ground} rterm",
             f"xwamp tap1 tap2 tap3 tap4 out1 out2 out3 out4 rail1 rail2 rail3 rail4 sense1 sense2 sense3 sense4 {ground} wamp",
             f"xbias vcc bias1 bias2 sense1 sense2 sense3 sense4 trim1 trim2 trim3 trim4 {ground} tap_bias",

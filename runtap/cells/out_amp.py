@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from runtap import design
-from runtap.cells import passives, shared
+from runtap.cells import passives, planned, shared
 from runtap.models import line_model
 from runtap.cells.lines import LayoutError
 
@@ -22,16 +22,16 @@ class OutAmp:
 
     units: tuple = (2, 2)
     reference_units: int = 1
-    input_mim_um: float = 5.58
-    interstage_mim_um: float = 4.51
-    output_mim_um: float = 3.1
+    input_mim_um: float = 5.2
+    interstage_mim_um: float = 4.21
+    output_mim_um: float = 2.89
     # a shunt at the output port, which the series MIM leaves lossless at low frequencies, where mu
     # would otherwise fall to 1
     output_shunt_ohm: float = 2000.0
     base_stub_ohm: tuple = (57.0, 80.8)
-    base_stub_um: tuple = (102.5, 278.5)
+    base_stub_um: tuple = (89.2, 242.3)
     collector_stub_ohm: tuple = (58.3, 79.7)
-    collector_stub_um: tuple = (144.5, 126.0)
+    collector_stub_um: tuple = (125.7, 109.6)
     bypass_mim_um: float = 20.0
     vcc_mim_um: float = 30.0
     # rppd from the stub's junction to the units' bases, for the fast corner's stability; 0 leaves it out
@@ -45,7 +45,7 @@ class OutAmp:
 
     # the reference takes mirror_fingers / diode_fingers of the current that tap_bias sinks from a bias pin
     diode_fingers: int = 2
-    mirror_fingers: int = 41
+    mirror_fingers: int = 57
     pmos_length_um: float = 0.3
     pmos_finger_um: float = 8.0
 
@@ -148,7 +148,11 @@ def lines(parameters):
     return ladders
 
 
-def stage(parameters, index, source):
+def bypass(name, node, side, plan):
+    return planned.bypass(name, node, passives.mim_capacitance(side), plan)
+
+
+def stage(parameters, index, source, plan):
     """stage index (0 first) from the node source: series MIM, base stub, units, collector stub"""
     p = parameters
     number = index + 1
@@ -159,18 +163,18 @@ def stage(parameters, index, source):
 
     # base stub to its bypass, fed at its cold end
     rows += [f"xlbase{number} {base} {end} gnd {line_name('base', number)}",
-             mim(f"cbase{number}", end, "gnd", p.bypass_mim_um),
+             *bypass(f"cbase{number}", end, p.bypass_mim_um, plan),
              rppd(f"rfeed{number}", reference, end, p.feed_ohm(p.units[index]), p.feed_width_um)]
 
     if p.base_series_ohm[index] > 0:
         rows += wide_rppd(f"rbase{number}_", base, f"u{number}", p.base_series_ohm[index])
         base = f"u{number}"
-    rows += [unit(f"q{number}_{count}", collector, base) for count in range(1, p.units[index] + 1)]
+    rows += planned.units("out_amp", f"q{number}_", p.units[index], collector, base, plan)
 
     # collector stub to its bypass and vcc
     if p.collector_feed_ohm[index] > 0:
         rows.append(f"xlcollector{number} {collector} {supply} gnd {line_name('collector', number)}")
-        rows.append(mim(f"ccollector{number}", supply, "gnd", p.bypass_mim_um))
+        rows += bypass(f"ccollector{number}", supply, p.bypass_mim_um, plan)
         rows += wide_rppd(f"rsupply{number}_", supply, "vcc", p.collector_feed_ohm[index])
     else:
         rows.append(f"xlcollector{number} {collector} vcc gnd {line_name('collector', number)}")
@@ -191,17 +195,19 @@ def bias(parameters, index):
     return rows
 
 
-def schematic(parameters=DEFAULT):
+def schematic(parameters=DEFAULT, plan=design.PARASITICS):
     parameters.validate()
-    rows = ["* out_amp", shared.NOTICE, *lines(parameters), ".subckt out_amp " + " ".join(PORTS)]
+    plan.validate()
+    rows = ["* out_amp", shared.NOTICE, *lines(parameters), *planned.bus_definitions("out_amp", plan),
+            ".subckt out_amp " + " ".join(PORTS)]
     source = "in"
     for index in range(parameters.stages):
-        rows += stage(parameters, index, source)
+        rows += stage(parameters, index, source, plan)
         source = f"c{index + 1}"
     rows.append(mim("cout", source, "out", parameters.output_mim_um))
     rows.append(rppd("rshunt", "out", "gnd", parameters.output_shunt_ohm, parameters.feed_width_um))
     for index in range(parameters.stages):
         rows += bias(parameters, index)
-    rows += ["* supply bypass", mim("cvcc", "vcc", "gnd", parameters.vcc_mim_um)]
+    rows += ["* supply bypass", *bypass("cvcc", "vcc", parameters.vcc_mim_um, plan)]
     rows += [".ends", ""]
     return "\n".join(rows)

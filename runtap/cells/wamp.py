@@ -1,9 +1,8 @@
 import math
 
-from scipy.optimize import brentq
 
 from runtap import design
-from runtap.cells import passives, shared
+from runtap.cells import passives, planned, shared
 from runtap.models import line_model
 
 FREQUENCY_HZ = 140e9
@@ -16,14 +15,7 @@ FEED_WIDTH_UM = 0.5
 PORTS = ("tap", "out", "vcc", "sense", "gnd")
 
 
-def mim_side_um(farads):
-    """side of a square cap_cmim of that capacitance, by the kit's area and perimeter terms"""
-    return round(brentq(lambda side: passives.mim_capacitance(side) - farads, 0.01, 1000.0), 2)
-
-
-def mim(name, top, bottom, farads):
-    side = max(mim_side_um(farads), 1.14)
-    return f"x{name} {top} {bottom} cap_cmim w={side:g}u l={side:g}u"
+mim = planned.mim
 
 
 def stub(ohms, degrees):
@@ -70,25 +62,25 @@ def lines(parameters, tap):
     return blocks
 
 
-def subcircuit(parameters, tap):
+def subcircuit(parameters, tap, plan=design.PARASITICS):
     """one weighting amplifier: the tap's shunt stub and series MIM, the stage, the collector stub to
-    the bypassed sense node, the series output MIM, and the sense and base-feed resistors"""
+    the bypassed sense node, the series output MIM, the sense and base-feed resistors and the bypass
+    of its vcc pin"""
     scale = parameters.scale(tap)
     name = f"wamp{tap + 1}"
     body = [f".subckt {name} " + " ".join(PORTS)]
 
     # input network
     body.append(f"xinput_stub tap input_end gnd {name}_input_stub")
-    body += bypass("input", "input_end", parameters.input_damping_ohm, parameters, scale)
+    body += bypass("input", "input_end", parameters.input_damping_ohm, parameters, scale, plan)
     body.append(mim("input_mim", "tap", "base", parameters.input_mim_ff * 1e-15 / scale))
 
-    # stage of separately drawn units
-    for index in range(parameters.units[tap]):
-        body.append(shared.npn_instance(f"q{index + 1}", "collector", "base", "gnd", "gnd", 1))
+    # stage of separately drawn units on their buses
+    body += planned.units("wamp", "q", parameters.units[tap], "collector", "base", plan)
 
     # output network
     body.append(f"xoutput_stub collector sense gnd {name}_output_stub")
-    body += bypass("output", "sense", parameters.output_damping_ohm, parameters, scale)
+    body += bypass("output", "sense", parameters.output_damping_ohm, parameters, scale, plan)
     body.append(mim("output_mim", "collector", "out", parameters.output_mim_ff * 1e-15 / scale))
     body += rppd("output_shunt", "out", "gnd", parameters.output_shunt_ohm)
 
@@ -98,6 +90,9 @@ def subcircuit(parameters, tap):
         body += error_amplifier(parameters, tap)
     else:
         body += rppd("feed", "sense", "base", feed_ohm(parameters, tap))
+
+    # local bypass of the vcc pin, so that the rail carries no RF current
+    body += planned.bypass("vcc_bypass", "vcc", parameters.vcc_bypass_pf * 1e-12 / scale, plan)
     body += [".ends", ""]
     return "\n".join(lines(parameters, tap) + body)
 
@@ -126,20 +121,21 @@ def error_amplifier(parameters, tap):
     ]
 
 
-def bypass(side, node, damping, parameters, scale):
+def bypass(side, node, damping, parameters, scale, plan):
     farads = parameters.bypass_pf * 1e-12 / scale
     if damping > 0:
         return [*rppd(f"{side}_damping", node, f"{side}_bypass", damping * scale),
-                mim(f"{side}_bypass", f"{side}_bypass", "gnd", farads)]
-    return [mim(f"{side}_bypass", node, "gnd", farads)]
+                *planned.bypass(f"{side}_bypass", f"{side}_bypass", farads, plan)]
+    return planned.bypass(f"{side}_bypass", node, farads, plan)
 
 
-def schematic(parameters=design.WEIGHTING):
+def schematic(parameters=design.WEIGHTING, plan=design.PARASITICS):
     parameters.validate()
+    plan.validate()
     taps = range(parameters.taps)
     ports = [f"{port}{tap + 1}" for port in ("tap", "out", "vcc", "sense") for tap in taps] + ["gnd"]
-    body = ["* wamp", shared.NOTICE]
-    body += [subcircuit(parameters, tap) for tap in taps]
+    body = ["* wamp", shared.NOTICE, *planned.bus_definitions("wamp", plan)]
+    body += [subcircuit(parameters, tap, plan) for tap in taps]
     body.append(".subckt wamp " + " ".join(ports))
     for tap in taps:
         body.append(f"xwamp{tap + 1} tap{tap + 1} out{tap + 1} vcc{tap + 1} sense{tap + 1} gnd wamp{tap + 1}")

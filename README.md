@@ -20,7 +20,7 @@ The cells below exist on schematic only (cells/), and the filter's benches join 
 | wamp | the four weighting amplifiers, each one held-current common-emitter stage with its matching networks | doc/wamp.rst |
 | out_amp | the two-stage output amplifier after the combiner tree, with its PMOS turnaround and reference diodes | doc/wamp.rst |
 | tap_bias | the rppd master current and the sg13_lv_nmos mirrors to the output amplifier and the trims | doc/wamp.rst |
-| chain_lines | the transformer, delay sections, vcc rail and Wilkinson tree as line ladders | doc/wamp.rst |
+| chain_lines | the transformer, delay sections, the lines of the first floor plan and the Wilkinson tree as line ladders | doc/wamp.rst |
 
 The line primitives `microstrip` and `meander` (`runtap.cells.lines`) draw TopMetal2 paths over a Metal1 ground and write their ngspice ladders from the closed-form covered-line model in `runtap.models.line_model`. doc/lines.rst gives the model, the widths for 50 and 70.7 ohm, its comparisons with ngspice, a quasi-static solve and scikit-rf, and the delay budget of a delay section (`runtap.benches.delay_budget`). The lumped primitives `cmim_array` and `rppd_termination` (`runtap.cells.passives`) and the combiner `wilkinson` (`runtap.cells.wilkinson`) write their schematics and their models beside the layout, and doc/passives.rst compares the models with a hand calculation and with extraction.
 
@@ -34,11 +34,11 @@ The filter's hand analysis after the reference dissertation (response, delay lin
 |---|---|---|
 | `runtap.design` | the design's parameters, read by every role | `design` |
 | `runtap.kit` | kit data and drawing helpers | `stack` (layers and ITF), `devices` (the kit's PCells), `draw`, `rst` |
-| `runtap.models` | line model, SPICE writing and running | `line_model`, `spice` |
+| `runtap.models` | line model, the planned parasitics' closed forms, SPICE writing and running | `line_model`, `parasitics`, `spice` |
 | `runtap.checks` | read-back and checks of drawn layouts | `readback`, `tracer`, `mesh`, `rings`, `emitter_return` |
-| `runtap.cells` | each cell draws its layout and writes its subcircuit | `npn`, `lines`, `passives`, `wilkinson`, `gallery`, `tap_row`, `wamp`, `out_amp`, `tap_bias`, `chain`, `shared`, `netlist`, `build` |
+| `runtap.cells` | each cell draws its layout and writes its subcircuit | `npn`, `lines`, `passives`, `wilkinson`, `gallery`, `tap_row`, `wamp`, `out_amp`, `tap_bias`, `chain`, `planned`, `shared`, `netlist`, `build` |
 | `runtap.analysis` | hand analysis, reference case, distributed amplifier | `fir`, `reference`, `distributed` |
-| `runtap.benches` | deck writers, figures, report, weights, model proofs, delay budget | `decks`, `figures`, `report`, `weights`, `line_proofs`, `passive_proofs`, `delay_budget`, `row_return` |
+| `runtap.benches` | deck writers, figures, report, weights, model proofs, delay budget, the parasitics' study | `decks`, `figures`, `report`, `weights`, `line_proofs`, `passive_proofs`, `delay_budget`, `row_return`, `parasitic_study` |
 
 ## Use
 
@@ -62,7 +62,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, 
 
 ## Results
 
-The filter's figures at the three corners are in doc/wamp_tables.rst, which `make` writes from the runs of `signoff sim`. Each run keeps its own folder, build/signoff/fir4.sim.BENCH/spec/, with table.md and values.csv (every figure of every corner and sample) and one folder for each corner that holds the deck, the log and the files the post script reads. The filter's S-parameters are in build/signoff/fir4.sim.chain_sp/spec/chain_sp/CORNER/: s_lead.txt and s_bare.txt (0.5 to 300 GHz, with and without the supply lead) and s_lead_low.txt and s_bare_low.txt (the low sweep), written by ngspice's wrdata with a frequency, a real and an imaginary column for each of s11, s12, s21 and s22. The weighting amplifiers' files are in the same place under wamp_sp_tap1 to 4.
+The filter's figures at the three corners are in doc/wamp_tables.rst, which `make` writes from the runs of `signoff sim`. Each run keeps its own folder, build/signoff/fir4.sim.BENCH/spec/, with table.md and values.csv (every figure of every corner and sample) and one folder for each corner that holds the deck, the log and the files the post script reads. The filter's S-parameters are in build/signoff/fir4.sim.chain_sp/spec/chain_sp/CORNER/: s_lead.txt and s_bare.txt (0.5 to 300 GHz, with and without the supply lead) and s_lead_low.txt and s_bare_low.txt (the low sweep), written by ngspice's wrdata with a frequency, a real and an imaginary column for each of s11, s12, s21 and s22. The weighting amplifiers' files are in the same place under wamp_sp_tap1 to 4. The sp bench with the estimated vcc rail at half and one and a half times its length runs as chain_sp_rail_half and chain_sp_rail_long, and the command bench parasitic_study keeps one folder for each variant of the planned parasitics under its corner's folder.
 
 While `signoff/pending` holds rows, `make test` ends in `SIGNOFF OPEN`: its `fail` lines are the open rows, each named in the pending list, and it exits 0. Any other failure ends in `SIGNOFF FAIL` and exits non-zero. build/signoff/fir4/report.json holds the verdict and every item.
 
