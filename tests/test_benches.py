@@ -5,6 +5,7 @@ import pytest
 
 from runtap import design
 from runtap.benches import decks
+from runtap.cells import chain
 
 
 def control_block(deck):
@@ -94,3 +95,16 @@ def test_weight_phases_near_180_degrees_keep_to_their_centres(tmp_path):
 def test_chain_mc_refuses_centres_that_do_not_match_the_taps():
     with pytest.raises(ValueError, match=r"centres_deg \(-150, 10\)"):
         decks.chain_mc(centres_deg=(-150, 10))
+
+
+def test_the_rail_variants_scale_the_rail_alone():
+    nominal = decks.chain_sp()
+    for name, scale in decks.RAILS.items():
+        variant = decks.chain_sp(rail=scale)
+        assert variant.splitlines()[0].startswith(f"{name}: ")
+        assert variant.splitlines()[1:] != nominal.splitlines()[1:]
+        rail = [row for row in variant.splitlines() if row.startswith("* 20.000 um x ")]
+        assert [float(row.split(" x ")[1].split(" um")[0]) for row in rail] == pytest.approx(
+            [chain.RAIL_FEED_UM * scale, chain.RAIL_PITCH_UM * scale])
+    with pytest.raises(ValueError, match="rail 2.0"):
+        decks.chain_sp(rail=2.0)

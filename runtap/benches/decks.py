@@ -110,8 +110,11 @@ RAILS = {"chain_sp_rail_half": 0.5, "chain_sp_rail_long": 1.5}
 def chain_sp(parameters=design.WEIGHTING, rail=1.0):
     title = "chain_sp: S-parameters of the schematic filter, with and without the supply lead"
     if rail != 1.0:
-        name = next(name for name, scale in RAILS.items() if scale == rail)
-        title = f"{name}: S-parameters of the schematic filter with the vcc rail at {rail:g} times its length"
+        names = [name for name, scale in RAILS.items() if scale == rail]
+        if not names:
+            raise ValueError(f"rail {rail!r}: the sp bench's rail is at 1 or {' or '.join(map(str, RAILS.values()))} "
+                             "times its length")
+        title = f"{names[0]}: S-parameters of the schematic filter with the vcc rail at {rail:g} times its length"
     lines = _filter(parameters, title, ["* ports; trims open, at their nominal setting",
                             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"],
                     rail=rail)
