@@ -192,7 +192,8 @@ suite, and it leaves each MIM lead about 2.4% low.
 
 The bypass of a W-amp's vcc pin makes the rail's length immaterial. The rail variants of the sp bench
 (``chain_sp_rail_half`` and ``chain_sp_rail_long``, the estimated rail at 0.5 and 1.5 times its length) must move the
-rejection at 105 GHz by less than 1 dB at every corner (Supply rail under Results).
+rejection at 105 GHz by less than 1 dB at every corner (Supply rail under Results), and the report that
+``make benches`` writes refuses a larger change.
 
 The bench ``parasitic_study`` (``runtap.benches.parasitic_study``, a command bench of signoff) runs the sp bench at each
 corner with no planned parasitic, with each kind alone, and with all of them, with the weights of the design (Planned

@@ -164,7 +164,18 @@ def test_the_rail_move_is_the_larger_change_in_either_order(tmp_path, half, long
     rail_runs(tmp_path, 40.0, half, long)
     moves = report.rail_moves(report.Runs(tmp_path))
     assert moves == pytest.approx({corner: 1.2 for corner in report.CORNERS})
+
+
+def test_the_rail_table_holds_the_move_under_one_decibel(tmp_path):
+    rail_runs(tmp_path, 40.0, 40.99, 39.5)
     assert "largest change of the rejection (dB)" in report.rail_table(report.Runs(tmp_path))
+
+
+@pytest.mark.parametrize("half, long", [(41.0, 40.2), (40.2, 39.0)])
+def test_a_rail_move_of_one_decibel_fails(tmp_path, half, long):
+    rail_runs(tmp_path, 40.0, half, long)
+    with pytest.raises(ReportError, match="move the rejection at typical by 1.00 dB"):
+        report.rail_table(report.Runs(tmp_path))
 
 
 def test_a_rail_variant_below_the_nominal_counts_by_its_size(tmp_path):

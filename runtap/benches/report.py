@@ -202,6 +202,10 @@ def rail_table(runs):
             rows.append(_row([f"{label}, rail at {scale:g} times its length",
                               *[runs.get(bench, corner, name) for corner in CORNERS], bench]))
     moves = rail_moves(runs)
+    for corner, move in moves.items():
+        if not move < RAIL_MOVE_DB:
+            raise ReportError(f"the rail's variants move the rejection at {corner} by {move:.2f} dB, not under "
+                              f"{RAIL_MOVE_DB:g} dB; the W-amps' vcc bypass no longer holds the rail off the RF path")
     rows.append(_row(["largest change of the rejection (dB)", *[moves[corner] for corner in CORNERS],
                       ", ".join(["chain_sp", *decks.RAILS])]))
     return _table(header, rows)
