@@ -5,8 +5,8 @@ VENV ?= $(HOME)/.cache/runtap/venv-$(PINS)
 PYTHON := $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
-# numpy's AVX-512 kernels round exp and log apart from its AVX2 ones, which moves the ladder fits in their
-# seventh digit, so every machine uses the AVX2 kernels that wrote the committed netlists and tables
+# numpy's AVX-512 kernels round exp and log apart from its AVX2 ones, so every machine uses the AVX2 kernels
+# that wrote the committed tables; the ladder fits end in a Gauss-Newton polish that uses neither
 export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
 # the kit's Monte Carlo of the schematic filter
 SAMPLES ?= 40

@@ -6,165 +6,165 @@
 * Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 3.621414e-02
 l0a 0a_m 0a_s 2.267186e-12
-r0as 0a_s c0 9.475641e-02
+r0as 0a_s c0 9.475640e-02
 l0as 0a_s c0 4.576344e-14
 r0b c0 0b_m 3.621414e-02
 l0b 0b_m 0b_s 2.267186e-12
-r0bs 0b_s n1 9.475641e-02
+r0bs 0b_s n1 9.475640e-02
 l0bs 0b_s n1 4.576344e-14
 c0 c0 g 3.059554e-15
 r0g c0 c0_g 3.935389e+04
 c0g c0_g g 2.960180e-17
 r1a n1 1a_m 3.621414e-02
 l1a 1a_m 1a_s 2.267186e-12
-r1as 1a_s c1 9.475641e-02
+r1as 1a_s c1 9.475640e-02
 l1as 1a_s c1 4.576344e-14
 r1b c1 1b_m 3.621414e-02
 l1b 1b_m 1b_s 2.267186e-12
-r1bs 1b_s n2 9.475641e-02
+r1bs 1b_s n2 9.475640e-02
 l1bs 1b_s n2 4.576344e-14
 c1 c1 g 3.059554e-15
 r1g c1 c1_g 3.935389e+04
 c1g c1_g g 2.960180e-17
 r2a n2 2a_m 3.621414e-02
 l2a 2a_m 2a_s 2.267186e-12
-r2as 2a_s c2 9.475641e-02
+r2as 2a_s c2 9.475640e-02
 l2as 2a_s c2 4.576344e-14
 r2b c2 2b_m 3.621414e-02
 l2b 2b_m 2b_s 2.267186e-12
-r2bs 2b_s n3 9.475641e-02
+r2bs 2b_s n3 9.475640e-02
 l2bs 2b_s n3 4.576344e-14
 c2 c2 g 3.059554e-15
 r2g c2 c2_g 3.935389e+04
 c2g c2_g g 2.960180e-17
 r3a n3 3a_m 3.621414e-02
 l3a 3a_m 3a_s 2.267186e-12
-r3as 3a_s c3 9.475641e-02
+r3as 3a_s c3 9.475640e-02
 l3as 3a_s c3 4.576344e-14
 r3b c3 3b_m 3.621414e-02
 l3b 3b_m 3b_s 2.267186e-12
-r3bs 3b_s n4 9.475641e-02
+r3bs 3b_s n4 9.475640e-02
 l3bs 3b_s n4 4.576344e-14
 c3 c3 g 3.059554e-15
 r3g c3 c3_g 3.935389e+04
 c3g c3_g g 2.960180e-17
 r4a n4 4a_m 3.621414e-02
 l4a 4a_m 4a_s 2.267186e-12
-r4as 4a_s c4 9.475641e-02
+r4as 4a_s c4 9.475640e-02
 l4as 4a_s c4 4.576344e-14
 r4b c4 4b_m 3.621414e-02
 l4b 4b_m 4b_s 2.267186e-12
-r4bs 4b_s n5 9.475641e-02
+r4bs 4b_s n5 9.475640e-02
 l4bs 4b_s n5 4.576344e-14
 c4 c4 g 3.059554e-15
 r4g c4 c4_g 3.935389e+04
 c4g c4_g g 2.960180e-17
 r5a n5 5a_m 3.621414e-02
 l5a 5a_m 5a_s 2.267186e-12
-r5as 5a_s c5 9.475641e-02
+r5as 5a_s c5 9.475640e-02
 l5as 5a_s c5 4.576344e-14
 r5b c5 5b_m 3.621414e-02
 l5b 5b_m 5b_s 2.267186e-12
-r5bs 5b_s n6 9.475641e-02
+r5bs 5b_s n6 9.475640e-02
 l5bs 5b_s n6 4.576344e-14
 c5 c5 g 3.059554e-15
 r5g c5 c5_g 3.935389e+04
 c5g c5_g g 2.960180e-17
 r6a n6 6a_m 3.621414e-02
 l6a 6a_m 6a_s 2.267186e-12
-r6as 6a_s c6 9.475641e-02
+r6as 6a_s c6 9.475640e-02
 l6as 6a_s c6 4.576344e-14
 r6b c6 6b_m 3.621414e-02
 l6b 6b_m 6b_s 2.267186e-12
-r6bs 6b_s n7 9.475641e-02
+r6bs 6b_s n7 9.475640e-02
 l6bs 6b_s n7 4.576344e-14
 c6 c6 g 3.059554e-15
 r6g c6 c6_g 3.935389e+04
 c6g c6_g g 2.960180e-17
 r7a n7 7a_m 3.621414e-02
 l7a 7a_m 7a_s 2.267186e-12
-r7as 7a_s c7 9.475641e-02
+r7as 7a_s c7 9.475640e-02
 l7as 7a_s c7 4.576344e-14
 r7b c7 7b_m 3.621414e-02
 l7b 7b_m 7b_s 2.267186e-12
-r7bs 7b_s n8 9.475641e-02
+r7bs 7b_s n8 9.475640e-02
 l7bs 7b_s n8 4.576344e-14
 c7 c7 g 3.059554e-15
 r7g c7 c7_g 3.935389e+04
 c7g c7_g g 2.960180e-17
 r8a n8 8a_m 3.621414e-02
 l8a 8a_m 8a_s 2.267186e-12
-r8as 8a_s c8 9.475641e-02
+r8as 8a_s c8 9.475640e-02
 l8as 8a_s c8 4.576344e-14
 r8b c8 8b_m 3.621414e-02
 l8b 8b_m 8b_s 2.267186e-12
-r8bs 8b_s n9 9.475641e-02
+r8bs 8b_s n9 9.475640e-02
 l8bs 8b_s n9 4.576344e-14
 c8 c8 g 3.059554e-15
 r8g c8 c8_g 3.935389e+04
 c8g c8_g g 2.960180e-17
 r9a n9 9a_m 3.621414e-02
 l9a 9a_m 9a_s 2.267186e-12
-r9as 9a_s c9 9.475641e-02
+r9as 9a_s c9 9.475640e-02
 l9as 9a_s c9 4.576344e-14
 r9b c9 9b_m 3.621414e-02
 l9b 9b_m 9b_s 2.267186e-12
-r9bs 9b_s n10 9.475641e-02
+r9bs 9b_s n10 9.475640e-02
 l9bs 9b_s n10 4.576344e-14
 c9 c9 g 3.059554e-15
 r9g c9 c9_g 3.935389e+04
 c9g c9_g g 2.960180e-17
 r10a n10 10a_m 3.621414e-02
 l10a 10a_m 10a_s 2.267186e-12
-r10as 10a_s c10 9.475641e-02
+r10as 10a_s c10 9.475640e-02
 l10as 10a_s c10 4.576344e-14
 r10b c10 10b_m 3.621414e-02
 l10b 10b_m 10b_s 2.267186e-12
-r10bs 10b_s n11 9.475641e-02
+r10bs 10b_s n11 9.475640e-02
 l10bs 10b_s n11 4.576344e-14
 c10 c10 g 3.059554e-15
 r10g c10 c10_g 3.935389e+04
 c10g c10_g g 2.960180e-17
 r11a n11 11a_m 3.621414e-02
 l11a 11a_m 11a_s 2.267186e-12
-r11as 11a_s c11 9.475641e-02
+r11as 11a_s c11 9.475640e-02
 l11as 11a_s c11 4.576344e-14
 r11b c11 11b_m 3.621414e-02
 l11b 11b_m 11b_s 2.267186e-12
-r11bs 11b_s n12 9.475641e-02
+r11bs 11b_s n12 9.475640e-02
 l11bs 11b_s n12 4.576344e-14
 c11 c11 g 3.059554e-15
 r11g c11 c11_g 3.935389e+04
 c11g c11_g g 2.960180e-17
 r12a n12 12a_m 3.621414e-02
 l12a 12a_m 12a_s 2.267186e-12
-r12as 12a_s c12 9.475641e-02
+r12as 12a_s c12 9.475640e-02
 l12as 12a_s c12 4.576344e-14
 r12b c12 12b_m 3.621414e-02
 l12b 12b_m 12b_s 2.267186e-12
-r12bs 12b_s n13 9.475641e-02
+r12bs 12b_s n13 9.475640e-02
 l12bs 12b_s n13 4.576344e-14
 c12 c12 g 3.059554e-15
 r12g c12 c12_g 3.935389e+04
 c12g c12_g g 2.960180e-17
 r13a n13 13a_m 3.621414e-02
 l13a 13a_m 13a_s 2.267186e-12
-r13as 13a_s c13 9.475641e-02
+r13as 13a_s c13 9.475640e-02
 l13as 13a_s c13 4.576344e-14
 r13b c13 13b_m 3.621414e-02
 l13b 13b_m 13b_s 2.267186e-12
-r13bs 13b_s n14 9.475641e-02
+r13bs 13b_s n14 9.475640e-02
 l13bs 13b_s n14 4.576344e-14
 c13 c13 g 3.059554e-15
 r13g c13 c13_g 3.935389e+04
 c13g c13_g g 2.960180e-17
 r14a n14 14a_m 3.621414e-02
 l14a 14a_m 14a_s 2.267186e-12
-r14as 14a_s c14 9.475641e-02
+r14as 14a_s c14 9.475640e-02
 l14as 14a_s c14 4.576344e-14
 r14b c14 14b_m 3.621414e-02
 l14b 14b_m 14b_s 2.267186e-12
-r14bs 14b_s b 9.475641e-02
+r14bs 14b_s b 9.475640e-02
 l14bs 14b_s b 4.576344e-14
 c14 c14 g 3.059554e-15
 r14g c14 c14_g 3.935389e+04

@@ -356,22 +356,22 @@ c5g c5_g g 1.341151e-17
 * Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 1.514187e-02
 l0a 0a_m 0a_s 8.867318e-13
-r0as 0a_s c0 2.705834e-02
+r0as 0a_s c0 2.705833e-02
 l0as 0a_s c0 2.658742e-14
 r0b c0 0b_m 1.514187e-02
 l0b 0b_m 0b_s 8.867318e-13
-r0bs 0b_s n1 2.705834e-02
+r0bs 0b_s n1 2.705833e-02
 l0bs 0b_s n1 2.658742e-14
 c0 c0 g 2.802782e-16
 r0g c0 c0_g 4.364667e+05
 c0g c0_g g 2.669008e-18
 r1a n1 1a_m 1.514187e-02
 l1a 1a_m 1a_s 8.867318e-13
-r1as 1a_s c1 2.705834e-02
+r1as 1a_s c1 2.705833e-02
 l1as 1a_s c1 2.658742e-14
 r1b c1 1b_m 1.514187e-02
 l1b 1b_m 1b_s 8.867318e-13
-r1bs 1b_s b 2.705834e-02
+r1bs 1b_s b 2.705833e-02
 l1bs 1b_s b 2.658742e-14
 c1 c1 g 2.802782e-16
 r1g c1 c1_g 4.364667e+05
@@ -390,7 +390,7 @@ l0b 0b_m 0b_s 4.433659e-13
 r0bs 0b_s n1 1.352917e-02
 l0bs 0b_s n1 1.329371e-14
 c0 c0 g 1.401391e-16
-r0g c0 c0_g 8.729333e+05
+r0g c0 c0_g 8.729334e+05
 c0g c0_g g 1.334504e-18
 r1a n1 1a_m 7.570936e-03
 l1a 1a_m 1a_s 4.433659e-13
@@ -401,7 +401,7 @@ l1b 1b_m 1b_s 4.433659e-13
 r1bs 1b_s b 1.352917e-02
 l1bs 1b_s b 1.329371e-14
 c1 c1 g 1.401391e-16
-r1g c1 c1_g 8.729333e+05
+r1g c1 c1_g 8.729334e+05
 c1g c1_g g 1.334504e-18
 .ends
 .subckt out_amp in out vcc bias1 bias2 gnd

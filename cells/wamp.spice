@@ -6,22 +6,22 @@
 * Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 r0a a 0a_m 1.514187e-02
 l0a 0a_m 0a_s 8.867318e-13
-r0as 0a_s c0 2.705834e-02
+r0as 0a_s c0 2.705833e-02
 l0as 0a_s c0 2.658742e-14
 r0b c0 0b_m 1.514187e-02
 l0b 0b_m 0b_s 8.867318e-13
-r0bs 0b_s n1 2.705834e-02
+r0bs 0b_s n1 2.705833e-02
 l0bs 0b_s n1 2.658742e-14
 c0 c0 g 2.802782e-16
 r0g c0 c0_g 4.364667e+05
 c0g c0_g g 2.669008e-18
 r1a n1 1a_m 1.514187e-02
 l1a 1a_m 1a_s 8.867318e-13
-r1as 1a_s c1 2.705834e-02
+r1as 1a_s c1 2.705833e-02
 l1as 1a_s c1 2.658742e-14
 r1b c1 1b_m 1.514187e-02
 l1b 1b_m 1b_s 8.867318e-13
-r1bs 1b_s b 2.705834e-02
+r1bs 1b_s b 2.705833e-02
 l1bs 1b_s b 2.658742e-14
 c1 c1 g 2.802782e-16
 r1g c1 c1_g 4.364667e+05
@@ -40,7 +40,7 @@ l0b 0b_m 0b_s 4.433659e-13
 r0bs 0b_s n1 1.352917e-02
 l0bs 0b_s n1 1.329371e-14
 c0 c0 g 1.401391e-16
-r0g c0 c0_g 8.729333e+05
+r0g c0 c0_g 8.729334e+05
 c0g c0_g g 1.334504e-18
 r1a n1 1a_m 7.570936e-03
 l1a 1a_m 1a_s 4.433659e-13
@@ -51,7 +51,7 @@ l1b 1b_m 1b_s 4.433659e-13
 r1bs 1b_s b 1.352917e-02
 l1bs 1b_s b 1.329371e-14
 c1 c1 g 1.401391e-16
-r1g c1 c1_g 8.729333e+05
+r1g c1 c1_g 8.729334e+05
 c1g c1_g g 1.334504e-18
 .ends
 .subckt wamp1_input_stub a b g
@@ -687,99 +687,99 @@ xvcc_bypass_10 vcc_bypass_10_plate gnd cap_cmim w=16.28u l=16.28u
 r0a a 0a_m 2.322143e-02
 l0a 0a_m 0a_s 1.406726e-12
 r0as 0a_s c0 2.434124e-01
-l0as 0a_s c0 4.919000e-14
+l0as 0a_s c0 4.919001e-14
 r0b c0 0b_m 2.322143e-02
 l0b 0b_m 0b_s 1.406726e-12
 r0bs 0b_s n1 2.434124e-01
-l0bs 0b_s n1 4.919000e-14
+l0bs 0b_s n1 4.919001e-14
 c0 c0 g 4.377353e-15
 r0g c0 c0_g 2.710359e+04
 c0g c0_g g 4.298127e-17
 r1a n1 1a_m 2.322143e-02
 l1a 1a_m 1a_s 1.406726e-12
 r1as 1a_s c1 2.434124e-01
-l1as 1a_s c1 4.919000e-14
+l1as 1a_s c1 4.919001e-14
 r1b c1 1b_m 2.322143e-02
 l1b 1b_m 1b_s 1.406726e-12
 r1bs 1b_s n2 2.434124e-01
-l1bs 1b_s n2 4.919000e-14
+l1bs 1b_s n2 4.919001e-14
 c1 c1 g 4.377353e-15
 r1g c1 c1_g 2.710359e+04
 c1g c1_g g 4.298127e-17
 r2a n2 2a_m 2.322143e-02
 l2a 2a_m 2a_s 1.406726e-12
 r2as 2a_s c2 2.434124e-01
-l2as 2a_s c2 4.919000e-14
+l2as 2a_s c2 4.919001e-14
 r2b c2 2b_m 2.322143e-02
 l2b 2b_m 2b_s 1.406726e-12
 r2bs 2b_s n3 2.434124e-01
-l2bs 2b_s n3 4.919000e-14
+l2bs 2b_s n3 4.919001e-14
 c2 c2 g 4.377353e-15
 r2g c2 c2_g 2.710359e+04
 c2g c2_g g 4.298127e-17
 r3a n3 3a_m 2.322143e-02
 l3a 3a_m 3a_s 1.406726e-12
 r3as 3a_s c3 2.434124e-01
-l3as 3a_s c3 4.919000e-14
+l3as 3a_s c3 4.919001e-14
 r3b c3 3b_m 2.322143e-02
 l3b 3b_m 3b_s 1.406726e-12
 r3bs 3b_s n4 2.434124e-01
-l3bs 3b_s n4 4.919000e-14
+l3bs 3b_s n4 4.919001e-14
 c3 c3 g 4.377353e-15
 r3g c3 c3_g 2.710359e+04
 c3g c3_g g 4.298127e-17
 r4a n4 4a_m 2.322143e-02
 l4a 4a_m 4a_s 1.406726e-12
 r4as 4a_s c4 2.434124e-01
-l4as 4a_s c4 4.919000e-14
+l4as 4a_s c4 4.919001e-14
 r4b c4 4b_m 2.322143e-02
 l4b 4b_m 4b_s 1.406726e-12
 r4bs 4b_s n5 2.434124e-01
-l4bs 4b_s n5 4.919000e-14
+l4bs 4b_s n5 4.919001e-14
 c4 c4 g 4.377353e-15
 r4g c4 c4_g 2.710359e+04
 c4g c4_g g 4.298127e-17
 r5a n5 5a_m 2.322143e-02
 l5a 5a_m 5a_s 1.406726e-12
 r5as 5a_s c5 2.434124e-01
-l5as 5a_s c5 4.919000e-14
+l5as 5a_s c5 4.919001e-14
 r5b c5 5b_m 2.322143e-02
 l5b 5b_m 5b_s 1.406726e-12
 r5bs 5b_s n6 2.434124e-01
-l5bs 5b_s n6 4.919000e-14
+l5bs 5b_s n6 4.919001e-14
 c5 c5 g 4.377353e-15
 r5g c5 c5_g 2.710359e+04
 c5g c5_g g 4.298127e-17
 r6a n6 6a_m 2.322143e-02
 l6a 6a_m 6a_s 1.406726e-12
 r6as 6a_s c6 2.434124e-01
-l6as 6a_s c6 4.919000e-14
+l6as 6a_s c6 4.919001e-14
 r6b c6 6b_m 2.322143e-02
 l6b 6b_m 6b_s 1.406726e-12
 r6bs 6b_s n7 2.434124e-01
-l6bs 6b_s n7 4.919000e-14
+l6bs 6b_s n7 4.919001e-14
 c6 c6 g 4.377353e-15
 r6g c6 c6_g 2.710359e+04
 c6g c6_g g 4.298127e-17
 r7a n7 7a_m 2.322143e-02
 l7a 7a_m 7a_s 1.406726e-12
 r7as 7a_s c7 2.434124e-01
-l7as 7a_s c7 4.919000e-14
+l7as 7a_s c7 4.919001e-14
 r7b c7 7b_m 2.322143e-02
 l7b 7b_m 7b_s 1.406726e-12
 r7bs 7b_s n8 2.434124e-01
-l7bs 7b_s n8 4.919000e-14
+l7bs 7b_s n8 4.919001e-14
 c7 c7 g 4.377353e-15
 r7g c7 c7_g 2.710359e+04
 c7g c7_g g 4.298127e-17
 r8a n8 8a_m 2.322143e-02
 l8a 8a_m 8a_s 1.406726e-12
 r8as 8a_s c8 2.434124e-01
-l8as 8a_s c8 4.919000e-14
+l8as 8a_s c8 4.919001e-14
 r8b c8 8b_m 2.322143e-02
 l8b 8b_m 8b_s 1.406726e-12
 r8bs 8b_s b 2.434124e-01
-l8bs 8b_s b 4.919000e-14
+l8bs 8b_s b 4.919001e-14
 c8 c8 g 4.377353e-15
 r8g c8 c8_g 2.710359e+04
 c8g c8_g g 4.298127e-17
@@ -792,99 +792,99 @@ c8g c8_g g 4.298127e-17
 r0a a 0a_m 2.362882e-02
 l0a 0a_m 0a_s 1.431406e-12
 r0as 0a_s c0 2.476828e-01
-l0as 0a_s c0 5.005298e-14
+l0as 0a_s c0 5.005299e-14
 r0b c0 0b_m 2.362882e-02
 l0b 0b_m 0b_s 1.431406e-12
 r0bs 0b_s n1 2.476828e-01
-l0bs 0b_s n1 5.005298e-14
+l0bs 0b_s n1 5.005299e-14
 c0 c0 g 4.454149e-15
 r0g c0 c0_g 2.663629e+04
 c0g c0_g g 4.373533e-17
 r1a n1 1a_m 2.362882e-02
 l1a 1a_m 1a_s 1.431406e-12
 r1as 1a_s c1 2.476828e-01
-l1as 1a_s c1 5.005298e-14
+l1as 1a_s c1 5.005299e-14
 r1b c1 1b_m 2.362882e-02
 l1b 1b_m 1b_s 1.431406e-12
 r1bs 1b_s n2 2.476828e-01
-l1bs 1b_s n2 5.005298e-14
+l1bs 1b_s n2 5.005299e-14
 c1 c1 g 4.454149e-15
 r1g c1 c1_g 2.663629e+04
 c1g c1_g g 4.373533e-17
 r2a n2 2a_m 2.362882e-02
 l2a 2a_m 2a_s 1.431406e-12
 r2as 2a_s c2 2.476828e-01
-l2as 2a_s c2 5.005298e-14
+l2as 2a_s c2 5.005299e-14
 r2b c2 2b_m 2.362882e-02
 l2b 2b_m 2b_s 1.431406e-12
 r2bs 2b_s n3 2.476828e-01
-l2bs 2b_s n3 5.005298e-14
+l2bs 2b_s n3 5.005299e-14
 c2 c2 g 4.454149e-15
 r2g c2 c2_g 2.663629e+04
 c2g c2_g g 4.373533e-17
 r3a n3 3a_m 2.362882e-02
 l3a 3a_m 3a_s 1.431406e-12
 r3as 3a_s c3 2.476828e-01
-l3as 3a_s c3 5.005298e-14
+l3as 3a_s c3 5.005299e-14
 r3b c3 3b_m 2.362882e-02
 l3b 3b_m 3b_s 1.431406e-12
 r3bs 3b_s n4 2.476828e-01
-l3bs 3b_s n4 5.005298e-14
+l3bs 3b_s n4 5.005299e-14
 c3 c3 g 4.454149e-15
 r3g c3 c3_g 2.663629e+04
 c3g c3_g g 4.373533e-17
 r4a n4 4a_m 2.362882e-02
 l4a 4a_m 4a_s 1.431406e-12
 r4as 4a_s c4 2.476828e-01
-l4as 4a_s c4 5.005298e-14
+l4as 4a_s c4 5.005299e-14
 r4b c4 4b_m 2.362882e-02
 l4b 4b_m 4b_s 1.431406e-12
 r4bs 4b_s n5 2.476828e-01
-l4bs 4b_s n5 5.005298e-14
+l4bs 4b_s n5 5.005299e-14
 c4 c4 g 4.454149e-15
 r4g c4 c4_g 2.663629e+04
 c4g c4_g g 4.373533e-17
 r5a n5 5a_m 2.362882e-02
 l5a 5a_m 5a_s 1.431406e-12
 r5as 5a_s c5 2.476828e-01
-l5as 5a_s c5 5.005298e-14
+l5as 5a_s c5 5.005299e-14
 r5b c5 5b_m 2.362882e-02
 l5b 5b_m 5b_s 1.431406e-12
 r5bs 5b_s n6 2.476828e-01
-l5bs 5b_s n6 5.005298e-14
+l5bs 5b_s n6 5.005299e-14
 c5 c5 g 4.454149e-15
 r5g c5 c5_g 2.663629e+04
 c5g c5_g g 4.373533e-17
 r6a n6 6a_m 2.362882e-02
 l6a 6a_m 6a_s 1.431406e-12
 r6as 6a_s c6 2.476828e-01
-l6as 6a_s c6 5.005298e-14
+l6as 6a_s c6 5.005299e-14
 r6b c6 6b_m 2.362882e-02
 l6b 6b_m 6b_s 1.431406e-12
 r6bs 6b_s n7 2.476828e-01
-l6bs 6b_s n7 5.005298e-14
+l6bs 6b_s n7 5.005299e-14
 c6 c6 g 4.454149e-15
 r6g c6 c6_g 2.663629e+04
 c6g c6_g g 4.373533e-17
 r7a n7 7a_m 2.362882e-02
 l7a 7a_m 7a_s 1.431406e-12
 r7as 7a_s c7 2.476828e-01
-l7as 7a_s c7 5.005298e-14
+l7as 7a_s c7 5.005299e-14
 r7b c7 7b_m 2.362882e-02
 l7b 7b_m 7b_s 1.431406e-12
 r7bs 7b_s n8 2.476828e-01
-l7bs 7b_s n8 5.005298e-14
+l7bs 7b_s n8 5.005299e-14
 c7 c7 g 4.454149e-15
 r7g c7 c7_g 2.663629e+04
 c7g c7_g g 4.373533e-17
 r8a n8 8a_m 2.362882e-02
 l8a 8a_m 8a_s 1.431406e-12
 r8as 8a_s c8 2.476828e-01
-l8as 8a_s c8 5.005298e-14
+l8as 8a_s c8 5.005299e-14
 r8b c8 8b_m 2.362882e-02
 l8b 8b_m 8b_s 1.431406e-12
 r8bs 8b_s b 2.476828e-01
-l8bs 8b_s b 5.005298e-14
+l8bs 8b_s b 5.005299e-14
 c8 c8 g 4.454149e-15
 r8g c8 c8_g 2.663629e+04
 c8g c8_g g 4.373533e-17

@@ -285,3 +285,53 @@ def test_numpy_scalars_are_taken_as_numbers():
         line_model.quasi_static(15.5e-6, UNCOVERED).impedance)
     text = line_model.subcircuit("piece", 15.58e-6, np.float64(100e-6), count=np.int64(9))
     assert text == line_model.subcircuit("piece", 15.58e-6, 100e-6, count=9)
+
+
+@pytest.mark.parametrize("model, values", [
+    (line_model._series_model, [math.log(v) for v in (5.5e3, 3.5e-7, 1.0e4, 7.5e-9)]),
+    (line_model._shunt_model, [math.log(v) for v in (1.08e-10, 1.13, 1.03e-12)]),
+])
+def test_polish_derivatives_match_differences(model, values):
+    omega = 2 * math.pi * 140e9
+    _, derivatives = model(values, omega)
+    for index, derivative in enumerate(derivatives):
+        step = 1e-6
+        up = model([v + (step if i == index else 0) for i, v in enumerate(values)], omega)[0]
+        down = model([v - (step if i == index else 0) for i, v in enumerate(values)], omega)[0]
+        assert abs((up - down) / (2 * step) - derivative) <= 1e-6 * abs(derivative)
+
+
+def _series_targets(width=11.632e-6):
+    return [(2 * math.pi * frequency, complex(line_model.line(width, frequency).series))
+            for frequency in line_model._band()]
+
+
+def test_polish_reaches_one_point_from_nearby_starts():
+    # each machine's BLAS leaves least_squares at a slightly different point; the polish must not
+    elements = line_model.ladder(11.632e-6)
+    start = [math.log(v) for v in (elements.resistance, elements.inductance,
+                                   elements.skin_resistance, elements.skin_inductance)]
+    reached = [line_model.polish(line_model._series_model, _series_targets(), [v + shift for v in start])
+               for shift in (0.0, 1e-6, -3e-6)]
+    for values in reached[1:]:
+        assert values == pytest.approx(reached[0], rel=0, abs=1e-12)
+    assert reached[0] == pytest.approx(start, rel=0, abs=1e-12)
+
+
+def test_polish_that_does_not_settle_is_refused():
+    elements = line_model.ladder(11.632e-6)
+    start = [math.log(v) + 0.3 for v in (elements.resistance, elements.inductance,
+                                         elements.skin_resistance, elements.skin_inductance)]
+    with pytest.raises(line_model.ModelError, match="did not settle in 2"):
+        line_model.polish(line_model._series_model, _series_targets(), start, steps=2)
+
+
+def test_polish_refuses_a_start_off_the_numbers():
+    with pytest.raises(line_model.ModelError, match="finite"):
+        line_model.polish(line_model._series_model, _series_targets(), [math.nan, 0.0, 0.0, 0.0])
+
+
+def test_singular_normal_equations_are_refused():
+    with pytest.raises(line_model.ModelError, match="singular"):
+        line_model._solve([[1.0, 2.0], [2.0, 4.0]], [1.0, 2.0])
+    assert line_model._solve([[2.0, 1.0], [1.0, 3.0]], [3.0, 5.0]) == pytest.approx([0.8, 1.4])

@@ -428,6 +428,76 @@ def _band(points=23):
     return np.linspace(FIT_BAND_HZ[0], FIT_BAND_HZ[1], points)
 
 
+# the fits' Gauss-Newton finish; it ends within a few steps, and a larger last step is an error
+POLISH_STEPS = 30
+POLISH_TOLERANCE = 1e-13
+
+
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting in plain floats"""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        if rows[column][column] == 0:
+            raise ModelError("the ladder fit's normal equations are singular")
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        known = math.fsum(rows[row][index] * result[index] for index in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def polish(model, targets, values, steps=POLISH_STEPS, tolerance=POLISH_TOLERANCE):
+    """Gauss-Newton steps on the fit's relative errors, from least_squares' result to the point where
+    the gradient vanishes. least_squares stops on a change of its cost, which leaves the flat direction
+    of the skin branch undecided in the seventh digit and lets each machine's BLAS kernels pick a
+    different point. These steps use plain floats and exactly rounded sums, so the point that they
+    reach depends on no library's kernels. model(values, omega) gives the complex value and its
+    derivatives by the log-values."""
+    values = [float(value) for value in values]
+    for _ in range(steps):
+        rows, errors = [], []
+        for omega, target in targets:
+            value, derivatives = model(values, omega)
+            rows.append([item.real / target.real for item in derivatives])
+            errors.append((value.real - target.real) / target.real)
+            rows.append([PHASE_WEIGHT * item.imag / target.imag for item in derivatives])
+            errors.append(PHASE_WEIGHT * (value.imag - target.imag) / target.imag)
+        count = len(values)
+        normal = [[math.fsum(row[a] * row[b] for row in rows) for b in range(count)] for a in range(count)]
+        gradient = [math.fsum(row[a] * error for row, error in zip(rows, errors)) for a in range(count)]
+        change = _solve(normal, gradient)
+        values = [value - step for value, step in zip(values, change)]
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError("the ladder fit left the finite numbers")
+        if max(abs(step) for step in change) < tolerance:
+            return values
+    raise ModelError(f"the ladder fit did not settle in {steps} Gauss-Newton steps")
+
+
+def _series_model(values, omega):
+    r, l, rs, ls = (math.exp(value) for value in values)
+    inductive = 1j * omega * ls
+    denominator = (rs + inductive) ** 2
+    value = r + 1j * omega * l + rs * inductive / (rs + inductive)
+    return value, (complex(r), 1j * omega * l, rs * inductive * inductive / denominator,
+                   rs * rs * inductive / denominator)
+
+
+def _shunt_model(values, omega):
+    c, rg, cg = (math.exp(value) for value in values)
+    capacitive = 1j * omega * cg
+    denominator = (1 + capacitive * rg) ** 2
+    value = 1j * omega * c + capacitive / (1 + capacitive * rg)
+    return value, (1j * omega * c, -capacitive * capacitive * rg / denominator, capacitive / denominator)
+
+
 @lru_cache(maxsize=None)
 def ladder(width, section=None, tangent=None):
     """per-metre ladder elements fitted to the model's R, L, G and C from 90 to 200 GHz"""
@@ -449,6 +519,8 @@ def ladder(width, section=None, tangent=None):
     start = np.log([0.3 * middle.resistance, middle.inductance, 3 * middle.resistance,
                     middle.resistance / (2 * math.pi * 140e9)])
     fitted_series = least_squares(series_error, start, xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=20000)
+    series_values = polish(_series_model, [(float(w), complex(z)) for w, z in zip(omega, series)],
+                           fitted_series.x)
 
     # shunt: jwC + 1/(Rg + 1/(jwCg)); with no dielectric loss the branch is left out
     if not any(item.conductance > 0 for item in target):
@@ -464,9 +536,10 @@ def ladder(width, section=None, tangent=None):
         conductance = middle.conductance
         start = np.log([middle.capacitance, 0.5 / conductance, 2 * conductance / (2 * math.pi * 140e9)])
         fitted_shunt = least_squares(shunt_error, start, xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=20000)
-        shunt_values = np.exp(fitted_shunt.x)
+        shunt_values = [math.exp(value) for value in
+                        polish(_shunt_model, [(float(w), complex(y)) for w, y in zip(omega, shunt)], fitted_shunt.x)]
 
-    r, l, rs, ls = np.exp(fitted_series.x)
+    r, l, rs, ls = (math.exp(value) for value in series_values)
     c, rg, cg = shunt_values
     elements = Ladder(width, r, l, rs, ls, c, rg, cg)
     fitted = [elements.line(frequency) for frequency in frequencies]
