@@ -134,6 +134,7 @@ $(foreach rail,half long,$(eval $(call simulation,chain_sp_rail_$(rail),benches/
 $(eval $(call simulation,chain_noise,benches/chain_noise.sp,chain_noise))
 $(eval $(call simulation,chain_op,benches/chain_op.sp,chain_op))
 $(eval $(call simulation,bias_startup,benches/bias_startup.sp,bias_startup))
+$(eval $(call simulation,trim_pins,benches/trim_pins.sp runtap/benches/trim_pins.py,trim_pins))
 $(eval $(call simulation,chain_mc_$(SAMPLES),benches/chain_mc.sp,chain_mc --corner typical --samples $(SAMPLES)))
 $(eval $(call simulation,chain_mc_slow_$(SAMPLES),benches/chain_mc.sp,chain_mc_slow --corner slow --samples $(SAMPLES)))
 $(eval $(call simulation,chain_mc_fast_$(SAMPLES),benches/chain_mc.sp,chain_mc_fast --corner fast --samples $(SAMPLES)))

@@ -43,14 +43,27 @@ def test_outputs_are_whole_units_of_the_master():
         assert float(value(row, "l").rstrip("u")) >= tap_bias.LEAST_MIRROR_LENGTH_UM
 
 
-def test_trim_pins_tie_to_the_master_gate():
+def test_each_trim_has_its_own_reference():
+    parameters = tap_bias.DEFAULT
     rows = cell_rows(tap_bias.schematic())
     for tap in range(1, 5):
-        row = instance(rows, f"xrtrim{tap}")
-        assert row.split()[1:4] == ["master", f"trim{tap}", "gnd"]
-        assert row.split()[4] == "rppd"
-    assert tap_bias.DEFAULT.trim_ohm >= tap_bias.LEAST_TRIM_OHM
+        resistor = instance(rows, f"xrtrim{tap}")
+        assert resistor.split()[1:5] == ["vcc", f"trim{tap}", "gnd", "rppd"]
+        reference = instance(rows, f"xmreference{tap}")
+        assert reference.split()[1:5] == [f"trim{tap}", f"trim{tap}", "gnd", "gnd"]
+        assert int(value(reference, "ng")) == parameters.trim_reference_units
+    # the pin's gate reaches nothing but its own reference and sink
+    for tap in range(1, 5):
+        users = [row.split()[0] for row in rows if f"trim{tap}" in row.split()[1:5]]
+        assert sorted(users) == sorted([f"xrtrim{tap}", f"xmreference{tap}", f"xmtrim{tap}"])
+    assert all("master" not in row.split()[1:5] for row in rows if "trim" in row.split()[0])
     assert instance(rows, "xrmaster").split()[1:3] == ["vcc", "master"]
+
+
+def test_trim_reference_runs_at_the_masters_current_per_finger():
+    parameters = tap_bias.DEFAULT
+    assert (parameters.trim_reference_ohm * parameters.trim_reference_units
+            == pytest.approx(parameters.master_ohm * parameters.master_units))
 
 
 def test_kit_devices_only():
@@ -61,7 +74,9 @@ def test_kit_devices_only():
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(trim_ohm=19999.0), "20000"),
+    (dict(trim_reference_units=0), "trim_reference_units = 0"),
+    (dict(trim_reference_units=True), "trim_reference_units = True"),
+    (dict(trim_reference_ohm=60.0), "shorter than"),
     (dict(length_um=0.49), "matching"),
     (dict(trim_ma=(0.1, 0.25, 0.3, 0.17)), "whole number"),
     (dict(bias_ma=(0.1,)), "two bias currents"),
@@ -75,4 +90,4 @@ def test_validate_refuses(change, message):
 
 
 def test_validate_takes_the_limits():
-    replace(tap_bias.DEFAULT, trim_ohm=20000.0, length_um=0.5).validate()
+    replace(tap_bias.DEFAULT, trim_reference_units=1, length_um=0.5).validate()

@@ -212,8 +212,78 @@ def chain_op(parameters=design.WEIGHTING):
     return "\n".join(lines)
 
 
+# each trim pin is driven from 0 V, where its sink is off, to 0.8 V, where its sink takes about a quarter of
+# the smallest tap's current at slow; a pin left open sits at its own reference's gate, 0.48 to 0.54 V
+TRIM_VOLTS = tuple(round(0.1 * step, 1) for step in range(9))
+# the step is measured 5 mV either side of the open pin
+TRIM_STEP_V = 0.005
+
+
+def _trim_point(parameters, variant, label, pin, volts):
+    """one operating point's line of the log: variant, label, pin, volts, then the taps' and the output
+    stages' collector currents and the supply current in mA"""
+    lines = ["op"]
+    names = []
+    for tap in range(1, parameters.taps + 1):
+        units = " + ".join(f"@q.xwamp.xwamp{tap}.xq{unit}.qnpn13g2[ic]"
+                           for unit in range(1, parameters.units[tap - 1] + 1))
+        lines.append(f"let tap{tap} = 1000 * ({units})")
+        names.append(f"tap{tap}")
+    for stage in (1, 2):
+        lines.append(f"let stage{stage} = 1000 * (@q.xoutput.xq{stage}_1.qnpn13g2[ic] "
+                     f"+ @q.xoutput.xq{stage}_2.qnpn13g2[ic])")
+        names.append(f"stage{stage}")
+    lines.append("let icc = -1000 * i(vsupply)")
+    names.append("icc")
+    lines.append(f"echo trim_point {variant} {label} {pin} {volts} " + " ".join(f"$&{name}" for name in names))
+    return lines
+
+
+def trim_pins(parameters=design.WEIGHTING):
+    """each trim pin driven over its range with the others open, and every pin at the end of its range that
+    raises the supply current; runtap.benches.trim_pins reads the log"""
+    taps = range(1, parameters.taps + 1)
+    body = ["rsource rf_in 0 50", "rload rf_out 0 50",
+            "* a pin is open behind 1 Tohm until the control block drives it"]
+    for tap in taps:
+        body += [f"vpin{tap} pin{tap} 0 dc 0", f"rpin{tap} trim{tap} pin{tap} 1e12"]
+    lines = _filter(parameters, "trim_pins: each trim pin of the schematic filter over its range, with and without "
+                    "the supply lead", body)
+    lines.append(".control")
+    for variant in ("lead", "bare"):
+        if variant == "bare":
+            lines += ["alterparam lead = 0", "reset"]
+        lines += _trim_point(parameters, variant, "open", 0, 0)
+        lines.append("let supply = v(vcc)")
+        for tap in taps:
+            lines += [f"let open{tap} = v(trim{tap})", f'set open{tap} = "$&open{tap}"']
+        lines.append(f"echo trim_open {variant} $&supply " + " ".join(f"$&open{tap}" for tap in taps))
+        for tap in taps:
+            lines.append(f"alter rpin{tap} = 1e-3")
+            for volts in TRIM_VOLTS:
+                lines.append(f"alter vpin{tap} dc = {volts:g}")
+                lines += _trim_point(parameters, variant, "sweep", tap, f"{volts:g}")
+                if volts == TRIM_VOLTS[0]:
+                    lines.append(f'set icc{tap}_low = "$&icc"')
+                if volts == TRIM_VOLTS[-1]:
+                    lines.append(f'set icc{tap}_high = "$&icc"')
+            # a vector lives in the plot that made it, so the step's voltage is kept in a variable across op
+            for label, sign in (("up", "+"), ("down", "-")):
+                lines += [f"let volts = $open{tap} {sign} {TRIM_STEP_V:g}", f'set {label}{tap} = "$&volts"',
+                          f"alter vpin{tap} dc = ${label}{tap}"]
+                lines += _trim_point(parameters, variant, label, tap, f"${label}{tap}")
+            lines.append(f"alter rpin{tap} = 1e12")
+        for tap in taps:
+            lines += [f"alter rpin{tap} = 1e-3", f"if $icc{tap}_low > $icc{tap}_high",
+                      f"  alter vpin{tap} dc = {TRIM_VOLTS[0]:g}", "else",
+                      f"  alter vpin{tap} dc = {TRIM_VOLTS[-1]:g}", "end"]
+        lines += _trim_point(parameters, variant, "raise", 0, 0)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 GENERATED = {"wamp_area": wamp_area, "chain_sp": chain_sp, "chain_mc": chain_mc, "chain_noise": chain_noise,
-             "chain_op": chain_op, "bias_startup": bias_startup}
+             "chain_op": chain_op, "bias_startup": bias_startup, "trim_pins": trim_pins}
 
 
 def write(folder, parameters=design.WEIGHTING):

@@ -7,7 +7,6 @@ from runtap.cells.out_amp import rppd, rppd_length_um
 PORTS = ("vcc", "bias1", "bias2", "tsink1", "tsink2", "tsink3", "tsink4",
          "trim1", "trim2", "trim3", "trim4", "gnd")
 
-LEAST_TRIM_OHM = 20000.0
 LEAST_MIRROR_LENGTH_UM = 0.5
 # the kit's Rppd.e least body length
 LEAST_RPPD_UM = 0.5
@@ -15,7 +14,8 @@ LEAST_RPPD_UM = 0.5
 
 @dataclass(frozen=True)
 class TapBias:
-    """an rppd into a diode-connected sg13_lv_nmos, mirrored by unit fingers; currents in mA, sizes in um"""
+    """an rppd into a diode-connected sg13_lv_nmos, mirrored by unit fingers, for the output amplifier, and a
+    reference of its own for each trim; currents in mA, sizes in um"""
 
     bias_ma: tuple = (0.05, 0.05)
     # 0.05 mA for each unit of the tap
@@ -27,9 +27,11 @@ class TapBias:
     master_width_um: float = 1.0
     finger_um: float = 2.0
     length_um: float = 1.0
-    # keeps 20 kohm at the low-resistance corner
-    trim_ohm: float = 25000.0
-    trim_width_um: float = 0.5
+    # each trim's own reference runs one finger at the master's current per finger, so that a driven pin
+    # moves only its own sink
+    trim_reference_units: int = 1
+    trim_reference_ohm: float = 29800.0
+    trim_reference_width_um: float = 1.0
 
     def units(self, current):
         return round(current / self.unit_ma)
@@ -42,15 +44,16 @@ class TapBias:
         for current in self.bias_ma + self.trim_ma:
             if not current > 0 or abs(current / self.unit_ma - self.units(current)) > 1e-6:
                 raise ValueError(f"current {current} mA is not a whole number of {self.unit_ma} mA units")
-        if isinstance(self.master_units, bool) or not isinstance(self.master_units, int) or self.master_units < 1:
-            raise ValueError(f"master_units = {self.master_units!r}: a whole number of at least 1")
+        for name in ("master_units", "trim_reference_units"):
+            units = getattr(self, name)
+            if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+                raise ValueError(f"{name} = {units!r}: a whole number of at least 1")
         if self.length_um < LEAST_MIRROR_LENGTH_UM:
             raise ValueError(f"length_um = {self.length_um}: mirrors need {LEAST_MIRROR_LENGTH_UM} um for matching")
         if self.finger_um < 0.15:
             raise ValueError(f"finger_um = {self.finger_um}: under the kit's 0.15 um")
-        if self.trim_ohm < LEAST_TRIM_OHM:
-            raise ValueError(f"trim_ohm = {self.trim_ohm}: the trim pins need {LEAST_TRIM_OHM:g} ohm to the master")
-        for ohms, width in ((self.master_ohm, self.master_width_um), (self.trim_ohm, self.trim_width_um)):
+        for ohms, width in ((self.master_ohm, self.master_width_um),
+                            (self.trim_reference_ohm, self.trim_reference_width_um)):
             if rppd_length_um(ohms, width) < LEAST_RPPD_UM:
                 raise ValueError(f"rppd of {ohms:g} ohm and {width:g} um is shorter than {LEAST_RPPD_UM} um")
         return self
@@ -67,15 +70,16 @@ def nmos(name, drain, gate, units, parameters):
 def schematic(parameters=DEFAULT):
     p = parameters.validate()
     rows = ["* tap_bias", shared.NOTICE, ".subckt tap_bias " + " ".join(PORTS),
-            "* master",
+            "* output amplifier master",
             rppd("rmaster", "vcc", "master", p.master_ohm, p.master_width_um),
             nmos("mmaster", "master", "master", p.master_units, p),
             "* out_amp bias"]
     for index, current in enumerate(p.bias_ma, start=1):
         rows.append(nmos(f"mbias{index}", f"bias{index}", "master", p.units(current), p))
-    rows.append("* tap trims")
+    rows.append("* tap trims, each with its own reference")
     for index, current in enumerate(p.trim_ma, start=1):
-        rows.append(rppd(f"rtrim{index}", "master", f"trim{index}", p.trim_ohm, p.trim_width_um))
+        rows.append(rppd(f"rtrim{index}", "vcc", f"trim{index}", p.trim_reference_ohm, p.trim_reference_width_um))
+        rows.append(nmos(f"mreference{index}", f"trim{index}", f"trim{index}", p.trim_reference_units, p))
         rows.append(nmos(f"mtrim{index}", f"tsink{index}", f"trim{index}", p.units(current), p))
     rows += [".ends", ""]
     return "\n".join(rows)

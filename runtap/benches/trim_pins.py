@@ -1,0 +1,181 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from runtap import design
+from runtap.benches import decks
+from runtap.cells import tap_bias
+from runtap.kit import inputs
+
+VARIANTS = ("lead", "bare")
+LABELS = ("open", "sweep", "up", "down", "raise")
+CURRENTS = ("tap1", "tap2", "tap3", "tap4", "stage1", "stage2", "icc")
+# a current outside its span in mA is taken for a unit slip or a dead branch; a tap may be driven off
+SPANS_MA = {"tap": (0.0, 20.0), "stage": (0.1, 20.0), "icc": (1.0, 100.0)}
+
+
+class TrimError(ValueError):
+    pass
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{what} {text!r} is not a number")
+    return value
+
+
+def parse(text, taps=4):
+    """the trim_point lines of a run's log, as {(variant, label, pin, volts): {current: mA}}, and its
+    trim_open lines, as {variant: (vcc, pin voltages)}"""
+    points, voltages = {}, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        where = f"line {number}"
+        if words and words[0] == "trim_open":
+            if len(words) != 3 + taps or words[1] not in VARIANTS:
+                raise TrimError(f"{where}: a trim_open line gives a variant, vcc and {taps} pin voltages")
+            if words[1] in voltages:
+                raise TrimError(f"{where}: the {words[1]} run's open pins are given twice")
+            values = [_number(word, f"{where}: voltage") for word in words[2:]]
+            if not all(0 < value <= values[0] for value in values):
+                raise TrimError(f"{where}: the open pins {values[1:]} V do not lie between 0 and vcc {values[0]:g} V")
+            voltages[words[1]] = (values[0], values[1:])
+            continue
+        if not words or words[0] != "trim_point":
+            continue
+        if len(words) != 5 + len(CURRENTS):
+            raise TrimError(f"{where}: {len(words) - 1} fields, not {4 + len(CURRENTS)}")
+        variant, label, pin = words[1], words[2], words[3]
+        if variant not in VARIANTS or label not in LABELS:
+            raise TrimError(f"{where}: {variant} {label} is not a variant and label of the bench")
+        if pin not in {str(tap) for tap in range(taps + 1)} or (pin == "0") != (label in ("open", "raise")):
+            raise TrimError(f"{where}: pin {pin!r} does not go with {label}")
+        volts = round(_number(words[4], f"{where}: volts"), 6)
+        currents = {name: _number(value, f"{where}: {name}") for name, value in zip(CURRENTS, words[5:])}
+        for name, value in currents.items():
+            least, greatest = SPANS_MA[name.rstrip("0123456789")]
+            if not least <= value <= greatest:
+                raise TrimError(f"{where}: {name} = {value:g} mA is outside {least:g} to {greatest:g} mA")
+        key = (variant, label, int(pin), volts)
+        if key in points:
+            raise TrimError(f"{where}: {variant} {label} pin {pin} at {volts:g} V is given twice")
+        points[key] = currents
+    return points, voltages
+
+
+def _one(points, variant, label, pin):
+    found = [value for key, value in points.items() if key[:3] == (variant, label, pin)]
+    if len(found) != 1:
+        raise TrimError(f"{len(found)} {label} points for pin {pin} in the {variant} run, not one")
+    return found[0]
+
+
+def variant_figures(points, variant, taps=4, volts=decks.TRIM_VOLTS, step=decks.TRIM_STEP_V):
+    open_point = _one(points, variant, "open", 0)
+    for tap in range(1, taps + 1):
+        if not open_point[f"tap{tap}"] > 0:
+            raise TrimError(f"tap{tap} carries no current with its pin open in the {variant} run")
+    figures, others = {}, []
+    for pin in range(1, taps + 1):
+        own = f"tap{pin}"
+        swept = {key[3]: value for key, value in points.items() if key[:3] == (variant, "sweep", pin)}
+        if sorted(swept) != sorted(round(value, 6) for value in volts):
+            raise TrimError(f"pin {pin} in the {variant} run was swept at {sorted(swept)} V, "
+                            f"not at {list(volts)} V")
+        up, down = _one(points, variant, "up", pin), _one(points, variant, "down", pin)
+        change = {key: 100 * (value[own] / open_point[own] - 1) for key, value in swept.items()}
+        figures[f"trim{pin}_raise_pct"] = change[round(volts[0], 6)]
+        figures[f"trim{pin}_lower_pct"] = change[round(volts[-1], 6)]
+        figures[f"trim{pin}_step_pct_per_mv"] = abs(100 * (up[own] - down[own]) / open_point[own]) / (2000 * step)
+        for value in [*swept.values(), up, down]:
+            for name in CURRENTS[:-1]:
+                if name != own:
+                    others.append(abs(100 * (value[name] / open_point[name] - 1)))
+    figures["trim_others_pct"] = max(others)
+    figures["icc_open_ma"] = open_point["icc"]
+    figures["icc_raised_ma"] = _one(points, variant, "raise", 0)["icc"]
+    return figures
+
+
+def _narrower(values):
+    """of two ends of a range, the one nearer zero"""
+    return min(values, key=abs)
+
+
+# how the worse of the lead and bare runs is taken, by the figure's name
+WORSE = {"raise_pct": _narrower, "lower_pct": _narrower, "step_pct_per_mv": max, "others_pct": max,
+         "open_ma": max, "raised_ma": max}
+
+
+def worse(measured):
+    names = list(next(iter(measured.values())))
+    result = {}
+    for name in names:
+        rule = next((rule for ending, rule in WORSE.items() if name.endswith(ending)), None)
+        if rule is None:
+            raise TrimError(f"no rule takes the worse of {name}")
+        values = []
+        for variant, figures in measured.items():
+            if name not in figures:
+                raise TrimError(f"{name} is missing from the {variant} run")
+            values.append(figures[name])
+        result[name] = rule(values)
+    return result
+
+
+def sink_estimates_ma(voltages, variant, parameters=None):
+    """each trim's nominal sink by hand: its reference's rppd current from the open pin's voltage,
+    times the sink's fingers over the reference's"""
+    parameters = parameters or tap_bias.DEFAULT
+    if variant not in voltages:
+        raise TrimError(f"the {variant} run gives no trim_open line")
+    supply, pins = voltages[variant]
+    reference = parameters.trim_reference_ohm
+    return [1000 * (supply - volts) / reference * parameters.units(current) / parameters.trim_reference_units
+            for volts, current in zip(pins, parameters.trim_ma)]
+
+
+def hand_error_pct(points, voltages, variant="lead", taps=4):
+    """the largest gap between a pin's raise at 0 V, in mA, and its sink by hand; the error amplifier
+    holds the sense current, so a sink that turns off hands its current to the collector"""
+    open_point = _one(points, variant, "open", 0)
+    estimates = sink_estimates_ma(voltages, variant)
+    gaps = []
+    for pin, estimate in zip(range(1, taps + 1), estimates):
+        off = points.get((variant, "sweep", pin, 0.0))
+        if off is None:
+            raise TrimError(f"pin {pin} in the {variant} run has no point at 0 V")
+        gaps.append(abs(100 * ((off[f"tap{pin}"] - open_point[f"tap{pin}"]) / estimate - 1)))
+    return max(gaps)
+
+
+def figures(text, taps=4):
+    points, voltages = parse(text, taps)
+    measured = {variant: variant_figures(points, variant, taps) for variant in VARIANTS}
+    result = worse(measured)
+    result["trim_hand_error_pct"] = max(hand_error_pct(points, voltages, variant, taps) for variant in VARIANTS)
+    return measured, result
+
+
+def show(values, suffix=""):
+    for name, value in values.items():
+        print(f"{name}{suffix} = {value:.6g}")
+
+
+def main(arguments):
+    """python3 -m runtap.benches.trim_pins [FOLDER]: figures from FOLDER/run.log"""
+    folder = inputs.path("folder", arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."), TrimError)
+    measured, result = figures((Path(folder) / "run.log").read_text(), design.WEIGHTING.taps)
+    for variant, values in measured.items():
+        show(values, f"_{variant}")
+    show(result)
+
+
+if __name__ == "__main__":
+    inputs.one_line_errors("runtap.benches.trim_pins")
+    main(sys.argv[1:])
