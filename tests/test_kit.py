@@ -3,6 +3,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
+from runtap.kit import inputs
+
 ROOT = Path(__file__).resolve().parents[1]
 
 LOAD = """
@@ -32,3 +36,36 @@ def test_kit_modules_are_preprocessed_in_a_folder_of_their_own(tmp_path):
     for path in preprocessed:
         assert path.parent.parent == tmp_path and path.parent.name.startswith("runtap-kit-")
     assert list(tmp_path.iterdir()) == []
+
+
+class InputError(ValueError):
+    pass
+
+
+@pytest.mark.parametrize("value", ["", None, 5, b"folder"])
+def test_a_path_that_names_nothing_is_refused(value):
+    with pytest.raises(InputError, match="^folder"):
+        inputs.path("folder", value, InputError)
+
+
+def test_a_path_is_taken_as_given(tmp_path):
+    assert inputs.path("folder", " ", InputError) == Path(" ")
+    assert inputs.path("folder", tmp_path, InputError) == tmp_path
+
+
+def test_a_toml_file_is_read(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]]\nname = \"typical\"\n")
+    assert inputs.toml("limits", path, InputError) == {"corner": [{"name": "typical"}]}
+
+
+@pytest.mark.parametrize("content, reason", [("[[corner]\n", "is not TOML"), (b"\xff\xfe[[corner]]\n", "is not TOML"),
+                                             (None, "No such file")], ids=["garbled", "not text", "missing"])
+def test_a_missing_or_garbled_toml_file_is_refused(tmp_path, content, reason):
+    path = tmp_path / "limits.toml"
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    elif content is not None:
+        path.write_text(content)
+    with pytest.raises(InputError, match=f"^limits {path}.*{reason}"):
+        inputs.toml("limits", path, InputError)

@@ -3,6 +3,7 @@ import numbers
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 # lower case only, because ngspice folds the case of a subcircuit's name and GDS keeps it, so two cells
@@ -30,7 +31,22 @@ def whole(label, value, error, least=None):
 def path(label, value, error):
     if not isinstance(value, (str, os.PathLike)):
         raise error(f"{label} {value!r} is not a path")
+
+    # Path("") is the working folder, so an empty argument would quietly name it
+    if os.fspath(value) == "":
+        raise error(f"{label} is empty, not a path")
     return Path(value)
+
+
+def toml(label, value, error):
+    """a TOML file's tables; a missing or garbled file raises error"""
+    source = path(label, value, error)
+    try:
+        return tomllib.loads(source.read_text())
+    except OSError as reason:
+        raise error(f"{label} {source}: {reason.strerror or reason}") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as reason:
+        raise error(f"{label} {source} is not TOML: {first_line(reason)}") from None
 
 
 def flag(label, value, error):
