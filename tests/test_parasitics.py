@@ -119,3 +119,37 @@ def test_unknown_layers_and_upside_down_stacks_are_refused():
 
 def test_resonance_of_a_branch():
     assert parasitics.resonance_hz(1e-12, Branch(0.5, 10e-12)) == pytest.approx(50.329212e9, rel=1e-6)
+
+
+def test_a_length_under_one_grid_step_is_refused():
+    step = parasitics.GRID_M
+    assert step == pytest.approx(5e-9)
+    assert parasitics.bar_inductance(step, step, step) > 0
+    for bar in ((0.99 * step, 1e-6, 1e-6), (1e-6, 0.99 * step, 1e-6), (1e-6, 1e-6, 0.99 * step)):
+        with pytest.raises(ParasiticError, match="at least one grid step"):
+            parasitics.bar_inductance(*bar)
+    assert parasitics.run(0.005, 0.005, "Metal2").henries > 0
+    with pytest.raises(ParasiticError, match="at least one grid step"):
+        parasitics.run(0.00499, 1.0, "Metal2")
+    with pytest.raises(ParasiticError, match="at least one grid step"):
+        parasitics.run(5.0, 0.00499, "Metal2")
+
+
+def test_a_mim_side_under_the_kit_is_refused():
+    least = stack.rule("Mim_a")
+    assert least == pytest.approx(1.14)
+    assert parasitics.mim_lead(least, 4.0).henries > 0
+    with pytest.raises(ParasiticError, match="^MIM side 1.135 um is under the kit's least of 1.14 um"):
+        parasitics.mim_lead(least - 0.005, 4.0)
+
+
+@pytest.mark.parametrize("farads", [math.nan, -1e-12, 0.0, math.inf, "1p", None, True])
+def test_resonance_refuses_a_capacitance_that_is_not_positive(farads):
+    with pytest.raises(ParasiticError, match="^capacitance"):
+        parasitics.resonance_hz(farads, Branch(0.5, 10e-12))
+
+
+@pytest.mark.parametrize("branch", [Branch(0.5, 0.0), Branch(0.5, -1e-12), Branch(0.5, math.nan), 10e-12])
+def test_resonance_refuses_a_lead_without_inductance(branch):
+    with pytest.raises(ParasiticError, match="inductance|Branch"):
+        parasitics.resonance_hz(1e-12, branch)

@@ -106,3 +106,46 @@ def test_floor_lines():
 def test_a_stage_without_a_whole_unit_fails(count):
     with pytest.raises(ValueError, match="whole number of units"):
         planned.units("wamp", "q", count, "collector", "base", design.PARASITICS)
+
+
+BAD_FARADS = [math.nan, -1e-12, 0.0, math.inf, "1p", None]
+
+
+@pytest.mark.parametrize("farads", BAD_FARADS)
+def test_a_mim_refuses_a_capacitance_that_is_not_positive(farads):
+    with pytest.raises(planned.PlanError, match="^capacitance"):
+        planned.mim_side_um(farads)
+
+
+@pytest.mark.parametrize("plan", [PLAN, design.NONE], ids=["leads", "no leads"])
+@pytest.mark.parametrize("farads", BAD_FARADS)
+def test_a_bypass_refuses_a_capacitance_that_is_not_positive(farads, plan):
+    with pytest.raises(planned.PlanError, match="^capacitance"):
+        planned.bypass("bypass", "vcc", farads, plan)
+    with pytest.raises(planned.PlanError, match="^capacitance"):
+        planned.branches(farads, plan)
+
+
+def test_a_mim_side_stays_between_the_kit_and_the_search():
+    least, most = planned.LEAST_MIM_UM, planned.MOST_MIM_UM
+    assert planned.mim_side_um(1e-21) == least
+    assert planned.mim_side_um(passives.mim_capacitance(least)) == least
+    assert planned.mim_side_um(passives.mim_capacitance(2.0)) == 2.0
+    assert planned.mim_side_um(passives.mim_capacitance(most)) == most
+    with pytest.raises(planned.PlanError, match="needs a MIM side over 1000 um"):
+        planned.mim_side_um(1.001 * passives.mim_capacitance(most))
+
+
+def test_a_floor_plan_with_a_negative_line_is_refused():
+    assert planned.floor_lines(dataclasses.replace(PLAN, tap_pitch_um=40.0), 40.0) == pytest.approx((0.0, 20.0))
+    with pytest.raises(planned.PlanError, match="^the floor plan's wamp line is -0.005 um long"):
+        planned.floor_lines(dataclasses.replace(PLAN, tap_pitch_um=39.99), 40.0)
+    with pytest.raises(planned.PlanError, match="^the floor plan's wamp line is -0.005 um long"):
+        planned.floor_lines(dataclasses.replace(PLAN, tap_pitch_um=20.0, clearance_um=29.995), 40.0)
+
+
+def test_the_chain_refuses_a_negative_floor_line():
+    from runtap.cells import chain
+    assert chain.floor_lines(PLAN)[0] > 0
+    with pytest.raises(planned.PlanError, match="^the floor plan's wamp line"):
+        chain.floor_lines(dataclasses.replace(PLAN, tap_pitch_um=10.0, clearance_um=1.0))

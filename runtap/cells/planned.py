@@ -4,10 +4,16 @@ from functools import lru_cache
 from scipy.optimize import brentq
 
 from runtap.cells import passives, shared, tap_row
+from runtap.kit import inputs
 from runtap.models import line_model, parasitics
 
 LEAST_MIM_UM = 1.14
+MOST_MIM_UM = 1000.0
 MOST_BRANCHES = 64
+
+
+class PlanError(ValueError):
+    pass
 
 
 # the kit's PCells are drawn one at a time, since the benches write netlists from several threads
@@ -25,9 +31,22 @@ def unit_pitch_um():
         return _pitch_um()
 
 
+def _capacitance(farads):
+    farads = inputs.number("capacitance", farads, "F", PlanError)
+    if farads <= 0:
+        raise PlanError(f"capacitance {farads:g} F must be positive")
+    return farads
+
+
 def mim_side_um(farads):
-    """side of a square cap_cmim of that capacitance, by the kit's area and perimeter terms"""
-    return max(round(brentq(lambda side: passives.mim_capacitance(side) - farads, 0.01, 1000.0), 2), LEAST_MIM_UM)
+    """side of a square cap_cmim of that capacitance, by the kit's area and perimeter terms, and at
+    least the kit's least"""
+    farads = _capacitance(farads)
+    if farads <= passives.mim_capacitance(LEAST_MIM_UM):
+        return LEAST_MIM_UM
+    if farads > passives.mim_capacitance(MOST_MIM_UM):
+        raise PlanError(f"capacitance {farads * 1e12:g} pF needs a MIM side over {MOST_MIM_UM:g} um")
+    return round(brentq(lambda side: passives.mim_capacitance(side) - farads, LEAST_MIM_UM, MOST_MIM_UM), 2)
 
 
 def mim(name, top, bottom, farads):
@@ -77,7 +96,7 @@ def units(cell, name, count, collector, base, plan):
     """count npn13G2 units between the collector and base nodes, through the planned buses, stacks and
     emitter tie-downs"""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise ValueError(f"count {count!r}: a whole number of units from 1 up")
+        raise PlanError(f"count {count!r}: a whole number of units from 1 up")
     collectors, rows = _bus(cell, f"{name}_collector_bus", collector, count, plan)
     bases, base_rows = _bus(cell, f"{name}_base_bus", base, count, plan)
     rows += base_rows
@@ -96,6 +115,7 @@ def units(cell, name, count, collector, base, plan):
 
 def branches(farads, plan):
     """how many MIMs of their own lead a bypass takes for each to resonate above the plan's frequency"""
+    farads = _capacitance(farads)
     if not plan.bypass_leads:
         return 1
     for count in range(1, MOST_BRANCHES + 1):
@@ -103,12 +123,13 @@ def branches(farads, plan):
         lead = parasitics.mim_lead(side, plan.mim_feed_um)
         if parasitics.resonance_hz(passives.mim_capacitance(side), lead) >= plan.bypass_resonance_hz:
             return count
-    raise ValueError(f"a bypass of {farads * 1e12:.3g} pF does not resonate above "
-                     f"{plan.bypass_resonance_hz / 1e9:g} GHz in {MOST_BRANCHES} branches")
+    raise PlanError(f"a bypass of {farads * 1e12:.3g} pF does not resonate above "
+                    f"{plan.bypass_resonance_hz / 1e9:g} GHz in {MOST_BRANCHES} branches")
 
 
 def bypass(name, node, farads, plan):
     """a bypass MIM to gnd, split into branches each with its series lead"""
+    farads = _capacitance(farads)
     count = branches(farads, plan)
     if not plan.bypass_leads:
         return [mim(name, node, "gnd", farads)]
@@ -129,4 +150,9 @@ def floor_lines(plan, combiner_end_um):
         return 0.0, 0.0
     wamp = plan.tap_pitch_um / 2 - combiner_end_um + plan.clearance_um
     tree = plan.tap_pitch_um - combiner_end_um + plan.clearance_um
+    # the tree's lines are half a pitch longer
+    if wamp < 0:
+        raise PlanError(f"the floor plan's wamp line is {wamp:g} um long: a combiner end of {combiner_end_um:g} um "
+                        f"does not fit a tap pitch of {plan.tap_pitch_um:g} um with {plan.clearance_um:g} um "
+                        f"clearance")
     return wamp, tree

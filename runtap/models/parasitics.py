@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from runtap.kit import inputs, stack
+from runtap.kit import draw, inputs, stack
 
 MU0 = 4e-7 * math.pi
 # a rectangle's geometric mean distance from itself, over its width plus thickness (Grover, Inductance
@@ -12,16 +12,18 @@ VIA_RULES = {"Via1": ("Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"), "Via2": ("Vn_a", "Vn_b
              "Via3": ("Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"), "Via4": ("Vn_a", "Vn_b1", "Vn_c1", "Vn_c1"),
              "TopVia1": ("TV1_a", "TV1_b", "TV1_c", "TV1_d"), "TopVia2": ("TV2_a", "TV2_b", "TV2_c", "TV2_d")}
 LONGEST_M = 1e-3
+GRID_M = draw.GRID_UM * stack.MICRON
 
 
 class ParasiticError(ValueError):
     pass
 
 
-def _length(value, name, least=0.0):
+def _length(value, name):
     value = inputs.number(name, value, "m", ParasiticError)
-    if not least < value <= LONGEST_M:
-        raise ParasiticError(f"{name} = {value} m: a length in m, over {least:g} and at most {LONGEST_M:g}")
+    if not GRID_M * (1 - 1e-9) <= value <= LONGEST_M:
+        raise ParasiticError(f"{name} = {value:g} m: a length in m, of at least one grid step ({GRID_M:g}) "
+                             f"and at most {LONGEST_M:g}")
     return value
 
 
@@ -102,6 +104,9 @@ def mim_lead(side_um, feed_um):
     from TopMetal2 to the top plate as a bar of the feed's width, and the via field under the Metal5
     bottom plate down to Metal1 as a bar of the plate's side"""
     side_um = inputs.number("side_um", side_um, "um", ParasiticError)
+    least = stack.rule("Mim_a")
+    if side_um < least - 1e-9:
+        raise ParasiticError(f"MIM side {side_um:g} um is under the kit's least of {least:g} um (Mim.a)")
     feed_um = min(inputs.number("feed_um", feed_um, "um", ParasiticError), side_um)
     plate = _top("Metal5")
     rise = (stack.conductor("TopMetal2").bottom_um - plate) * 1e-6
@@ -113,4 +118,12 @@ def mim_lead(side_um, feed_um):
 
 
 def resonance_hz(farads, branch):
-    return 1 / (2 * math.pi * math.sqrt(farads * branch.henries))
+    farads = inputs.number("capacitance", farads, "F", ParasiticError)
+    if farads <= 0:
+        raise ParasiticError(f"capacitance {farads:g} F must be positive")
+    if not isinstance(branch, Branch):
+        raise ParasiticError(f"branch {branch!r} is not a Branch")
+    henries = inputs.number("inductance", branch.henries, "H", ParasiticError)
+    if henries <= 0:
+        raise ParasiticError(f"inductance {henries:g} H must be positive")
+    return 1 / (2 * math.pi * math.sqrt(farads * henries))
