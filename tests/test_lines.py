@@ -177,3 +177,10 @@ def test_a_right_angle_path_is_taken():
         lines.trace_spice("a b", trace)
     with pytest.raises(lines.LayoutError, match="^trace 'path' is not a tracer.Trace"):
         lines.trace_abcd("path", 140e9)
+
+
+@pytest.mark.parametrize("length", [1240.25 - draw.GRID_UM, 1240.25 - 3 * draw.GRID_UM, 700.0, 10.0])
+def test_a_meander_too_short_for_its_legs_is_called_too_short(length):
+    # each of these lengths also leaves the legs off the grid, or below zero
+    with pytest.raises(lines.LayoutError, match="^length .* um is too short to fold into 4 legs"):
+        lines.meander_plan(2.0, length, lines.least_spacing(), 4)

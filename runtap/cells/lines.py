@@ -162,10 +162,10 @@ def meander_plan(width, length, spacing, legs=2, leads=None):
             raise LayoutError(f"lead {lead} um is shorter than the {shortest:g} um that keeps the ground's "
                               f"margin beyond the outer legs")
     plan = Meander(width, length, spacing, legs, leads)
-    _on_grid("leg", plan.leg)
     if plan.leg < 2 * width - 1e-9:
         raise LayoutError(f"length {length} um is too short to fold into {legs} legs at {spacing} um spacing: "
                           f"each leg would be {plan.leg:.3f} um, under the {2 * width:g} um that two bends need")
+    _on_grid("leg", plan.leg)
     drawn = plan.trace().length
     if abs(drawn - length) > 1e-6:
         raise LayoutError(f"length {length} um is not what the meander's spine draws, {drawn:.3f} um")
