@@ -1,4 +1,7 @@
 import dataclasses
+import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -292,3 +295,168 @@ def test_solve_probes_stay_inside_the_design_range():
 def test_the_solver_refuses_a_missing_termination(tmp_path):
     with pytest.raises(WeightError, match="no termination netlist"):
         weights.main([str(tmp_path / "runs"), str(tmp_path / "rterm.spice")])
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def resistor(ohms):
+    return f".subckt rterm a gnd\nr1 a gnd {ohms!r}\n.ends\n"
+
+
+def test_termination_limits_come_from_the_specification():
+    rows = tomllib.loads(weights.SPECIFICATION.read_text())["spec"]
+    row, = [row for row in rows if row["name"] == "rterm_resistance"]
+    assert weights.termination_limits() == (row["min"], row["max"])
+
+
+@pytest.mark.parametrize("edge, step, accepted", [(0, 0.01, True), (0, -0.01, False), (1, -0.01, True),
+                                                  (1, 0.01, False)], ids=["least", "under", "most", "over"])
+def test_termination_just_inside_and_outside_each_limit(tmp_path, edge, step, accepted):
+    ohms = round(weights.termination_limits()[edge] + step, 2)
+    if accepted:
+        assert weights.check_termination(resistor(ohms), tmp_path) == pytest.approx(ohms, abs=1e-6)
+    else:
+        with pytest.raises(WeightError, match=f"resistance at 140 GHz \\(typical\\) is {ohms:g} ohm, outside"):
+            weights.check_termination(resistor(ohms), tmp_path)
+
+
+def test_termination_with_too_much_reactance_is_refused(tmp_path):
+    # 50 ohm and a series coil of j27.5 ohm at 140 GHz put the magnitude at 57.06 ohm
+    netlist = ".subckt rterm a gnd\nr1 a b 50\nl1 b gnd 31.26p\n.ends\n"
+    with pytest.raises(WeightError, match="impedance at 140 GHz .* is 57.0"):
+        weights.check_termination(netlist, tmp_path)
+
+
+def test_the_extracted_termination_is_taken(tmp_path):
+    impedance = weights.check_termination((CASES / "rterm_extracted.spice").read_text(), tmp_path)
+    least, most = weights.termination_limits()
+    assert least <= impedance.real <= abs(impedance) <= most
+
+
+@pytest.mark.parametrize("netlist", ["", "this is not a netlist\n", ".subckt rterm a gnd\nr1 a gnd 50\n",
+                                     ".subckt rload a gnd\nr1 a gnd 50\n.ends\n",
+                                     ".subckt rterm a gnd\nr1 a gnd fifty\n.ends\n", None],
+                         ids=["empty", "text", "no ends", "other name", "no value", "none"])
+def test_a_garbled_termination_is_refused(tmp_path, netlist):
+    with pytest.raises(WeightError, match="termination netlist"):
+        weights.check_termination(netlist, tmp_path)
+
+
+SPECIFICATION_CASES = {
+    "no row": "[[spec]]\nname = \"riso_resistance\"\nmin = 90\nmax = 110\nunit = \"ohm\"\n",
+    "two rows": "[[spec]]\nname = \"rterm_resistance\"\nmin = 45\nmax = 55\nunit = \"ohm\"\n" * 2,
+    "text limit": "[[spec]]\nname = \"rterm_resistance\"\nmin = \"45\"\nmax = 55\nunit = \"ohm\"\n",
+    "upside down": "[[spec]]\nname = \"rterm_resistance\"\nmin = 55\nmax = 45\nunit = \"ohm\"\n",
+    "other unit": "[[spec]]\nname = \"rterm_resistance\"\nmin = 45\nmax = 55\nunit = \"kohm\"\n",
+    "garbled": "[[spec]\nname = rterm_resistance\n",
+}
+
+
+@pytest.mark.parametrize("text", SPECIFICATION_CASES.values(), ids=SPECIFICATION_CASES.keys())
+def test_a_garbled_specification_is_refused(tmp_path, text):
+    path = tmp_path / "fir4.toml"
+    path.write_text(text)
+    with pytest.raises(WeightError, match="rterm_resistance|not TOML"):
+        weights.termination_limits(path)
+
+
+def test_a_missing_specification_is_refused(tmp_path):
+    with pytest.raises(WeightError, match="No such file"):
+        weights.termination_limits(tmp_path / "fir4.toml")
+
+
+def test_the_solver_refuses_a_wrong_termination_before_it_solves(tmp_path, monkeypatch):
+    def solve(*arguments, **options):
+        raise AssertionError("the solve started")
+
+    monkeypatch.setattr(weights, "solve", solve)
+    with pytest.raises(WeightError, match="is 5 ohm, outside rterm_resistance"):
+        weights.main([str(tmp_path / "runs"), str(CASES / "rterm_5ohm.spice")])
+
+
+def test_the_solver_refuses_an_empty_folder():
+    with pytest.raises(WeightError, match="folder is empty"):
+        weights.main(["", str(CASES / "rterm_extracted.spice")])
+
+
+LIMITS_CASES = {
+    "garbled": "[[corner]\nname = typical\n",
+    "no corner": "[[spec]]\nname = \"x\"\n",
+    "no process": "[[corner]]\nname = \"typical\"\nvdd = 1.2\ntemp = 27\n",
+    "text supply": "[[corner]]\nname = \"typical\"\nprocess = \"tt\"\nvdd = \"1.2\"\ntemp = 27\n",
+    "odd section": "[[corner]]\nname = \"typical\"\nprocess = \"tt\"\nres = \"w cs\"\nvdd = 1.2\ntemp = 27\n",
+    "twice": "[[corner]]\nname = \"typical\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n" * 2,
+    "not a table": "corner = [1, 2]\n",
+}
+
+
+@pytest.mark.parametrize("text", LIMITS_CASES.values(), ids=LIMITS_CASES.keys())
+def test_a_garbled_limits_file_is_refused(tmp_path, text):
+    path = tmp_path / "fir4.limits.toml"
+    path.write_text(text)
+    with pytest.raises(WeightError, match=f"limits {path}"):
+        weights.corners(path)
+    with pytest.raises(WeightError, match=f"limits {path}"):
+        weights.header("typical", path)
+
+
+def test_a_missing_limits_file_is_refused(tmp_path):
+    with pytest.raises(WeightError, match="No such file"):
+        weights.header("typical", tmp_path / "absent.toml")
+
+
+ROOM = [(-0.05, 0.05), (-0.05, 0.05)]
+
+
+@pytest.mark.parametrize("room", [[(math.nan, 0.05), ROOM[1]], [ROOM[0], (-0.05, math.nan)],
+                                  [("-0.05", 0.05), ROOM[1]], [ROOM[0], (-0.05, None)], [ROOM[0], (-0.05,)],
+                                  [ROOM[0], "ab"], "ab", [ROOM[0], (True, 0.05)]])
+def test_worst_step_refuses_a_room_that_is_not_numbers(room):
+    with pytest.raises(WeightError, match="room"):
+        weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], 0.1, room=room)
+
+
+def test_worst_step_takes_an_unbounded_room():
+    change = weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], 0.1, room=[(-math.inf, math.inf)] * 2)
+    assert change == pytest.approx(weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], 0.1))
+
+
+@pytest.mark.parametrize("held", [["1", "6"], np.array(["1", "6"]), [1.0, "6"], [1.0, 2j], [True, False]])
+def test_worst_step_refuses_held_that_is_not_real_numbers(held):
+    with pytest.raises(WeightError, match="held"):
+        weights.worst_step([0.01 + 0.01j], [[0.1, 0.2j]], 0.1, held)
+
+
+@pytest.mark.parametrize("values", [np.array(["0.01", "0.02j"]), np.array([b"0.01"]),
+                                    np.array(["0.01", 0.02], dtype=object)])
+def test_worst_refuses_an_array_of_text(values):
+    with pytest.raises(WeightError, match="text"):
+        weights.worst(values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_refuses_a_table(order):
+    with pytest.raises(WeightError, match="not one row"):
+        weights.worst(np.array([[0.01, 0.03j], [0.02, 0.001]])[::order])
+
+
+@pytest.mark.parametrize("knob", ["fraction0", "fraction5", "fraction", "fraction-1", "Delay", 1, None])
+def test_moved_refuses_an_unknown_knob(knob):
+    with pytest.raises(WeightError, match="is not one of fraction1, fraction2, fraction3, fraction4, delay"):
+        weights.moved(design.WEIGHTING, knob, 0.01)
+
+
+@pytest.mark.parametrize("knob", ["delay", "fraction2"])
+@pytest.mark.parametrize("amount", [math.nan, math.inf, "0.01", None])
+def test_moved_refuses_a_change_that_is_not_a_number(knob, amount):
+    with pytest.raises(WeightError, match=f"{knob} change"):
+        weights.moved(design.WEIGHTING, knob, amount)
+
+
+def test_moved_moves_only_its_own_knob():
+    moved = weights.moved(design.WEIGHTING, "fraction1", 0.01)
+    assert moved.fractions == (round(design.WEIGHTING.fractions[0] + 0.01, 4), *design.WEIGHTING.fractions[1:])
+    assert moved.delay_degrees == design.WEIGHTING.delay_degrees
+    assert weights.moved(design.WEIGHTING, "delay", 0.1).delay_degrees == pytest.approx(
+        design.WEIGHTING.delay_degrees + weights.DELAY_STEP_DEGREES * 0.1)
