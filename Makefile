@@ -60,7 +60,8 @@ build/stamps/netlists: $(CELLS) runtap/benches/decks.py | environment
 	@mkdir -p $(@D) && touch $@
 
 # the fractions of the tap weights and the delay sections' length that null 105 GHz in the filter as built,
-# with the termination that signoff extracted for chain_sp
+# with the termination that signoff extracted for chain_sp; the target fails and names every value that
+# moved when the solve differs from the fractions and delay committed in runtap.design
 weights: build/sims/chain_sp
 	$(PYTHON) -m runtap.benches.weights build/weights build/signoff/fir4.sim.chain_sp/netlists/rterm.spice
 

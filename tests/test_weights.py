@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import sweeps
 from scipy.optimize import minimize
 
 from runtap import design
@@ -460,3 +461,82 @@ def test_moved_moves_only_its_own_knob():
     assert moved.delay_degrees == design.WEIGHTING.delay_degrees
     assert weights.moved(design.WEIGHTING, "delay", 0.1).delay_degrees == pytest.approx(
         design.WEIGHTING.delay_degrees + weights.DELAY_STEP_DEGREES * 0.1)
+
+
+def test_the_image_deck_reads_exactly_105_and_140_ghz():
+    deck = weights.image_deck(design.WEIGHTING, "typical", "")
+    readings = sweeps.swept_points(deck, "s_2_1")
+    assert len(readings) == 2 * len(weights.VARIANTS)
+    assert readings == pytest.approx([105e9, 140e9] * len(weights.VARIANTS), rel=1e-12, abs=0)
+
+
+def test_the_sweep_reader_sees_one_point_more():
+    deck = weights.image_deck(design.WEIGHTING, "typical", "").replace(
+        f"sp lin {weights.STEPS + 1} ", f"sp lin {weights.STEPS + 2} ")
+    assert sweeps.swept_points(deck, "s_2_1")[1] == pytest.approx(134.1667e9, rel=1e-6)
+
+
+def test_printed_values_of_the_design():
+    values = weights.printed(design.WEIGHTING)
+    assert list(values) == ["fraction1", "fraction2", "fraction3", "fraction4", "delay_degrees"]
+    assert values["fraction2"] == f"{design.WEIGHTING.fractions[1]:.4f}"
+    assert values["delay_degrees"] == f"{design.WEIGHTING.delay_degrees:.3f}"
+
+
+def test_a_solve_that_lands_on_the_design_changes_nothing():
+    assert weights.changes(design.WEIGHTING) == []
+    # under the printed digits
+    nudged = dataclasses.replace(design.WEIGHTING, fractions=tuple(value + 4e-5 for value in design.WEIGHTING.fractions),
+                                 delay_degrees=design.WEIGHTING.delay_degrees - 4e-4)
+    assert weights.changes(nudged) == []
+
+
+def one_digit_off(parameters, name, sign):
+    if name == "delay_degrees":
+        return dataclasses.replace(parameters, delay_degrees=round(parameters.delay_degrees + sign * 1e-3, 3))
+    tap = int(name.removeprefix("fraction")) - 1
+    fractions = list(parameters.fractions)
+    fractions[tap] = round(fractions[tap] + sign * 1e-4, 4)
+    return dataclasses.replace(parameters, fractions=tuple(fractions))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("name", ["fraction1", "fraction2", "fraction3", "fraction4", "delay_degrees"])
+def test_one_digit_off_names_the_value_from_and_to(name, sign):
+    committed = weights.printed(design.WEIGHTING)
+    solved = one_digit_off(design.WEIGHTING, name, sign)
+    new = weights.printed(solved)[name]
+    assert new != committed[name]
+    assert weights.changes(solved) == [f"{name} from {committed[name]} to {new}"]
+    assert weights.changes(design.WEIGHTING, solved) == [f"{name} from {new} to {committed[name]}"]
+
+
+def test_every_changed_value_is_named():
+    solved = one_digit_off(one_digit_off(design.WEIGHTING, "fraction3", -1), "delay_degrees", 1)
+    assert [change.split()[0] for change in weights.changes(solved)] == ["fraction3", "delay_degrees"]
+
+
+def test_a_solve_for_other_taps_is_refused():
+    three = dataclasses.replace(design.WEIGHTING, units=(2, 6, 7), fractions=(0.6001, 1.0720, 1.2241))
+    with pytest.raises(WeightError, match="3 fractions, the design 4"):
+        weights.changes(three)
+
+
+@pytest.mark.parametrize("name", ["fraction1", "delay_degrees"])
+def test_the_solver_fails_when_the_solve_moves(tmp_path, monkeypatch, capsys, name):
+    solved = one_digit_off(design.WEIGHTING, name, 1)
+    monkeypatch.setattr(weights, "solve", lambda *arguments, **options: solved)
+    committed, new = weights.printed(design.WEIGHTING)[name], weights.printed(solved)[name]
+    with pytest.raises(WeightError, match=f"^the solve differs from runtap.design.WEIGHTING: {name} from "
+                                          f"{committed} to {new}$"):
+        weights.main([str(tmp_path / "runs"), str(CASES / "rterm_extracted.spice")])
+    values = weights.printed(solved)
+    assert capsys.readouterr().out.splitlines() == [
+        "fractions = (" + ", ".join(values[f"fraction{tap}"] for tap in range(1, 5)) + ")",
+        f"delay_degrees = {values['delay_degrees']}"]
+
+
+def test_the_solver_confirms_an_unchanged_solve(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(weights, "solve", lambda *arguments, **options: design.WEIGHTING)
+    weights.main([str(tmp_path / "runs"), str(CASES / "rterm_extracted.spice")])
+    assert capsys.readouterr().out.splitlines()[-1] == "the solve confirms runtap.design.WEIGHTING"

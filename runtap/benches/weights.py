@@ -358,6 +358,22 @@ def check_termination(netlist, folder, corner="typical", specification=SPECIFICA
     return impedance
 
 
+def printed(parameters):
+    """each solved value as the solver prints it, by name"""
+    values = {f"fraction{tap}": f"{value:.4f}" for tap, value in enumerate(parameters.fractions, 1)}
+    values["delay_degrees"] = f"{parameters.delay_degrees:.3f}"
+    return values
+
+
+def changes(solved, committed=design.WEIGHTING):
+    """every printed value of the solve that differs from the committed design, from old to new"""
+    new, old = printed(solved), printed(committed)
+    if new.keys() != old.keys():
+        raise WeightError(f"the solve gives {len(solved.fractions)} fractions, the design "
+                          f"{len(committed.fractions)}")
+    return [f"{name} from {old[name]} to {new[name]}" for name in old if new[name] != old[name]]
+
+
 def main(arguments):
     folder = inputs.path("folder", arguments[0] if arguments else "build/weights", WeightError)
     # the termination as signoff extracts it, which every bench of the filter uses
@@ -377,8 +393,15 @@ def main(arguments):
     names = ("typical", "slow", "fast")
     solved = solve(parameters, lambda p, corner, label: image_residual(p, corner, folder / label, rterm), names,
                    workers=os.cpu_count() or 1)
-    print("fractions = (" + ", ".join(f"{value:.4f}" for value in solved.fractions) + ")")
-    print(f"delay_degrees = {solved.delay_degrees:.3f}")
+    values = printed(solved)
+    print("fractions = (" + ", ".join(values[f"fraction{tap}"] for tap in range(1, solved.taps + 1)) + ")")
+    print(f"delay_degrees = {values['delay_degrees']}")
+
+    # a solve that moves is not a confirmation of the design, so it fails until the design takes it
+    moved_values = changes(solved, parameters)
+    if moved_values:
+        raise WeightError("the solve differs from runtap.design.WEIGHTING: " + ", ".join(moved_values))
+    print("the solve confirms runtap.design.WEIGHTING")
 
 
 if __name__ == "__main__":
