@@ -1,8 +1,10 @@
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
+import sweeps
 
 from runtap import design
 from runtap.analysis import fir
@@ -180,3 +182,37 @@ def test_tap_load_deck_drives_one_tap_and_loads_the_rest():
 
 def test_weights_of_the_budget_are_the_lossless_null():
     assert fir.null_weights(4.0) == pytest.approx([4, 3, 5.05, 3.9375])
+
+
+def test_tap_load_deck_reads_exactly_105_and_140_ghz():
+    deck = delay_budget.tap_load_deck(design.WEIGHTING, "typical", 1)
+    assert sweeps.swept_points(deck, "s_1_1") == pytest.approx([105e9] * 2 + [140e9] * 2, rel=1e-12, abs=0)
+
+
+def reflections(monkeypatch, dead_tap, image, signal=0.2 + 0.1j):
+    """tap_loads with every run answered at once: dead_tap gives the reflections, every other tap 0.2 + 0.1j"""
+    monkeypatch.setattr(delay_budget, "tap_load_deck", lambda parameters, corner, tap: f"* tap {tap}\n")
+    monkeypatch.setattr(delay_budget.spice, "kit_init", lambda folder: None)
+
+    def run(deck, folder, names):
+        value = (image, signal) if Path(deck).read_text() == f"* tap {dead_tap}\n" else (0.2 + 0.1j, 0.2 + 0.1j)
+        return {"image_real": value[0].real, "image_imaginary": value[0].imag,
+                "signal_real": value[1].real, "signal_imaginary": value[1].imag}
+
+    monkeypatch.setattr(delay_budget.spice, "run", run)
+
+
+@pytest.mark.parametrize("image, signal", [(1 + 0j, 0.2 + 0.1j), (0.2 + 0.1j, 1 + 0j), (1 - 0.5e-9, 0.2 + 0.1j),
+                                           (complex(1, 0.5e-9), 0.2 + 0.1j)])
+def test_tap_loads_refuse_a_dead_tap(tmp_path, monkeypatch, image, signal):
+    reflections(monkeypatch, 3, image, signal)
+    with pytest.raises(delay_budget.BudgetError, match="^tap 3 at typical: S11 of 1 gives no load"):
+        delay_budget.tap_loads(design.WEIGHTING, "typical", tmp_path, workers=1)
+
+
+def test_tap_loads_take_a_reflection_just_short_of_1(tmp_path, monkeypatch):
+    reflections(monkeypatch, 3, 1 - 2e-9)
+    loads = delay_budget.tap_loads(design.WEIGHTING, "typical", tmp_path, workers=1)
+    reference = design.WEIGHTING.load_ohm(2)
+    assert loads[105e9][2].real == pytest.approx(reference * 2 / 2e-9, rel=1e-6)
+    assert loads[140e9][0] == pytest.approx(design.WEIGHTING.load_ohm(0) * (1.2 + 0.1j) / (0.8 - 0.1j))
