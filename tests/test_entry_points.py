@@ -6,17 +6,20 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from runtap.benches import weights
 from runtap.kit import inputs, stack
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
-# each case fails before any ngspice run: an empty PDK_ROOT stops every module that needs the kit
+# each case fails before any ngspice run: an empty PDK_ROOT stops every module that needs the kit; an
+# argument is taken under the test's folder unless it is absolute
 NO_KIT = [
     ("runtap.cells.netlist", ["cells"]),
     ("runtap.cells.build", ["gds"]),
     ("runtap.benches.line_proofs", ["run", "proofs.rst", "figures.rst"]),
     ("runtap.benches.passive_proofs", ["run", "proofs.rst"]),
-    ("runtap.benches.weights", ["weights"]),
+    ("runtap.benches.weights", ["weights", CASES / "rterm_extracted.spice"]),
 ]
 
 
@@ -40,6 +43,14 @@ def test_missing_kit_is_one_line(tmp_path, module, arguments):
     empty.mkdir()
     result = run(module, [tmp_path / argument for argument in arguments], PDK_ROOT=str(empty))
     assert one_line(result, module) == f"{module}: kit 'ihp-sg13g2' not found under PDK_ROOT ({empty})"
+
+
+def test_a_wrong_termination_is_one_line(tmp_path):
+    result = run("runtap.benches.weights", [tmp_path / "weights", CASES / "rterm_5ohm.spice"])
+    least, most = weights.termination_limits()
+    assert one_line(result, "runtap.benches.weights") == (
+        f"runtap.benches.weights: the termination's resistance at 140 GHz (typical) is 5 ohm, outside "
+        f"rterm_resistance's {least:g} to {most:g} ohm")
 
 
 def test_missing_figures_are_one_line(tmp_path):
