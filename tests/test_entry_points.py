@@ -11,6 +11,7 @@ from runtap.kit import inputs, stack
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+SCHEMATIC_TERMINATION = ROOT / "cells" / "rterm.spice"
 
 # each case fails before any ngspice run: an empty PDK_ROOT stops every module that needs the kit; an
 # argument is taken under the test's folder unless it is absolute
@@ -19,7 +20,7 @@ NO_KIT = [
     ("runtap.cells.build", ["gds"]),
     ("runtap.benches.line_proofs", ["run", "proofs.rst", "figures.rst"]),
     ("runtap.benches.passive_proofs", ["run", "proofs.rst"]),
-    ("runtap.benches.weights", ["weights", CASES / "rterm_extracted.spice"]),
+    ("runtap.benches.weights", ["weights", SCHEMATIC_TERMINATION]),
 ]
 
 

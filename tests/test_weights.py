@@ -299,6 +299,8 @@ def test_the_solver_refuses_a_missing_termination(tmp_path):
 
 
 CASES = Path(__file__).resolve().parent / "cases"
+# the termination's own schematic; an extraction would need make, and extraction output is never committed
+SCHEMATIC_TERMINATION = Path(__file__).resolve().parents[1] / "cells" / "rterm.spice"
 
 
 def resistor(ohms):
@@ -329,8 +331,8 @@ def test_termination_with_too_much_reactance_is_refused(tmp_path):
         weights.check_termination(netlist, tmp_path)
 
 
-def test_the_extracted_termination_is_taken(tmp_path):
-    impedance = weights.check_termination((CASES / "rterm_extracted.spice").read_text(), tmp_path)
+def test_the_schematic_termination_is_taken(tmp_path):
+    impedance = weights.check_termination((SCHEMATIC_TERMINATION).read_text(), tmp_path)
     least, most = weights.termination_limits()
     assert least <= impedance.real <= abs(impedance) <= most
 
@@ -378,7 +380,7 @@ def test_the_solver_refuses_a_wrong_termination_before_it_solves(tmp_path, monke
 
 def test_the_solver_refuses_an_empty_folder():
     with pytest.raises(WeightError, match="folder is empty"):
-        weights.main(["", str(CASES / "rterm_extracted.spice")])
+        weights.main(["", str(SCHEMATIC_TERMINATION)])
 
 
 LIMITS_CASES = {
@@ -529,7 +531,7 @@ def test_the_solver_fails_when_the_solve_moves(tmp_path, monkeypatch, capsys, na
     committed, new = weights.printed(design.WEIGHTING)[name], weights.printed(solved)[name]
     with pytest.raises(WeightError, match=f"^the solve differs from runtap.design.WEIGHTING: {name} from "
                                           f"{committed} to {new}$"):
-        weights.main([str(tmp_path / "runs"), str(CASES / "rterm_extracted.spice")])
+        weights.main([str(tmp_path / "runs"), str(SCHEMATIC_TERMINATION)])
     values = weights.printed(solved)
     assert capsys.readouterr().out.splitlines() == [
         "fractions = (" + ", ".join(values[f"fraction{tap}"] for tap in range(1, 5)) + ")",
@@ -538,5 +540,5 @@ def test_the_solver_fails_when_the_solve_moves(tmp_path, monkeypatch, capsys, na
 
 def test_the_solver_confirms_an_unchanged_solve(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(weights, "solve", lambda *arguments, **options: design.WEIGHTING)
-    weights.main([str(tmp_path / "runs"), str(CASES / "rterm_extracted.spice")])
+    weights.main([str(tmp_path / "runs"), str(SCHEMATIC_TERMINATION)])
     assert capsys.readouterr().out.splitlines()[-1] == "the solve confirms runtap.design.WEIGHTING"
