@@ -22,7 +22,9 @@ filter name their testbench, whose runs are given in the weighting amplifier doc
 the findings of the same numbers in the review of the primitives ("Design review of the fir4 plan", third part), whose
 failing cases are that review's figures. Rows 26 to 29 are the findings of the same numbers in the review of the
 schematic filter (the same document, fourth part), whose failing cases are again that review's figures, made with the
-layout's planned parasitics in copies of the project's netlists. Pending rows are named by their key.
+layout's planned parasitics in copies of the project's netlists. Rows 30 to 38 are the findings of the same numbers in
+the review of the delay budget and of the parasitics on schematic (the same document, fifth part), whose failing
+cases are that review's figures. Pending rows are named by their key.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +258,7 @@ layout's planned parasitics in copies of the project's netlists. Pending rows ar
        Delay budget). Leg coupling and the finite slit ground are designed out to 0.072% each by the meander's
        spacing rule and a ground of ten substrate heights. The unmodelled effects sum to 1.61% of a section against
        0.3%, mostly the spread of two published bend models and the T-junctions' reference planes, which the
-       schematic filter's line network leaves out. The Wilkinson's arms are common to every tap's path. The sections' length
+       schematic filter's line network leaves out. The Wilkinsons' arms are not common to every tap's path (row 31). The sections' length
        is solved on the schematic filter at the three corners (``make weights``), and no bench moves the filter's
        εeff yet. Held by ``plan:study:delay_budget`` and ``plan:bench:sp``.
    * - 23
@@ -344,6 +346,98 @@ layout's planned parasitics in copies of the project's netlists. Pending rows ar
        135.38 and 137.28 GHz at typical, slow and fast (chain_sp). The margin at slow is 0.4 GHz, and it cost the
        plan's 5 dB gain target at slow, missed at 4.78 dB (Sizing attempts in the weighting amplifier document).
        ``plan:study:sizing`` takes the three targets up together.
+
+   * - 30
+     - The delay budget judged the filter on a lossless line
+     - serious
+     - The budget's figures (0.3% of common delay error for 40 dB, 27.8 to 28.3 dB untrimmed after the dielectric's
+       spread, 8.5% of one tap to re-centre) come from a lossless line with M = 4 and no amplifier. The filter as
+       built falls by about 20 dB from 140 to 105 GHz outside the null. With every section scaled in chain_sp,
+       ±1.1% leaves 42.4 dB or more at every corner and ±2.7% leaves 34.9 dB at slow, so the spacing rule of
+       35 substrate heights came from the wrong figure.
+     - The allowed common delay error comes from the filter as built, at each corner, against the 32 dB target,
+       and the lossless figures stay only as the null's own depth. The spacing rule is derived again.
+     - Open. Built by the serpentine issue (the delay line as one coupled serpentine) and held by
+       ``plan:study:delay_budget``.
+   * - 31
+     - The floor plan behind every schematic figure cannot be drawn
+     - serious
+     - The W-amps sit at a 300 µm pitch, but two adjacent sections folded at 340.55 µm need a tap pitch of at least
+       681 µm. There the W-amp and tree lines grow to 354 and 695 µm, the slow peak falls to about 134.6 GHz and
+       the rejection to 41.7, 39.6 and 44.1 dB until the weights are solved again. The tree lines alone at 695 µm
+       take typical from 63.4 to 46.7 dB, because each W-amp's output impedance differs with its unit count.
+     - The tap pitch and every line length come from the drawn delay line and floor plan. The serpentine's taps
+       sit at the matched row's pitch, its legs are modelled as coupled lines, and the weights are solved on the
+       drawn network.
+     - Open. Built by the top level's issue (the line network drawn and traced) and held by ``plan:cell:fir4`` and
+       ``plan:check:tracer``. The fourth part's reading that equal lines from the W-amps add only a common delay
+       is wrong for the same reason, and so is the reading that the Wilkinsons' arms cost every tap the same
+       phase (Lines document, Delay budget).
+   * - 32
+     - The four trims are one shared knob
+     - serious
+     - Each trim gate was tied through 25 kΩ to tap_bias's master gate, which also biases the output amplifier.
+       Driving trim1 alone to 0 V moved the supply current from 17.29 to 14.80 mA at typical, and to 1.2 V, to
+       20.70 mA at typical and 23.77 mA at fast.
+     - The trims get a reference apart from the output amplifier's, a bench drives each pin over its range, and the
+       supply current at the calibrated setting is reported at fast.
+     - Fixed on schematic. Each trim has its own reference branch (row 37). trim_pins drives each pin from 0 to
+       0.8 V at every corner, with and without the supply lead, and the report refuses a change of 1% or more in
+       any other tap or output stage (Trim pins in the weighting amplifier document). The supply current with every
+       pin at its raising end is given at fast there too.
+   * - 33
+     - The planned via stacks leave out the Via1 at every device terminal
+     - serious
+     - npn13G2's base and collector pins are on Metal1 and its emitter strap lands through Via1, which the planned
+       stack does not count. With the drawn unit's Via1 counts the branches are about 3.1, 3.5 and 2.5 Ω against
+       the planned 1.415, 1.415 and 0.264 Ω.
+     - The stacks start at each terminal's own pin layer and count every via layer with the drawn unit's via counts,
+       and the emitter's tie-down is a via array.
+     - Open. Built by the top level's issue and held by ``plan:cell:tap_row`` and ``plan:check:wiring``.
+   * - 34
+     - An allowance taken as the scaled rejection less the Monte Carlo margin in dB brings back the lossless error
+     - serious
+     - Subtracting the margins (62.09 − 43.18, 57.77 − 39.00 and 57.81 − 45.92 dB) asks the scaled sp run to reach
+       50.9, 50.8 and 43.9 dB, which leaves an allowance under 0.5% at slow, while the slow Monte Carlo with every
+       section scaled holds 37.38 dB at +1.1% and 31.65 dB at +2.7%.
+     - The allowance is the largest common error, of either sign, at which the kit's 40-sample Monte Carlo of the
+       scaled filter holds 32 dB in every sample and S21's maximum stays within 135 to 145 GHz, at each corner.
+     - Open. Built by the serpentine issue and held by ``plan:study:delay_budget``.
+   * - 35
+     - delay_short is not caught by the rejection
+     - serious
+     - With the second section at 0.9 of its length the rejection is 37.25, 34.08 and 40.62 dB at typical, slow and
+       fast, so spec:image_rejection would miss the fault.
+     - The fault is caught by length: the traced network against the design's reference network, each line to 1%,
+       with a failure that names the section.
+     - Open. Built by the top level's issue and held by ``plan:fault:delay_short``.
+   * - 36
+     - The drawn top level leaves out the W-amps' own lines, and a tap feed moves the tap load
+     - serious
+     - The eight W-amp stubs and the unit buses were missing from the drawn top level's list. The scaled stubs of
+       taps 2 and 3 are 38.0 and 47.6 µm wide, over the line primitive's 30 µm, and a 50 Ω feed of one line width
+       from the tee to tap 1 turns its 675 Ω load into 443 Ω at −49°.
+     - The top level holds the stubs, buses and MIMs, stubs stay within the primitive's width, and the tee meets
+       the W-amp's input network directly.
+     - Open. Built by the top level's issue and held by ``plan:cell:fir4``.
+   * - 37
+     - One master shared by the four trims still couples them
+     - serious
+     - With the output amplifier's mirrors moved away, trim1 at 0 V would still pull the shared gate from 0.515 to
+       0.463 V and move taps 2 to 4 by about 2% (hand calculation).
+     - Each trim has its own reference branch, or a gate that only its own pin drives.
+     - Fixed on schematic. Each pin is the gate of its own reference, a 2 µm finger fed from vcc through 29.8 kΩ,
+       and of its tap's sink, and reaches nothing else (``tests/test_tap_bias.py``). In trim_pins every other tap
+       and both output stages move by at most 0.012% over every pin's range at every corner.
+   * - 38
+     - A serpentine modelled section by section drops the coupling across each tap
+     - serious
+     - Legs on either side of a tap lie at the same spacing as the legs within a section, but a two-port per
+       section has no port at the tee, so two of the five coupled pairs vanish. At three widths of spacing, one
+       section folded as two legs moves +0.45% and as six legs −1.68%.
+     - The serpentine is one multiport with a port at each tap and at both ends, built beyond nearest neighbours,
+       and compared with the quasi-static solve as tap voltages with the W-amp loads on.
+     - Open. Built by the serpentine issue and held by ``plan:study:delay_budget``.
 
 The hand analysis (Hand analysis document) bears on two points of the plan. On a lossless constant-Z0 line with M = 4,
 equal weights leave the four taps at 0.649, 0.540, 0.514 and 0.411 of the EMF at 105 GHz (equations 4.3 to 4.6), so

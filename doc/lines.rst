@@ -281,8 +281,9 @@ The rows were made as follows.
   105 GHz, so their phase at 105 GHz is right by construction. A section cut for 270° at 105 GHz is short at
   140 GHz by the dispersion of εeff. The summary gives that error and the gain that it costs.
 
-The Wilkinson combiners' arms are outside this budget. Every tap's path passes two combiners, so their phase is common
-to all taps and moves no null.
+The Wilkinson combiners' arms are outside this budget. Every tap's path passes two combiners, but their phase is not
+common to all taps, because each W-amp's output impedance differs with its unit count (design review, row 31). Their
+delay error therefore enters each tap's transfer, and the weights are solved again on the drawn network.
 
 .. include:: ground_table.rst
 

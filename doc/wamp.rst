@@ -96,8 +96,33 @@ the sense node through an rppd, stays in the design parameters (``feedback = "re
 
 The trim of tap k is an sg13_lv_nmos in tap_bias whose drain sinks current from the sense node. Because the error
 amplifier holds the sense resistor's current, each µA of trim current takes about 1 µA from the collector. Its gate
-is the pin trimK, tied to the master's gate through 25 kΩ, so an open pin gives the nominal trim current and a
-calibration source can overdrive it.
+is the pin trimK, which is also the gate of a reference of its own: one 2 µm finger fed from vcc through a 29.8 kΩ
+rppd, at the master's current per finger. An open pin gives the nominal sink (0.05 mA for each unit of the tap), and
+a driven pin moves its own sink and nothing else. The trims once shared the master's gate through 25 kΩ each, and one
+pin driven to a rail then moved the supply current and every other tap (design review, rows 32 and 37).
+
+Trims
+-----
+
+A calibration source drives a pin as a voltage from a low impedance, between 0 and 0.8 V. At 0 V the sink is off
+and the tap rises by its whole nominal sink, and at 0.8 V the sink takes about a quarter of tap 3's current at slow
+and more of every other tap. Near the open pin, which sits at 0.48 to 0.54 V over the corners, a step of 1 mV moves a
+tap by at most about 0.15% of its current, so a source with millivolt steps resolves a weight far more finely than
+a 40 dB null needs. Above 0.8 V the sink approaches the tap's whole sense current and the error amplifier loses its
+hold, so the range ends there. The bench ``trim_pins`` drives each pin over the range with the other pins open, at
+every corner, with and without the supply lead, and gives each pin's own tap at both ends of the range, the step
+near the open pin, the largest change of any other tap and of the output amplifier's two stages, and the supply
+current with every pin at the end of its range that raises it (table Trim pins under Results). The report refuses a
+change of 1% or more in any current that a pin is not meant to move, and a supply current over the specification's
+limit with the pins at those ends.
+
+Re-centring the null after ±2.7% of common delay error needs 12.5 to 21.2% of one tap's current on the filter as
+built ("Design review of the fir4 plan", fifth part). A pin raises its tap only by its nominal sink, which is about
+8 to 11% of the current of taps 2 and 3, where the fraction is above 1, and about 19 to 22% for taps 1 and 4, where
+it is 0.6. The rejection is a ratio, so where a raise beyond that is needed the calibration lowers the other three
+taps instead, which the range covers, at a cost in gain that the gain row must still hold at slow. The calibration
+search and the range's check against the measured mismatch spread and the dielectric's spread belong to the trim
+bench (``plan:bench:trim``).
 
 Feedback forms
 --------------
@@ -473,9 +498,8 @@ Limitations
 * The closed form of a MIM lead's via field is 14% under the filament sum, and the unit buses are lines without
   their T-junctions.
 * The gain at slow misses the plan's 5 dB target before layout (Sizing attempts).
-* The trims sink 0.05 mA for each unit, about 7% of a tap's current. Their range is not sized for the dielectric
-  spread of the plan's delay budget, and the calibration search and its bench are not written
-  (``plan:bench:trim``).
+* The trims' range is not yet held against the measured mismatch spread and the dielectric's spread, and the
+  calibration search and its bench are not written (``plan:bench:trim``). trim_pins runs on an ideal pin source.
 * Each W-amp has its own master current and comparator, so tap_bias feeds only the trims and the output amplifier.
 * The temperature rows, the scikit-rf cross-check of the sp bench and the trim search are not run.
 * Every sp run passes ngspice's last argument 0, which leaves out the noise correlation that sp computes by default

@@ -20,7 +20,8 @@ GAP_UM = 6.0
 PAD_INSET_UM = 2.4
 SPAN_UM = GAP_UM + 2 * PAD_INSET_UM
 # the arms fold three widths apart over a ground of two substrate heights beyond them, narrower than the
-# delay line's rules. Every tap's path passes two combiners, so the phase that this costs is common.
+# delay line's rules. The phase that this costs is not common to the taps, because the W-amps' output
+# impedances differ, so the weights are solved with the drawn arms.
 ARM_SPACING_WIDTHS = 3
 GROUND_HEIGHTS = 2
 

@@ -33,16 +33,16 @@ The filter's hand analysis after the reference dissertation (response, delay lin
 | package | role | modules |
 |---|---|---|
 | `runtap.design` | the design's parameters, read by every role | `design` |
-| `runtap.kit` | kit data and drawing helpers | `stack` (layers and ITF), `devices` (the kit's PCells), `draw`, `rst` |
+| `runtap.kit` | kit data, drawing helpers and input checks | `stack` (layers and ITF), `devices` (the kit's PCells), `draw`, `rst`, `inputs` (argument and file checks), `files` (writes that leave an unchanged file untouched) |
 | `runtap.models` | line model, the planned parasitics' closed forms, SPICE writing and running | `line_model`, `parasitics`, `spice` |
 | `runtap.checks` | read-back and checks of drawn layouts | `readback`, `tracer`, `mesh`, `rings`, `emitter_return` |
 | `runtap.cells` | each cell draws its layout and writes its subcircuit | `npn`, `lines`, `passives`, `wilkinson`, `gallery`, `tap_row`, `wamp`, `out_amp`, `tap_bias`, `chain`, `planned`, `shared`, `netlist`, `build` |
 | `runtap.analysis` | hand analysis, reference case, distributed amplifier | `fir`, `reference`, `distributed` |
-| `runtap.benches` | deck writers, figures, report, weights, model proofs, delay budget, the parasitics' study | `decks`, `figures`, `report`, `weights`, `line_proofs`, `passive_proofs`, `delay_budget`, `row_return`, `parasitic_study` |
+| `runtap.benches` | deck writers, figures, report, weights, model proofs, delay budget, the parasitics' study | `decks`, `figures`, `trim_pins`, `report`, `weights`, `line_proofs`, `passive_proofs`, `delay_budget`, `row_return`, `parasitic_study` |
 
 ## Use
 
-The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, `signoff` and python3 with its venv module must be on the path. On first use `make` and `make test` create a Python environment with the packages pinned in `constraints.txt` in `~/.cache/runtap/venv-HASH` (the variable `VENV`, keyed by a hash of the pins), outside the tree so that signoff's fault copies do not carry it. The package itself is not installed there: make puts the clone's own tree first on `PYTHONPATH`, so two clones that share one HOME each run their own code. After `git clone` the two commands below need no other step.
+The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, `signoff` and python3 (3.11 or later) with its venv module must be on the path. On first use `make` and `make test` create a Python environment with the packages pinned in `constraints.txt` in `~/.cache/runtap/venv-HASH` (the variable `VENV`, keyed by a hash of the pins), outside the tree so that signoff's fault copies do not carry it. That first step fetches the pinned packages from PyPI, psutil among them because the kit's KLayout PCell modules import it. The package itself is not installed there: make puts the clone's own tree first on `PYTHONPATH`, so two clones that share one HOME each run their own code. After `git clone` the two commands below need no other step.
 
 `make` rebuilds only what changed. Each target depends on the sources of its role and the roles below it and on its inputs, and each bench on its deck, the schematics, the layouts and the signoff configuration. Writers write under a temporary name, rename when done and leave a file whose text would not change untouched, and a failed target leaves no output that a later run trusts.
 
@@ -58,11 +58,11 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, 
 | `make weights` | solves the tap weights' fractions and the delay sections' length that null 105 GHz in the schematic filter at the three corners |
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
-`.ci/run` does all of this from a clean clone.
+`.ci/run` does all of this from a clean clone. On a machine of 8 cores the first `make` of a clean clone takes about 6 minutes with the environment already installed, and `make test` about 4. `make weights` ends with an error that names each value when its solve differs from the fractions and delay in `runtap.design`, so a changed solve is never taken for a confirmation.
 
 ## Results
 
-The filter's figures at the three corners are in doc/wamp_tables.rst, which `make` writes from the runs of `signoff sim`. Each run keeps its own folder, build/signoff/fir4.sim.BENCH/spec/, with table.md and values.csv (every figure of every corner and sample) and one folder for each corner that holds the deck, the log and the files the post script reads. The filter's S-parameters are in build/signoff/fir4.sim.chain_sp/spec/chain_sp/CORNER/: s_lead.txt and s_bare.txt (0.5 to 300 GHz, with and without the supply lead) and s_lead_low.txt and s_bare_low.txt (the low sweep), written by ngspice's wrdata with a frequency, a real and an imaginary column for each of s11, s12, s21 and s22. The weighting amplifiers' files are in the same place under wamp_sp_tap1 to 4. The sp bench with the estimated vcc rail at half and one and a half times its length runs as chain_sp_rail_half and chain_sp_rail_long, and the command bench parasitic_study keeps one folder for each variant of the planned parasitics under its corner's folder.
+The filter's figures at the three corners are in doc/wamp_tables.rst, which `make` writes from the runs of `signoff sim`. Each run keeps its own folder, build/signoff/fir4.sim.BENCH/spec/, with one folder for each corner (and each Monte Carlo sample) that holds the deck (run.sp), the simulator's log (run.log) and the files that the post script reads. A figure that the deck echoes stands in run.log as `name = value`, and a figure that a post script computes stands in post.log the same way; `signoff sim` prints both for each corner. table.md and values.csv beside them hold only the rows that signoff judges, so for every bench but rterm_dc and riso_dc they hold only their header. The trim pins' operating points stand in trim_pins' run.log as `trim_point` lines, which `runtap.benches.trim_pins` reads. The filter's S-parameters are in build/signoff/fir4.sim.chain_sp/spec/chain_sp/CORNER/: s_lead.txt and s_bare.txt (0.5 to 300 GHz, with and without the supply lead) and s_lead_low.txt and s_bare_low.txt (the low sweep), written by ngspice's wrdata with a frequency, a real and an imaginary column for each of s11, s12, s21 and s22. The weighting amplifiers' files are in the same place under wamp_sp_tap1 to 4. The sp bench with the estimated vcc rail at half and one and a half times its length runs as chain_sp_rail_half and chain_sp_rail_long, and the command bench parasitic_study keeps one folder for each variant of the planned parasitics under its corner's folder.
 
 While `signoff/pending` holds rows, `make test` ends in `SIGNOFF OPEN`: its `fail` lines are the open rows, each named in the pending list, and it exits 0. Any other failure ends in `SIGNOFF FAIL` and exits non-zero. build/signoff/fir4/report.json holds the verdict and every item.
 
