@@ -175,3 +175,68 @@ def test_open_pins_given_twice_or_not_at_all_are_refused():
         trim_pins.figures(log(extra=[row]))
     with pytest.raises(trim_pins.TrimError, match="no trim_open line"):
         trim_pins.figures(log().replace(row + "\n", ""))
+
+
+class Runs:
+    def __init__(self, changes=None):
+        self.values = {}
+        for corner in trim_pins.CORNERS:
+            _, result = trim_pins.figures(log())
+            self.values[corner] = dict(result, trim_hand_error_pct=10.0)
+        for (corner, name), value in (changes or {}).items():
+            self.values[corner][name] = value
+
+    def get(self, bench, corner, name):
+        assert bench == "trim_pins"
+        if name not in self.values[corner]:
+            raise KeyError(f"{corner}: no figure {name}")
+        return self.values[corner][name]
+
+
+def test_table_gives_every_pin_at_every_corner():
+    text = trim_pins.table(Runs(), limit_ma=24.0)
+    assert text.startswith(".. list-table::")
+    for pin in range(1, 5):
+        assert f"tap {pin} with its pin at 0 V (%)" in text
+        assert f"tap {pin} with its pin at 0.8 V (%)" in text
+    assert text.count("   * - ") == 1 + 3 * 4 + 4
+
+
+@pytest.mark.parametrize("corner, name, value, message", [
+    ("slow", "trim_others_pct", 1.0, "by 1% at slow"),
+    ("fast", "trim_others_pct", 1.001, "by 1% at fast"),
+    ("fast", "icc_raised_ma", 24.01, "24.01 mA at fast"),
+    ("typical", "trim_hand_error_pct", 15.0, "15.0% from the sink by hand"),
+])
+def test_table_refuses_a_figure_just_past_its_limit(corner, name, value, message):
+    with pytest.raises(trim_pins.TrimError, match=message):
+        trim_pins.table(Runs({(corner, name): value}), limit_ma=24.0)
+
+
+@pytest.mark.parametrize("corner, name, value", [
+    ("slow", "trim_others_pct", 0.999), ("fast", "icc_raised_ma", 24.0),
+    ("typical", "trim_hand_error_pct", 14.9), ("fast", "trim_hand_error_pct", 23.0),
+])
+def test_table_takes_a_figure_just_inside_its_limit(corner, name, value):
+    trim_pins.table(Runs({(corner, name): value}), limit_ma=24.0)
+
+
+def test_table_with_a_missing_figure_fails():
+    runs = Runs()
+    del runs.values["slow"]["trim3_step_pct_per_mv"]
+    with pytest.raises(KeyError, match="trim3_step_pct_per_mv"):
+        trim_pins.table(runs, limit_ma=24.0)
+
+
+def test_supply_limit_comes_from_the_specification(tmp_path):
+    assert trim_pins.supply_limit_ma() == 24.0
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[spec]\nname = 'supply_current'\n")
+    with pytest.raises(trim_pins.TrimError):
+        trim_pins.supply_limit_ma(garbled)
+    other = tmp_path / "other.toml"
+    other.write_text("[[spec]]\nname = 'supply_current'\nmax = 24\nunit = 'A'\n")
+    with pytest.raises(trim_pins.TrimError, match="no one supply_current row in mA"):
+        trim_pins.supply_limit_ma(other)
+    with pytest.raises(trim_pins.TrimError):
+        trim_pins.supply_limit_ma(tmp_path / "missing.toml")

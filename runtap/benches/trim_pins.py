@@ -6,13 +6,22 @@ from pathlib import Path
 from runtap import design
 from runtap.benches import decks
 from runtap.cells import tap_bias
-from runtap.kit import inputs
+from runtap.kit import inputs, rst
 
 VARIANTS = ("lead", "bare")
 LABELS = ("open", "sweep", "up", "down", "raise")
 CURRENTS = ("tap1", "tap2", "tap3", "tap4", "stage1", "stage2", "icc")
 # a current outside its span in mA is taken for a unit slip or a dead branch; a tap may be driven off
 SPANS_MA = {"tap": (0.0, 20.0), "stage": (0.1, 20.0), "icc": (1.0, 100.0)}
+
+
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "fir4.limits.toml"
+# a pin may move any current that it is not meant to move by less than this
+OTHERS_LIMIT_PCT = 1.0
+# the raise at 0 V against the sink by hand, at typical, where the rppd sheet is nominal; the reference's
+# end resistance and the sink's channel-length modulation account for about 10%
+HAND_LIMIT_PCT = 15.0
+CORNERS = ("typical", "slow", "fast")
 
 
 class TrimError(ValueError):
@@ -160,6 +169,48 @@ def figures(text, taps=4):
     result = worse(measured)
     result["trim_hand_error_pct"] = max(hand_error_pct(points, voltages, variant, taps) for variant in VARIANTS)
     return measured, result
+
+
+def supply_limit_ma(path=LIMITS):
+    """the specification's supply current limit"""
+    rows = inputs.toml("limits", path, TrimError).get("spec")
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == "supply_current"] \
+        if isinstance(rows, list) else []
+    if len(found) != 1 or found[0].get("unit") != "mA":
+        raise TrimError(f"limits {path} hold no one supply_current row in mA")
+    return inputs.number("supply_current max", found[0].get("max"), "mA", TrimError)
+
+
+def table(runs, taps=4, limit_ma=None):
+    """the bench's figures at the three corners, as a list-table; runs.get(bench, corner, name) gives a figure"""
+    limit_ma = supply_limit_ma() if limit_ma is None else limit_ma
+    got = {corner: lambda name, corner=corner: runs.get("trim_pins", corner, name) for corner in CORNERS}
+    for corner in CORNERS:
+        others = got[corner]("trim_others_pct")
+        if not others < OTHERS_LIMIT_PCT:
+            raise TrimError(f"a trim pin moves another tap or output stage by {others:.3g}% at {corner}, "
+                            f"not under {OTHERS_LIMIT_PCT:g}%")
+        supply = got[corner]("icc_raised_ma")
+        if supply > limit_ma:
+            raise TrimError(f"the supply current with the trim pins at their raising ends is {supply:.2f} mA at "
+                            f"{corner}, over the specification's {limit_ma:g} mA")
+    hand = got["typical"]("trim_hand_error_pct")
+    if not hand < HAND_LIMIT_PCT:
+        raise TrimError(f"the trims' raise at 0 V lies {hand:.1f}% from the sink by hand at typical, "
+                        f"not under {HAND_LIMIT_PCT:g}%")
+    rows = []
+    for label, name in [*[(f"tap {pin} with its pin at {decks.TRIM_VOLTS[end]:g} V (%)", f"trim{pin}_{kind}_pct")
+                          for pin in range(1, taps + 1) for end, kind in ((0, "raise"), (-1, "lower"))],
+                        *[(f"tap {pin} for 1 mV near the open pin (%)", f"trim{pin}_step_pct_per_mv")
+                          for pin in range(1, taps + 1)],
+                        ("largest change of another tap or output stage (%)", "trim_others_pct"),
+                        ("supply current, every pin open (mA)", "icc_open_ma"),
+                        ("supply current, every pin at its raising end (mA)", "icc_raised_ma"),
+                        ("raise at 0 V against the sink by hand, largest gap (%)", "trim_hand_error_pct")]:
+        values = [got[corner](name) for corner in CORNERS]
+        digits = 4 if name == "trim_others_pct" or "step" in name else 2
+        rows.append([label, *[f"{value:.{digits}f}" for value in values]])
+    return rst.list_table(["figure", *CORNERS], rows) + "\n"
 
 
 def show(values, suffix=""):
