@@ -6,7 +6,7 @@ from runtap.cells import tap_bias
 
 OPEN = {"tap1": 0.5, "tap2": 3.0, "tap3": 4.0, "tap4": 0.75, "stage1": 2.6, "stage2": 2.6, "icc": 17.2}
 SINK = {1: 0.1, 2: 0.3, 3: 0.35, 4: 0.15}
-# the open pins' voltages that give each sink by hand through the 29.8 kohm reference and its mirror
+# the open pins' voltages that give each sink in a hand calculation through the 29.8 kohm reference and its mirror
 OPEN_VOLTS = {pin: 1.2 - SINK[pin] / 1000 * 29800 / tap_bias.DEFAULT.units(current)
               for pin, current in zip(range(1, 5), tap_bias.DEFAULT.trim_ma)}
 
@@ -206,7 +206,7 @@ def test_table_gives_every_pin_at_every_corner():
     ("slow", "trim_others_pct", 1.0, "by 1% at slow"),
     ("fast", "trim_others_pct", 1.001, "by 1% at fast"),
     ("fast", "icc_raised_ma", 24.01, "24.01 mA at fast"),
-    ("typical", "trim_hand_error_pct", 15.0, "15.0% from the sink by hand"),
+    ("typical", "trim_hand_error_pct", 15.0, "15.0% from the hand calculation"),
 ])
 def test_table_refuses_a_figure_just_past_its_limit(corner, name, value, message):
     with pytest.raises(trim_pins.TrimError, match=message):

@@ -18,8 +18,8 @@ SPANS_MA = {"tap": (0.0, 20.0), "stage": (0.1, 20.0), "icc": (1.0, 100.0)}
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "fir4.limits.toml"
 # a pin may move any current that it is not meant to move by less than this
 OTHERS_LIMIT_PCT = 1.0
-# the raise at 0 V against the sink by hand, at typical, where the rppd sheet is nominal; the reference's
-# end resistance and the sink's channel-length modulation account for about 10%
+# the raise at 0 V against the hand calculation of its sink, at typical, where the rppd sheet is nominal;
+# the reference's end resistance and the sink's channel-length modulation account for about 10%
 HAND_LIMIT_PCT = 15.0
 CORNERS = ("typical", "slow", "fast")
 
@@ -138,8 +138,8 @@ def worse(measured):
 
 
 def sink_estimates_ma(voltages, variant, parameters=None):
-    """each trim's nominal sink by hand: its reference's rppd current from the open pin's voltage,
-    times the sink's fingers over the reference's"""
+    """the hand calculation of each trim's nominal sink: its reference's rppd current from the open pin's
+    voltage, times the sink's fingers over the reference's"""
     parameters = parameters or tap_bias.DEFAULT
     if variant not in voltages:
         raise TrimError(f"the {variant} run gives no trim_open line")
@@ -150,8 +150,8 @@ def sink_estimates_ma(voltages, variant, parameters=None):
 
 
 def hand_error_pct(points, voltages, variant="lead", taps=4):
-    """the largest gap between a pin's raise at 0 V, in mA, and its sink by hand; the error amplifier
-    holds the sense current, so a sink that turns off hands its current to the collector"""
+    """the largest gap between a pin's raise at 0 V, in mA, and the hand calculation of its sink; the error
+    amplifier holds the sense current, so a sink that turns off hands its current to the collector"""
     open_point = _one(points, variant, "open", 0)
     estimates = sink_estimates_ma(voltages, variant)
     gaps = []
@@ -196,8 +196,8 @@ def table(runs, taps=4, limit_ma=None):
                             f"{corner}, over the specification's {limit_ma:g} mA")
     hand = got["typical"]("trim_hand_error_pct")
     if not hand < HAND_LIMIT_PCT:
-        raise TrimError(f"the trims' raise at 0 V lies {hand:.1f}% from the sink by hand at typical, "
-                        f"not under {HAND_LIMIT_PCT:g}%")
+        raise TrimError(f"the trims' raise at 0 V lies {hand:.1f}% from the hand calculation of its sink at "
+                        f"typical, not under {HAND_LIMIT_PCT:g}%")
     rows = []
     for label, name in [*[(f"tap {pin} with its pin at {decks.TRIM_VOLTS[end]:g} V (%)", f"trim{pin}_{kind}_pct")
                           for pin in range(1, taps + 1) for end, kind in ((0, "raise"), (-1, "lower"))],
@@ -206,7 +206,8 @@ def table(runs, taps=4, limit_ma=None):
                         ("largest change of another tap or output stage (%)", "trim_others_pct"),
                         ("supply current, every pin open (mA)", "icc_open_ma"),
                         ("supply current, every pin at its raising end (mA)", "icc_raised_ma"),
-                        ("raise at 0 V against the sink by hand, largest gap (%)", "trim_hand_error_pct")]:
+                        ("raise at 0 V against the hand calculation of its sink, largest gap (%)",
+                         "trim_hand_error_pct")]:
         values = [got[corner](name) for corner in CORNERS]
         digits = 4 if name == "trim_others_pct" or "step" in name else 2
         rows.append([label, *[f"{value:.{digits}f}" for value in values]])
