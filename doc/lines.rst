@@ -123,7 +123,17 @@ A line is emitted as a ladder of symmetric T-sections with at least 40 sections 
 Each series branch is R and L in series with a parallel R–L skin branch, and each shunt branch is C in parallel with a
 series R–C loss branch. The elements are fitted to the model's R, L, G and C at 23 frequencies from 90 to 200 GHz,
 with L and C weighted 30 times above R and G because the null depends on phase. The ladder's resistors carry the
-line's thermal noise. Each subcircuit states the largest fit error of R, L, G and C over the band. In the
+line's thermal noise. The fit ends in Gauss-Newton steps in plain floating point with exactly rounded sums, until
+the gradient of the weighted errors vanishes. A least-squares search that stops on a change of its cost leaves the
+skin branch, whose direction is flat, undecided in the seventh digit, and each machine's BLAS kernels then write
+other netlists. The steps reach the same elements from every start within 4e-14 of each other (the OpenBLAS
+kernels Haswell, Sandybridge, Nehalem and Prescott, one or eight threads, and numpy with and without its AVX2
+kernels, on every width that cells/ holds, on an AMD EPYC without AVX-512), so the netlists came out as the same
+text with every kernel tried, and the test suite holds the steps to one point from three starts. OpenBLAS's
+AVX-512 kernel (SkylakeX) could not be run on that machine. The
+other remedy, a comparison of the netlists that takes numbers within two units of their last digit as equal, was
+not taken, because the benches would then still simulate a netlist that depends on the machine that wrote it.
+Each subcircuit states the largest fit error of R, L, G and C over the band. In the
 subcircuits that the gallery's primitives return and that ``make line-proofs`` writes (2.0, 6.38 and 15.58 µm) these
 are at most 1.4% in R, 0.1% in L, 5.7% in G and 0.2% in C. A meander is emitted as ladders of its straights
 joined by the tees of its bends, both from the read spine. Every subcircuit states that no field solver was used.
