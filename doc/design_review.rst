@@ -312,7 +312,7 @@ cases are that review's figures. Pending rows are named by their key.
        the supply lead, and its linear program has tests in both orders, with a changing worst case and with garbled
        input. Tap 1 has two units. It still carries the largest share of the null's spread, 40 to 42% against 31 to 32% for
        tap 2 and 19 to 22% for tap 3, where one unit carried about 55% by an estimate from the nominal outputs.
-       The kit's 40 samples hold 43.18, 39.00 and 45.92 dB at worst at typical, slow and fast (chain_mc,
+       The kit's 40 samples hold 44.44, 41.28 and 46.87 dB at worst at typical, slow and fast (chain_mc,
        chain_mc_slow, chain_mc_fast). After extraction the row stays with ``fir4:spec:image_rejection_mc``.
    * - 27
      - The vcc rail is part of every W-amp's RF network
@@ -322,7 +322,7 @@ cases are that review's figures. Pending rows are named by their key.
      - A local RF bypass at each W-amp's vcc pin inside its cell, the rail drawn as a traced path, and the sp bench
        repeated at 0.5 and 1.5 times the rail's length.
      - The bypass and the rail variants are built. Each W-amp bypasses its vcc pin with 3 pF at n̄, and the rail at
-       0.5 and 1.5 times its length moves the rejection by at most 0.86 dB at any corner (chain_sp_rail_half and
+       0.5 and 1.5 times its length moves the rejection by at most 0.87 dB at any corner (chain_sp_rail_half and
        chain_sp_rail_long against chain_sp). With a 1 pF bypass it moved it by 5.32 dB at typical, in a run before
        the last. The traced rail stays open in ``plan:check:tracer``.
    * - 28
