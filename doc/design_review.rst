@@ -310,7 +310,7 @@ cases are that review's figures. Pending rows are named by their key.
        the weighting amplifier document, Planned parasitics), with 1.415 Ω and 5.51 pH at base and collector and
        0.264 Ω and 1.20 pH at the emitter. ``make weights`` maximises the worst of the three corners with and without
        the supply lead, and its linear program has tests in both orders, with a changing worst case and with garbled
-       input. Tap 1 has two units. It still carries the largest share of the null's spread, 40 to 42% against 31 to 32% for
+       input. Tap 1 has two units. It still carries the largest share of the null's spread, 41 to 43% against 29 to 31% for
        tap 2 and 19 to 22% for tap 3, where one unit carried about 55% by an estimate from the nominal outputs.
        The kit's 40 samples hold 44.44, 41.28 and 46.87 dB at worst at typical, slow and fast (chain_mc,
        chain_mc_slow, chain_mc_fast). After extraction the row stays with ``fir4:spec:image_rejection_mc``.

@@ -420,7 +420,7 @@ solved again, so the design takes 3 pF.
 The W-amp networks at 0.85 pushed the solved delay to 390 to 396° for every set of units with two on tap 1. Tap 1 of
 one unit carries the largest share of the null's spread alone, about 55% of its variance, estimated from the nominal
 outputs of the four W-amps at 105 GHz with a weight sigma that falls as one over the root of the units, so it gets
-two units. With two it still carries the largest share, 40 to 42% in the Monte Carlo (Share of the null's spread
+two units. With two it still carries the largest share, 41 to 43% in the Monte Carlo (Share of the null's spread
 under Results), but no longer most of it. Three units on tap 1 need a longer delay, which moves the peak under 135 GHz
 at slow.
 
@@ -468,7 +468,7 @@ The table Share of the null's spread weighs each tap's weight spread in the Mont
 105 GHz, its voltage (``tap1_db`` to ``tap4_db`` of chain_mc) times its weight's mean magnitude. The product of that
 level and the weight's complex sigma (magnitude and phase together) is the tap's part of the residual's spread, and
 its square over the sum for the four taps is the share. The test suite holds the computation to a hand calculation.
-Tap 1 of two units still carries the largest share, 40 to 42%, and taps 2 and 3 carry about half of the spread
+Tap 1 of two units still carries the largest share, 41 to 43%, and taps 2 and 3 carry about half of the spread
 between them.
 
 The weight spread of the Monte Carlo is held against a model in which each of a tap's n units moves its weight
