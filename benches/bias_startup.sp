@@ -524,6 +524,7 @@ xwamp tap1 tap2 tap3 tap4 out1 out2 out3 out4 rail1 rail2 rail3 rail4 sense1 sen
 xbias vcc bias1 bias2 sense1 sense2 sense3 sense4 trim1 trim2 trim3 trim4 0 tap_bias
 xoutput combined rf_out vcc bias1 bias2 0 out_amp
 .control
+set wr_vecnames
 tran 5n 20u
 let icc = -i(vsupply)
 wrdata startup_lead.txt icc

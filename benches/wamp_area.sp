@@ -533,6 +533,7 @@ vsource4 source4 0 dc 0 ac 1
 rtap4 source4 tap4 450
 rout4 out4 0 50
 .control
+set wr_vecnames
 alter @q.xdut.xwamp1.xq1.qnpn13g2[area] = 1.0
 op
 let current = @q.xdut.xwamp1.xq1.qnpn13g2[ic] + @q.xdut.xwamp1.xq2.qnpn13g2[ic]

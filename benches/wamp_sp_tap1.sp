@@ -529,6 +529,7 @@ rout3 out3 0 50
 rtap4 tap4 0 450
 rout4 out4 0 50
 .control
+set wr_vecnames
 sp lin 600 0.5G 300G 0
 wrdata s_lead.txt s_1_1 s_1_2 s_2_1 s_2_2
 sp dec 10 100meg 1G 0

@@ -529,6 +529,7 @@ rout3 out3 0 50
 vport1 tap4 0 dc 0 ac 1 portnum 1 z0 450
 vport2 out4 0 dc 0 ac 0 portnum 2 z0 50
 .control
+set wr_vecnames
 sp lin 600 0.5G 300G 0
 wrdata s_lead.txt s_1_1 s_1_2 s_2_1 s_2_2
 sp dec 10 100meg 1G 0

@@ -459,6 +459,82 @@ gives about 0.6 of the simulated change. unit_vbe shows why: one unit at 0.75 mA
 base-emitter voltage for 10% more area, because the area also scales the junction's series resistances and its
 high-injection knee. With that shift, the closed form lies 7 to 14% above the simulation.
 
+Figure ranges
+-------------
+
+The post scripts (``runtap.benches.figures``) and the report (``runtap.benches.report``) hold every figure that they
+print or report to the range of its kind, and refuse one outside it with one line. A figure's kind is the first row
+of the table whose word is one of the parts of its name between underscores, so ``icc_final_ma`` is a supply current
+and ``tap1_ic_ma_lead`` a bias current, and a figure of no kind is refused. Each range holds every corner and sample of
+this design with room to spare and catches a figure in the wrong unit, not one that is slightly off.
+``runtap.benches.figures.RANGES`` carries the same numbers, and a test holds the two equal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure kind
+     - unit
+     - least
+     - greatest
+     - reason
+   * - supply current (``icc``)
+     - mA
+     - 1
+     - 100
+     - the filter draws 15 to 20 mA, a form 3 mA; A or uA fall outside
+   * - bias current (``ma``)
+     - mA
+     - 0.1
+     - 100
+     - a tap draws 0.5 to 4.4 mA; A or uA fall outside
+   * - time (``us``)
+     - us
+     - 0
+     - 20
+     - start-up runs last 20 us or less; an axis in us or ms reads 1,000 times more
+   * - frequency (``ghz``)
+     - GHz
+     - 0
+     - 300
+     - the sweeps end at 300 GHz; Hz or MHz fall outside
+   * - level (``db``)
+     - dB
+     - -150
+     - 150
+     - an amplitude ratio of 3e-8 to 3e7; a zero vector reads -600 dB
+   * - phase (``deg``)
+     - deg
+     - -360
+     - 360
+     - an angle; a weight turned about its centre stays within 270 degrees
+   * - change (``pct``)
+     - %
+     - -100
+     - 100
+     - no current falls by more than all of it; the steps move it under 20%
+   * - voltage (``vce``)
+     - V
+     - 0
+     - 1.26
+     - a DC node between ground and the 1.2 V supply plus 5%; mV fall outside
+   * - mu-factor (``mu``)
+     - 1
+     - -10
+     - 10
+     - the least over the sweep, near 1 where a series MIM blocks
+   * - ratio (``ratio``)
+     - 1
+     - 0
+     - 10
+     - the VBE shift of 10% more area over the ideal one, 1.8 here
+
+The report also refuses a figure that a run gives twice, and a figure of a post script's log that is not in the form
+that the post script writes (``%.5e``, the six digits of ``%.6g``), so a number cut anywhere in that log is refused.
+ngspice's ``echo`` writes ``%G``, and a number of its that is cut to a shorter number of the same form, ``25.3013`` to
+``25.3``, cannot be told from a whole one; only the range catches it, where it can. The files that the post scripts
+read head their columns with the vectors' names (``set wr_vecnames``), and the reader refuses a column under another
+name, a number that is not in wrdata's form and a last line without its line end.
+
 Limitations
 -----------
 

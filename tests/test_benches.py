@@ -1,10 +1,11 @@
 import math
 import subprocess
 
+import numpy as np
 import pytest
 
 from runtap import design
-from runtap.benches import decks
+from runtap.benches import decks, figures
 from runtap.cells import chain
 
 
@@ -108,3 +109,73 @@ def test_the_rail_variants_scale_the_rail_alone():
             [chain.RAIL_FEED_UM * scale, chain.RAIL_PITCH_UM * scale])
     with pytest.raises(ValueError, match="rail 2.0"):
         decks.chain_sp(rail=2.0)
+
+
+def generated_decks():
+    yield from ((name, generate()) for name, generate in decks.GENERATED.items())
+    taps = range(1, design.WEIGHTING.taps + 1)
+    yield from ((f"wamp_sp_tap{tap}", decks.wamp_sp(design.WEIGHTING, tap)) for tap in taps)
+    yield from ((name, decks.chain_sp(rail=scale)) for name, scale in decks.RAILS.items())
+
+
+def test_every_control_block_that_writes_with_wrdata_names_the_vectors_first():
+    writers = []
+    for name, deck in generated_decks():
+        lines = control_block(deck).splitlines()
+        if any(line.startswith("wrdata ") for line in lines):
+            writers.append(name)
+            assert lines[1] == "set wr_vecnames", name
+    assert sorted(writers) == sorted(["wamp_area", "chain_sp", "bias_startup", *decks.RAILS,
+                                      *[f"wamp_sp_tap{tap}" for tap in range(1, 5)]])
+
+
+def two_port_abcd(hertz, series_ohm, series_farad, shunt_ohm):
+    """S-parameters in 50 ohm of a series R and C from port 1 to port 2 and a shunt R at port 2"""
+    series = series_ohm + 1 / (2j * math.pi * hertz * series_farad)
+    a, b, c, d = 1 + series / shunt_ohm, series, 1 / shunt_ohm, 1.0
+    den = a + b / 50 + c * 50 + d
+    return ((a + b / 50 - c * 50 - d) / den, 2 * (a * d - b * c) / den, 2 / den, (-a + b / 50 - c * 50 + d) / den)
+
+
+def test_the_sp_benches_files_read_back_in_order_with_real_before_imaginary(tmp_path):
+    """ngspice runs the sp bench's own control block on a network of known, unequal S11 and S22 with S21 off
+    the real axis, and the reader gives them back"""
+    lines = ["two-port", ".param lead=1", "vsupply supply 0 1.2", "rsupply supply 0 1k",
+             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50",
+             "rseries rf_in middle 20", "cseries middle rf_out 20f", "rshunt rf_out 0 100",
+             control_block(decks.chain_sp())]
+    (tmp_path / "sp.sp").write_text("\n".join(lines))
+    subprocess.run(["ngspice", "-b", "sp.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    for name in ("s_lead.txt", "s_bare.txt", "s_lead_low.txt", "s_bare_low.txt"):
+        frequency, measured = figures.two_port(tmp_path / name)
+        expected = two_port_abcd(frequency, 20.0, 20e-15, 100.0)
+        for values, wanted in zip(measured, expected, strict=True):
+            assert values == pytest.approx(wanted, rel=1e-6, abs=1e-9)
+    frequency, (s11, _, s21, s22) = figures.two_port(tmp_path / "s_lead.txt")
+    signal = figures.index_at(frequency, figures.SIGNAL_HZ)
+    assert abs(s11[signal] - s22[signal]) > 0.1 and abs(s21[signal].imag) > 0.1
+
+
+def test_the_startup_benches_files_read_back(tmp_path):
+    lines = ["startup", ".param lead=1 vdd=1.2", *decks.lead(source="pwl(0 0 1u {vdd})"), "rload vcc 0 100",
+             control_block(decks.bias_startup())]
+    (tmp_path / "startup.sp").write_text("\n".join(lines))
+    subprocess.run(["ngspice", "-b", "startup.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    for variant in ("lead", "bare"):
+        measured = figures.startup_figures(tmp_path / f"startup_{variant}.txt")
+        assert measured["icc_final_ma"] == pytest.approx(1200 / (100 + (0.5 if variant == "lead" else 1e-6)), rel=1e-6)
+        assert measured["settle_us"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_chain_mc_refuses_a_centre_that_is_not_a_number():
+    for centre in (math.nan, math.inf, "-150", None):
+        with pytest.raises(decks.DeckError, match=r"the centre of tap 2 .* is not a number"):
+            decks.chain_mc(centres_deg=(-150, centre, -155, -142))
+    assert "let centre = -150 * pi / 180" in decks.chain_mc(centres_deg=(-150, -151.0, -155, -142))
+
+
+def test_chain_sp_refuses_a_rail_scale_that_is_not_a_number():
+    for rail in ("1.5", "half", None, True):
+        with pytest.raises(decks.DeckError, match=f"rail {rail!r} is not a number"):
+            decks.chain_sp(rail=rail)
+    assert decks.chain_sp(rail=np.float64(1.5)) == decks.chain_sp(rail=1.5)

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,18 +10,32 @@ import pytest
 
 from runtap.benches import figures
 from runtap.benches.figures import FigureError
+from runtap.kit import rst
 
 
 def sweep(step_ghz=0.1, top_ghz=300.0):
     return np.arange(1, round(top_ghz / step_ghz) + 1) * step_ghz * 1e9
 
 
-def write(path, frequency, vectors):
-    columns = []
-    for values in vectors:
-        columns += [frequency, np.real(values), np.imag(values)]
-    np.savetxt(path, np.column_stack(columns))
+def wrdata(path, names, columns):
+    """a file as ngspice's wrdata writes it with wr_vecnames and signoff's numdgt of 10"""
+    lines = ["".join(f" {name:<16s}" for name in names)]
+    lines += ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write(path, frequency, vectors, names=tuple(figures.TWO_PORT.values())):
+    """complex vectors, each after its own frequency column, under the S-parameters' names unless given"""
+    columns, headers = [], []
+    for name, values in zip(names, vectors, strict=True):
+        columns += [frequency, np.real(values), np.imag(values)]
+        headers += ["frequency", name, name]
+    return wrdata(path, headers, columns)
+
+
+def vector(stem, tap=1):
+    return figures.AREA_VECTOR.format(tap=tap) if stem == "area" else figures.WEIGHT_VECTOR
 
 
 # the 3 dB band of band_pass in units of half_width
@@ -126,16 +141,19 @@ def test_a_missing_file_fails(tmp_path):
 
 
 def test_a_garbled_file_fails(tmp_path):
-    path = tmp_path / "s_lead.txt"
-    path.write_text("1e9 0.1 0.0 1e9 0.1 0.0 1e9 nan? 0.0 1e9 0.1 0.0\n2e9 0.1 0 2e9 0.1 0 2e9 0.1 0 2e9 0.1 0\n")
-    with pytest.raises(FigureError, match="unparsed"):
+    frequency = sweep()
+    path = write(tmp_path / "s_lead.txt", frequency, [np.ones(len(frequency))] * 4)
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].replace("1.0000000000e+00", "nan?", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FigureError, match=r"s_lead.txt: line 3: 'nan\?' is not a number as wrdata writes it"):
         figures.two_port(path)
 
 
 def test_a_file_with_too_few_vectors_fails(tmp_path):
     frequency = sweep()
-    path = write(tmp_path / "s_lead.txt", frequency, [np.ones(len(frequency))] * 3)
-    with pytest.raises(FigureError, match="columns"):
+    path = write(tmp_path / "s_lead.txt", frequency, [np.ones(len(frequency))] * 3, list(figures.TWO_PORT.values())[:3])
+    with pytest.raises(FigureError, match="9 column names, not the 12 of frequency s_1_1 s_1_1"):
         figures.two_port(path)
 
 
@@ -143,9 +161,10 @@ def test_area_figures_give_the_ratio_to_the_nominal_run(tmp_path):
     frequency = np.linspace(105e9, 140e9, 36)
     nominal = np.full(len(frequency), 2.0 + 0j)
     for stem in ("area", "weight"):
-        write(tmp_path / f"{stem}1_nominal_lead.txt", frequency, [nominal])
-        write(tmp_path / f"{stem}1_plus_lead.txt", frequency, [nominal * 1.01 * np.exp(1j * math.radians(2))])
-        write(tmp_path / f"{stem}1_minus_lead.txt", frequency, [nominal / 1.01 * np.exp(-1j * math.radians(3))])
+        names = [vector(stem)]
+        write(tmp_path / f"{stem}1_nominal_lead.txt", frequency, [nominal], names)
+        write(tmp_path / f"{stem}1_plus_lead.txt", frequency, [nominal * 1.01 * np.exp(1j * math.radians(2))], names)
+        write(tmp_path / f"{stem}1_minus_lead.txt", frequency, [nominal / 1.01 * np.exp(-1j * math.radians(3))], names)
     measured = figures.area_figures(tmp_path, 1, "lead")
     assert measured["tap1_plus_weight_image_deg"] == pytest.approx(2.0)
     assert measured["tap1_plus_signal_db"] == pytest.approx(20 * math.log10(1.01))
@@ -198,9 +217,10 @@ def test_area_figures_keep_the_larger_change_of_the_two_variants_in_either_order
     for first, second in ((1.02, 1.01), (1.01, 1.02)):
         for variant, gain in (("lead", first), ("bare", second)):
             for stem in ("area", "weight"):
-                write(tmp_path / f"{stem}1_nominal_{variant}.txt", frequency, [nominal])
-                write(tmp_path / f"{stem}1_plus_{variant}.txt", frequency, [nominal * gain])
-                write(tmp_path / f"{stem}1_minus_{variant}.txt", frequency, [nominal / gain])
+                names = [vector(stem)]
+                write(tmp_path / f"{stem}1_nominal_{variant}.txt", frequency, [nominal], names)
+                write(tmp_path / f"{stem}1_plus_{variant}.txt", frequency, [nominal * gain], names)
+                write(tmp_path / f"{stem}1_minus_{variant}.txt", frequency, [nominal / gain], names)
         figures.area_main(tmp_path, 1)
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(printed["tap1_plus_image_db"]) == pytest.approx(20 * math.log10(1.02), rel=1e-5)
@@ -216,14 +236,14 @@ def low_sweep_file(path, start_ghz=0.1, stop_ghz=1.0):
 def test_a_vector_with_frequencies_of_its_own_fails(tmp_path):
     frequency = sweep(0.5)
     vectors = [np.full(len(frequency), 0.1 + 0j)] * 4
-    columns = []
-    for index, values in enumerate(vectors):
+    columns, names = [], []
+    for index, (name, values) in enumerate(zip(figures.TWO_PORT.values(), vectors)):
         # s21's rows moved down by one
         shifted = frequency + 0.5e9 if index == 2 else frequency
         columns += [shifted, np.real(values), np.imag(values)]
-    path = tmp_path / "s_lead.txt"
-    np.savetxt(path, np.column_stack(columns))
-    with pytest.raises(FigureError, match=r"s_lead.txt: the frequency column of s21 \(column 7\) differs"):
+        names += ["frequency", name, name]
+    path = wrdata(tmp_path / "s_lead.txt", names, columns)
+    with pytest.raises(FigureError, match=r"s_lead.txt: the frequency column of s_2_1 \(column 7\) differs"):
         figures.two_port(path)
 
 
@@ -261,12 +281,12 @@ def test_an_area_run_with_other_frequencies_than_the_nominal_fails(tmp_path):
     values = np.full(len(frequency), 1.0 + 0j)
     for state, shift in (("nominal", 0.0), ("plus", 0.0), ("minus", 1e9)):
         for stem in ("area", "weight"):
-            write(tmp_path / f"{stem}1_{state}_lead.txt", frequency + shift, [values])
+            write(tmp_path / f"{stem}1_{state}_lead.txt", frequency + shift, [values], [vector(stem)])
     with pytest.raises(FigureError, match="area1_minus_lead.txt has other frequencies"):
         figures.area_figures(tmp_path, 1, "lead")
     frequency_short = frequency[:-1]
     for stem in ("area", "weight"):
-        write(tmp_path / f"{stem}1_minus_lead.txt", frequency_short, [values[:-1]])
+        write(tmp_path / f"{stem}1_minus_lead.txt", frequency_short, [values[:-1]], [vector(stem)])
     with pytest.raises(FigureError, match="area1_minus_lead.txt has other frequencies"):
         figures.area_figures(tmp_path, 1, "lead")
 
@@ -275,12 +295,7 @@ def startup_file(path, final_a, peak_a=None):
     time, current = ramp(0.0, final_a)
     if peak_a is not None:
         current[(time > 1e-6) & (time < 2e-6)] = peak_a
-    return write_columns(path, time, current)
-
-
-def write_columns(path, *columns):
-    np.savetxt(path, np.column_stack(columns))
-    return path
+    return wrdata(path, ["time", figures.STARTUP_VECTOR], [time, current])
 
 
 def test_supply_currents_at_the_ends_of_the_range_pass(tmp_path):
@@ -433,3 +448,191 @@ def test_the_command_prints_one_line_for_a_refused_input(tmp_path):
         assert "Traceback" not in result.stderr
         assert len(result.stderr.splitlines()) == 1
         assert message in result.stderr
+
+
+def test_the_command_refuses_a_count_in_other_digits_with_one_line(tmp_path):
+    # str.isdigit takes a superscript two, and int takes an Arabic-Indic three
+    for text in ("²", "٣", "4.0"):
+        result = run_module("runtap.benches.figures", "area", str(tmp_path), text)
+        assert result.returncode != 0
+        assert result.stderr.splitlines() == [f"runtap.benches.figures: taps {text!r} is not a whole number"]
+    for arguments, message in ((["4"], "area1_nominal_lead.txt: no such file"),
+                               (["0"], "taps 0 is not a whole number")):
+        result = run_module("runtap.benches.figures", "area", str(tmp_path), *arguments)
+        assert len(result.stderr.splitlines()) == 1 and message in result.stderr
+
+
+def test_an_empty_startup_file_fails_with_one_line(tmp_path):
+    (tmp_path / "startup_lead.txt").write_text("")
+    result = run_module("runtap.benches.figures", "startup", str(tmp_path))
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"runtap.benches.figures: {tmp_path / 'startup_lead.txt'}: the file is empty"]
+    assert result.stdout == ""
+
+
+def two_port_file(path, last=-0.39375260691):
+    """flat S-parameters whose last number, the imaginary part of s22 at 300 GHz, is given"""
+    frequency = sweep(0.5)
+    flat = np.full(len(frequency), 0.1 + 0.05j)
+    s22 = np.full(len(frequency), 0.55 + 0.05j)
+    s22[-1] = 0.55 + 1j * last
+    return write(path, frequency, [flat, flat * 0.01, band_pass(frequency).astype(complex), s22])
+
+
+def test_a_number_cut_at_the_end_of_the_file_fails(tmp_path):
+    path = two_port_file(tmp_path / "s_lead.txt")
+    text = path.read_text()
+    assert text.endswith(" -3.9375260691e-01 \n")
+    assert figures.two_port(path)[1][3][-1] == pytest.approx(0.55 - 0.39375260691j)
+    whole = text[:-len("-3.9375260691e-01 \n")]
+    cases = (("-3.937526", "the last line is cut"), ("-3.937526\n", "'-3.937526' is not a number as wrdata writes it"),
+             ("-3.9375260691e-0\n", "'-3.9375260691e-0' is not a number as wrdata writes it"),
+             ("-3.9375260691e\n", "'-3.9375260691e' is not a number as wrdata writes it"),
+             # whole in form, but with fewer digits than every other number of the file
+             ("-3.937526069e-01\n", "'-3.937526069e-01' is not a number as wrdata writes it, with 10 digits"))
+    for end, message in cases:
+        path.write_text(whole + end)
+        with pytest.raises(FigureError, match=re.escape(message)):
+            figures.two_port(path)
+
+
+def test_a_file_without_its_column_names_fails(tmp_path):
+    path = two_port_file(tmp_path / "s_lead.txt")
+    path.write_text(path.read_text().split("\n", 1)[1])
+    with pytest.raises(FigureError, match="no line of column names; the deck must set wr_vecnames"):
+        figures.two_port(path)
+
+
+@pytest.mark.parametrize("names, column, found, wanted", [
+    (("s_2_2", "s_1_2", "s_2_1", "s_1_1"), 2, "s_2_2", "s_1_1"),
+    (("s_1_1", "s_2_1", "s_1_2", "s_2_2"), 5, "s_2_1", "s_1_2"),
+    # ngspice's j() turns S21 by 90 degrees, so that its real column holds S21's imaginary part
+    (("s_1_1", "s_1_2", "j(s_2_1)", "s_2_2"), 8, "j(s_2_1)", "s_2_1")])
+def test_columns_under_other_names_fail(tmp_path, names, column, found, wanted):
+    frequency = sweep(0.5)
+    path = write(tmp_path / "s_lead.txt", frequency, [np.full(len(frequency), 0.5 + 0.1j)] * 4, names)
+    with pytest.raises(FigureError, match=re.escape(f"s_lead.txt: column {column} is {found}, not {wanted}")):
+        figures.two_port(path)
+
+
+def test_a_bandwidth_drop_that_is_not_positive_fails():
+    frequency = sweep(0.1)
+    s21 = band_pass(frequency)
+    assert 0 < figures.bandwidth_ghz(frequency, s21, drop_db=1e-6) < 0.2
+    for drop in (0.0, -3.0):
+        with pytest.raises(FigureError, match=f"drop_db {drop:g} dB is not positive"):
+            figures.bandwidth_ghz(frequency, s21, drop_db=drop)
+
+
+def test_worse_refuses_a_figure_missing_from_one_variant_in_either_order():
+    full, short = {"gain_db": 5.0, "mu_min": 1.1}, {"gain_db": 6.0}
+    for variants in ({"lead": full, "bare": short}, {"bare": short, "lead": full}):
+        with pytest.raises(FigureError, match="mu_min is missing from the variant bare"):
+            figures.worse(variants)
+
+
+def test_worse_refuses_a_figure_that_is_not_a_number_in_either_order():
+    for lead, bare in ((math.nan, 5.0), (5.0, math.nan)):
+        variant = "lead" if math.isnan(lead) else "bare"
+        with pytest.raises(FigureError, match=f"gain_db of the variant {variant} is nan"):
+            figures.worse({"lead": {"gain_db": lead}, "bare": {"gain_db": bare}})
+        with pytest.raises(FigureError, match=f"peak_ghz of the variant {variant} is nan"):
+            figures.worse({"lead": {"peak_ghz": lead}, "bare": {"peak_ghz": bare}}, figures.BAND_WORSE)
+
+
+def test_two_peaks_as_far_from_the_signal_give_the_higher_in_either_order():
+    for lead, bare in ((134.0, 146.0), (146.0, 134.0)):
+        assert figures.worse({"lead": {"peak_ghz": lead}, "bare": {"peak_ghz": bare}}, figures.BAND_WORSE) == {
+            "peak_ghz": 146.0}
+
+
+def test_a_rise_and_a_fall_as_large_give_the_rise_in_either_order():
+    for values in ((0.172, -0.172), (-0.172, 0.172)):
+        assert figures.larger_change(values) == 0.172
+    for values in ((0.1, -0.2), (-0.2, 0.1)):
+        assert figures.larger_change(values) == -0.2
+
+
+def test_a_band_without_a_point_of_the_sweep_fails():
+    frequency = sweep(0.1)
+    ones, zero = np.ones(len(frequency), dtype=complex), np.zeros(len(frequency), dtype=complex)
+    # 140 GHz counts 0.5 Hz outside the band, and not 2 Hz outside
+    holding, empty = (140e9 + 0.5, 140.1e9 - 2), (140e9 + 2, 140.1e9 - 2)
+    assert figures.worst_in_band(frequency, ones, holding) == pytest.approx(0.0)
+    assert figures.mu_min(frequency, (zero, zero, zero + 2, zero + 0.5), holding) == pytest.approx((2.0, 140e9))
+    with pytest.raises(FigureError, match="the band 140 to 140.1 GHz holds no point of the sweep"):
+        figures.worst_in_band(frequency, ones, empty)
+    with pytest.raises(FigureError, match="the band 140 to 140.1 GHz holds no point of the sweep"):
+        figures.mu_min(frequency, (zero, zero, zero + 2, zero + 0.5), empty)
+
+
+@pytest.mark.parametrize("row", figures.RANGES, ids=lambda row: row[0])
+def test_each_kind_of_figure_holds_its_ends_and_refuses_a_value_just_past_them(row):
+    label, words, unit, least, greatest, _ = row
+    name = f"x_{words[0]}"
+    assert figures.kind(name) == row
+    step = 1e-9 * max(1.0, abs(least), abs(greatest))
+    assert figures.held(name, least) == least
+    assert figures.held(name, greatest) == greatest
+    for value in (least - step, greatest + step):
+        with pytest.raises(FigureError, match=re.escape(f"is outside {least:g} to {greatest:g} {unit}, the range of "
+                                                        f"a {label}")):
+            figures.held(name, value)
+
+
+def test_a_figure_is_of_the_first_kind_that_its_name_holds():
+    assert figures.kind("icc_final_ma_lead")[0] == "supply current"
+    assert figures.kind("tap1_ic_ma_lead")[0] == "bias current"
+    assert figures.kind("mu_min_ghz_lead")[0] == "frequency"
+    assert figures.kind("bw3db_ghz")[0] == "frequency"
+    assert figures.kind("mu_min_low")[0] == "mu-factor"
+    with pytest.raises(FigureError, match="a_overhead_ua is of no kind of figure"):
+        figures.kind("a_overhead_ua")
+
+
+def test_the_document_gives_the_codes_figure_ranges_before_its_limitations():
+    text = (Path(__file__).resolve().parents[1] / "doc" / "wamp.rst").read_text()
+    rows = [[f"{label} (``{'``, ``'.join(words)}``)", unit, f"{least:g}", f"{greatest:g}", reason]
+            for label, words, unit, least, greatest, reason in figures.RANGES]
+    assert rst.list_table(["figure kind", "unit", "least", "greatest", "reason"], rows) in text
+    headings = re.findall(r"^(.+)\n-+\n", text, re.M)
+    assert headings[headings.index("Figure ranges") + 1] == "Limitations"
+
+
+def test_show_gives_the_six_digits_of_g_in_a_form_that_no_cut_keeps(capsys):
+    values = {"gain_db": 25.3013, "rejection_db": 25.0, "s11_worst_db": -11.370751, "mu_min": 1.0512649,
+              "peak_ghz": 136.2312, "settle_us": 0.0}
+    figures.show(values)
+    for line, value in zip(capsys.readouterr().out.splitlines(), values.values(), strict=True):
+        text = line.split(" = ")[1]
+        assert figures.SHOWN.fullmatch(text)
+        assert float(text) == float(f"{value:.6g}")
+        assert not any(figures.SHOWN.fullmatch(text[:end]) for end in range(1, len(text)))
+
+
+def test_show_refuses_a_figure_outside_its_range_and_prints_nothing(capsys):
+    with pytest.raises(FigureError, match="settle_us_lead = 1199 is outside 0 to 20 us, the range of a time"):
+        figures.show({"icc_final_ma": 17.3, "settle_us": 1199.0}, "_lead")
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("scale", [1e6, 1e3])
+def test_a_startup_time_axis_in_us_or_ms_fails(tmp_path, scale):
+    time, current = ramp(3.0)
+    path = wrdata(tmp_path / "startup_lead.txt", ["time", figures.STARTUP_VECTOR], [time * scale, current])
+    with pytest.raises(FigureError, match=f"the transient ends at {20e-6 * scale:g} s, not at the deck's 2e-05 s"):
+        figures.startup_figures(path)
+    # were the axis taken, the settling would fall outside its range
+    with pytest.raises(FigureError, match="settle_us = .* is outside 0 to 20 us"):
+        figures.held("settle_us", figures.settle_us(time * scale, current))
+
+
+def test_a_startup_run_ends_at_the_decks_stop_time(tmp_path):
+    time, current = ramp(0.0)
+    for stretch in (1 + 0.5e-6, 1 - 0.5e-6):
+        path = wrdata(tmp_path / "startup_lead.txt", ["time", figures.STARTUP_VECTOR], [time * stretch, current])
+        assert figures.startup_figures(path)["icc_final_ma"] == pytest.approx(20.0)
+    for stretch in (1 + 2e-6, 1 - 2e-6):
+        path = wrdata(tmp_path / "startup_lead.txt", ["time", figures.STARTUP_VECTOR], [time * stretch, current])
+        with pytest.raises(FigureError, match="the transient ends at .* s, not at the deck's 2e-05 s"):
+            figures.startup_figures(path)

@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 from runtap import design
+from runtap.benches import figures
 from runtap.cells import chain
 from runtap.kit import files, inputs
 
@@ -10,6 +11,15 @@ NOTICE = "* written by runtap.benches.decks from runtap.design; edit those, not 
 # resonance; the last 0 keeps sp from computing noise, which is ten times slower with the bias's MOS
 SWEEP = "sp lin 600 0.5G 300G 0"
 LOW_SWEEP = "sp dec 10 100meg 1G 0"
+# every control block that writes with wrdata first sets wr_vecnames, so that each file heads its columns with the
+# vectors' names, which runtap.benches.figures checks
+VECTOR_NAMES = "set wr_vecnames"
+S_PARAMETERS = " ".join(figures.TWO_PORT.values())
+
+
+class DeckError(ValueError):
+    pass
+
 
 def lead(source="{vdd}"):
     """the supply lead of every bench, 1 nH and 0.5 ohm, and its bare variant after alterparam lead = 0"""
@@ -48,12 +58,12 @@ def wamp_sp(parameters, tap):
     eight ports than with two, so each tap has its own deck"""
     lines = [f"wamp_sp_tap{tap}: weighting amplifier {tap} as a two-port from its tap to its combiner port",
              NOTICE, *lead(), *rail_lines(parameters), *amplifier_lines(parameters), *port_lines(parameters, tap),
-             ".control"]
+             ".control", VECTOR_NAMES]
     for variant in ("lead", "bare"):
         if variant == "bare":
             lines += ["alterparam lead = 0", "reset"]
         for sweep, suffix in ((SWEEP, ""), (LOW_SWEEP, "_low")):
-            lines += [sweep, f"wrdata s_{variant}{suffix}.txt s_1_1 s_1_2 s_2_1 s_2_2"]
+            lines += [sweep, f"wrdata s_{variant}{suffix}.txt {S_PARAMETERS}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -75,7 +85,7 @@ def wamp_area(parameters=design.WEIGHTING):
         lines += [f"vsource{tap} source{tap} 0 dc 0 ac 1",
                   f"rtap{tap} source{tap} tap{tap} {parameters.load_ohm(tap - 1):.6g}",
                   f"rout{tap} out{tap} 0 50"]
-    lines.append(".control")
+    lines += [".control", VECTOR_NAMES]
     for variant in ("lead", "bare"):
         if variant == "bare":
             lines += ["alterparam lead = 0", "reset"]
@@ -86,9 +96,9 @@ def wamp_area(parameters=design.WEIGHTING):
                           f"let current = {_collector(tap, parameters.units[tap - 1])}",
                           f'set current_{state} = "$&current"',
                           "ac lin 36 105G 140G",
-                          f"wrdata area{tap}_{state}_{variant}.txt v(out{tap})",
-                          f"let weight = v(out{tap}) / v(tap{tap})",
-                          f"wrdata weight{tap}_{state}_{variant}.txt weight"]
+                          f"wrdata area{tap}_{state}_{variant}.txt {figures.AREA_VECTOR.format(tap=tap)}",
+                          f"let {figures.WEIGHT_VECTOR} = v(out{tap}) / v(tap{tap})",
+                          f"wrdata weight{tap}_{state}_{variant}.txt {figures.WEIGHT_VECTOR}"]
             lines.append(f"alter {device} = 1.0")
             lines += ["let current_ma = 1000 * $current_nominal",
                       f"echo tap{tap}_current_ma_{variant} = $&current_ma"]
@@ -109,21 +119,22 @@ RAILS = {"chain_sp_rail_half": 0.5, "chain_sp_rail_long": 1.5}
 
 def chain_sp(parameters=design.WEIGHTING, rail=1.0):
     title = "chain_sp: S-parameters of the schematic filter, with and without the supply lead"
+    rail = inputs.number("rail", rail, "", DeckError)
     if rail != 1.0:
         names = [name for name, scale in RAILS.items() if scale == rail]
         if not names:
-            raise ValueError(f"rail {rail!r}: the sp bench's rail is at 1 or {' or '.join(map(str, RAILS.values()))} "
-                             "times its length")
+            raise DeckError(f"rail {rail!r}: the sp bench's rail is at 1 or {' or '.join(map(str, RAILS.values()))} "
+                            "times its length")
         title = f"{names[0]}: S-parameters of the schematic filter with the vcc rail at {rail:g} times its length"
     lines = _filter(parameters, title, ["* ports; trims open, at their nominal setting",
                             "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"],
                     rail=rail)
-    lines += [".control", "op", "let icc_ma = -1000 * i(vsupply)", "print icc_ma"]
+    lines += [".control", VECTOR_NAMES, "op", "let icc_ma = -1000 * i(vsupply)", "print icc_ma"]
     for variant in ("lead", "bare"):
         if variant == "bare":
             lines += ["alterparam lead = 0", "reset"]
         for sweep, suffix in ((SWEEP, ""), (LOW_SWEEP, "_low")):
-            lines += [sweep, f"wrdata s_{variant}{suffix}.txt s_1_1 s_1_2 s_2_1 s_2_2"]
+            lines += [sweep, f"wrdata s_{variant}{suffix}.txt {S_PARAMETERS}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -133,8 +144,10 @@ WEIGHT_CENTRES_DEG = (-175, -151, -155, -142)
 
 
 def chain_mc(parameters=design.WEIGHTING, centres_deg=WEIGHT_CENTRES_DEG):
-    if len(centres_deg) != parameters.taps:
-        raise ValueError(f"centres_deg {centres_deg} does not give one centre for each of {parameters.taps} taps")
+    if not isinstance(centres_deg, (tuple, list)) or len(centres_deg) != parameters.taps:
+        raise DeckError(f"centres_deg {centres_deg} does not give one centre for each of {parameters.taps} taps")
+    centres_deg = [inputs.number(f"the centre of tap {tap}", centre, "degrees", DeckError)
+                   for tap, centre in enumerate(centres_deg, start=1)]
     lines = _filter(parameters, "chain_mc: image rejection of the schematic filter in one mismatch sample, trims nominal",
                     ["vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"])
     lines += ["* 105 and 140 GHz are the sweep's ends; a tap's weight is the transfer from its tap to its",
@@ -181,14 +194,15 @@ def chain_noise(parameters=design.WEIGHTING):
 
 
 def bias_startup(parameters=design.WEIGHTING):
+    ramp = f"pwl(0 0 {figures.RAMP_END_S * 1e6:g}u {{vdd}})"
     lines = _filter(parameters, "bias_startup: supply current of the schematic filter after a 1 us ramp of vcc, with and "
-                    "without the supply lead",
-                    ["rsource rf_in 0 50", "rload rf_out 0 50"], source="pwl(0 0 1u {vdd})")
-    lines.append(".control")
+                    "without the supply lead", ["rsource rf_in 0 50", "rload rf_out 0 50"], source=ramp)
+    lines += [".control", VECTOR_NAMES]
     for variant in ("lead", "bare"):
         if variant == "bare":
             lines += ["alterparam lead = 0", "reset"]
-        lines += ["tran 5n 20u", "let icc = -i(vsupply)", f"wrdata startup_{variant}.txt icc"]
+        lines += [f"tran 5n {figures.STARTUP_STOP_S * 1e6:g}u", f"let {figures.STARTUP_VECTOR} = -i(vsupply)",
+                  f"wrdata startup_{variant}.txt {figures.STARTUP_VECTOR}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

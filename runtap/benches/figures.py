@@ -1,6 +1,7 @@
 import math
 import numbers
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,9 +17,37 @@ LOWEST_HZ = 0.1e9
 LOW_TOP_HZ = 1e9
 # the image of a signal frequency f is SIGNAL_HZ + IMAGE_HZ - f
 MIRROR_HZ = SIGNAL_HZ + IMAGE_HZ
-# the filter draws about 15 to 19 mA against a 24 mA limit; a current outside this range is a dead bias or a
-# file in other units (one written in mA and read as A gives about 17,000 mA)
-SUPPLY_MA = (1.0, 100.0)
+# the vectors that the decks' wrdata lines write, in their order; with wr_vecnames set, ngspice heads each
+# vector's columns with its scale's name and then its own, once for a real vector and twice for a complex one,
+# whose real part comes before its imaginary part
+TWO_PORT = {"s11": "s_1_1", "s12": "s_1_2", "s21": "s_2_1", "s22": "s_2_2"}
+AREA_VECTOR = "v(out{tap})"
+WEIGHT_VECTOR = "weight"
+STARTUP_VECTOR = "icc"
+# wrdata writes every number as printf's "% .Ne", with N from ngspice's numdgt (signoff sets 10), the same N for
+# every number of a file
+WRDATA_NUMBER = re.compile(r"-?\d\.(\d+)e[+-]\d{2,3}")
+# the start-up bench's transient: 1 us ramp of vcc, then the run to 20 us
+RAMP_END_S = 1e-6
+STARTUP_STOP_S = 20e-6
+# show writes every figure in this form, whose six digits are those of %.6g; a figure cut anywhere leaves a number
+# that is not in it
+SHOWN = re.compile(r"-?\d\.\d{5}e[+-]\d{2,3}")
+# each kind of figure: the words of a figure's name that make it of that kind (the first kind that matches
+# counts), its unit, the least and greatest value that a 1.2 V D-band filter can give, and why. doc/wamp.rst
+# gives the same table under "Figure ranges", and a test holds the two equal
+RANGES = (
+    ("supply current", ("icc",), "mA", 1.0, 100.0, "the filter draws 15 to 20 mA, a form 3 mA; A or uA fall outside"),
+    ("bias current", ("ma",), "mA", 0.1, 100.0, "a tap draws 0.5 to 4.4 mA; A or uA fall outside"),
+    ("time", ("us",), "us", 0.0, 20.0, "start-up runs last 20 us or less; an axis in us or ms reads 1,000 times more"),
+    ("frequency", ("ghz",), "GHz", 0.0, 300.0, "the sweeps end at 300 GHz; Hz or MHz fall outside"),
+    ("level", ("db",), "dB", -150.0, 150.0, "an amplitude ratio of 3e-8 to 3e7; a zero vector reads -600 dB"),
+    ("phase", ("deg",), "deg", -360.0, 360.0, "an angle; a weight turned about its centre stays within 270 degrees"),
+    ("change", ("pct",), "%", -100.0, 100.0, "no current falls by more than all of it; the steps move it under 20%"),
+    ("voltage", ("vce",), "V", 0.0, 1.26, "a DC node between ground and the 1.2 V supply plus 5%; mV fall outside"),
+    ("mu-factor", ("mu",), "1", -10.0, 10.0, "the least over the sweep, near 1 where a series MIM blocks"),
+    ("ratio", ("ratio",), "1", 0.0, 10.0, "the VBE shift of 10% more area over the ideal one, 1.8 here"),
+)
 # the figures of each variant of a bench, and whether the worse is the least or the greatest
 WORSE = {"gain_db": min, "rejection_db": min, "s11_worst_db": max, "s22_worst_db": max,
          "bw3db_ghz": min, "mu_min": min, "mu_min_low": min, "settle_us": max, "icc_final_ma": max,
@@ -69,25 +98,61 @@ def _band(band):
     return low, high
 
 
-def load(path, columns):
-    """the numbers of an ngspice wrdata file, which must have that many columns and all finite"""
+def _inside(frequency, band):
+    """the points of the sweep in the band, which the sweep must cover and which must hold one point or more"""
+    low, high = _band(band)
+    if frequency[0] > low + 1 or frequency[-1] < high - 1:
+        raise FigureError(f"the sweep does not cover {low / 1e9:g} to {high / 1e9:g} GHz")
+    inside = (frequency >= low - 1) & (frequency <= high + 1)
+    if not np.any(inside):
+        raise FigureError(f"the band {low / 1e9:.10g} to {high / 1e9:.10g} GHz holds no point of the sweep")
+    return inside
+
+
+def load(path, names):
+    """the numbers of an ngspice wrdata file written with wr_vecnames: a first line of column names, which must
+    be these, then rows of numbers in wrdata's form, the last row ended as the others"""
     path = inputs.path("path", path, FigureError)
     if not path.is_file():
         raise FigureError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise FigureError(f"{path}: unparsed line ({error})") from None
-    if table.shape[1] != columns or table.shape[0] < 2:
-        raise FigureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, not {columns} columns")
+    text = path.read_text(errors="replace")
+    if not text:
+        raise FigureError(f"{path}: the file is empty")
+    if not text.endswith("\n"):
+        raise FigureError(f"{path}: the last line is cut, it has no line end")
+    lines = text[:-1].split("\n")
+    header = lines[0].split()
+    if header and WRDATA_NUMBER.fullmatch(header[0]):
+        raise FigureError(f"{path}: no line of column names; the deck must set wr_vecnames before wrdata")
+    for column, (found, wanted) in enumerate(zip(header, names), start=1):
+        if found != wanted:
+            raise FigureError(f"{path}: column {column} is {found}, not {wanted}")
+    if len(header) != len(names):
+        raise FigureError(f"{path}: {len(header)} column names, not the {len(names)} of {' '.join(names)}")
+    digits, rows = None, []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise FigureError(f"{path}: line {number} has {len(fields)} numbers, not {len(names)}")
+        for field in fields:
+            match = WRDATA_NUMBER.fullmatch(field)
+            if match is None or len(match[1]) != (digits or len(match[1])):
+                raise FigureError(f"{path}: line {number}: {_shown(field)} is not a number as wrdata writes it"
+                                  + ("" if digits is None else f", with {digits} digits after the point"))
+            digits = len(match[1])
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise FigureError(f"{path}: {len(rows)} rows of numbers, fewer than 2")
+    table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise FigureError(f"{path}: a value is not finite")
     return table
 
 
 def read(path, names):
-    """complex vectors from an ngspice wrdata file: a frequency, real and imaginary column per vector"""
-    table = load(path, 3 * len(names))
+    """complex vectors by their names in ngspice from an ngspice wrdata file: the frequency, the real and the
+    imaginary column of each vector"""
+    table = load(path, [column for name in names for column in ("frequency", name, name)])
     frequency = table[:, 0]
     for index, name in enumerate(names[1:], start=1):
         differs = np.nonzero(table[:, 3 * index] != frequency)[0]
@@ -126,17 +191,15 @@ def rejection_db(frequency, s21):
 
 def worst_in_band(frequency, values, band=MATCH_BAND_HZ):
     frequency, values = _sweep(frequency, values=values)
-    band = _band(band)
-    inside = (frequency >= band[0] - 1) & (frequency <= band[1] + 1)
-    if frequency[0] > band[0] + 1 or frequency[-1] < band[1] - 1:
-        raise FigureError(f"the sweep does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
-    return float(decibels(values[inside]).max())
+    return float(decibels(values[_inside(frequency, band)]).max())
 
 
 def bandwidth_ghz(frequency, s21, at=SIGNAL_HZ, drop_db=3.0):
     """the contiguous band around the signal within drop_db of its gain, edges interpolated"""
     frequency, s21 = _sweep(frequency, s21=s21)
     drop_db = inputs.number("drop_db", drop_db, "", FigureError)
+    if not drop_db > 0:
+        raise FigureError(f"drop_db {drop_db:g} dB is not positive")
     centre = index_at(frequency, at)
     level = decibels(s21)
     floor = level[centre] - drop_db
@@ -164,10 +227,7 @@ def mu_min(frequency, parameters, band=STABILITY_BAND_HZ):
         raise FigureError(f"parameters are not s11, s12, s21 and s22: {_shown(parameters)}")
     frequency, *parameters = _sweep(frequency, s11=parameters[0], s12=parameters[1], s21=parameters[2],
                                     s22=parameters[3])
-    band = _band(band)
-    inside = (frequency >= band[0] - 1) & (frequency <= band[1] + 1)
-    if frequency[0] > band[0] + 1 or frequency[-1] < band[1] - 1:
-        raise FigureError(f"the sweep does not cover {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+    inside = _inside(frequency, band)
     values = mu(*parameters)[inside]
     return float(values.min()), float(frequency[inside][np.argmin(values)])
 
@@ -206,8 +266,9 @@ def mirrored_rejection_db(frequency, s21, band=MATCH_BAND_HZ):
 
 
 def two_port(path):
-    frequency, vectors = read(path, ["s11", "s12", "s21", "s22"])
-    return frequency, [vectors[name] for name in ("s11", "s12", "s21", "s22")]
+    """s11, s12, s21 and s22 of a file of the decks' S-parameter runs"""
+    frequency, vectors = read(path, list(TWO_PORT.values()))
+    return frequency, [vectors[TWO_PORT[name]] for name in ("s11", "s12", "s21", "s22")]
 
 
 def lowest_mu(path):
@@ -235,7 +296,8 @@ def band_figures(path):
 
 
 def _farthest_from_signal(values):
-    return max(values, key=lambda value: abs(value - SIGNAL_HZ / 1e9))
+    # of two peaks as far below the signal as above it, the higher, so that the order of the variants is no matter
+    return max(values, key=lambda value: (abs(value - SIGNAL_HZ / 1e9), value))
 
 
 BAND_WORSE = {"peak_ghz": _farthest_from_signal, "mirrored_rejection_db": min}
@@ -246,21 +308,59 @@ def worse(variants, rules=WORSE):
     if not isinstance(variants, dict) or not variants \
             or not all(isinstance(figures, dict) for figures in variants.values()):
         raise FigureError(f"variants are not figures by variant: {_shown(variants)}")
-    names = set.intersection(*(set(figures) for figures in variants.values()))
     result = {}
     for name, pick in rules.items():
-        if name in names:
-            result[name] = pick(figures[name] for figures in variants.values())
+        given = [variant for variant, figures in variants.items() if name in figures]
+        if not given:
+            continue
+        if len(given) < len(variants):
+            missing = next(variant for variant in variants if variant not in given)
+            raise FigureError(f"{name} is missing from the variant {missing}")
+        values = [_finite(name, figures[name], f"the variant {variant}") for variant, figures in variants.items()]
+        result[name] = pick(values)
     return result
 
 
+def _finite(name, value, where):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise FigureError(f"{name} of {where} is not a number: {_shown(value)}")
+    if not math.isfinite(value):
+        raise FigureError(f"{name} of {where} is {value}")
+    return float(value)
+
+
+def kind(name, error=FigureError):
+    """the row of RANGES for a figure's name"""
+    if not isinstance(name, str):
+        raise error(f"figure name {_shown(name)} is not text")
+    words = name.split("_")
+    for row in RANGES:
+        if any(word in words for word in row[1]):
+            return row
+    raise error(f"{name} is of no kind of figure in the figure ranges")
+
+
+def held(name, value, where="", error=FigureError):
+    """value, which must lie in the range of the figure's kind"""
+    label, _, unit, least, greatest, _ = kind(name, error)
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise error(f"{where}{': ' if where else ''}{name} is not a number: {_shown(value)}")
+    if not least <= value <= greatest:
+        raise error(f"{where}{': ' if where else ''}{name} = {value:g} is outside {least:g} to {greatest:g} {unit}, "
+                    f"the range of a {label}")
+    return float(value)
+
+
 def show(figures, suffix=""):
+    """print each figure as 'name = value', the value in the form SHOWN, after holding it to its kind's range"""
     for name, value in figures.items():
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise FigureError(f"{name} is not a number: {_shown(value)}")
         if not math.isfinite(value):
             raise FigureError(f"{name} is {value}")
-        print(f"{name}{suffix} = {value:.6g}")
+        held(name + suffix, value)
+    for name, value in figures.items():
+        print(f"{name}{suffix} = {value:.5e}")
 
 
 def amplifier_figures(path, low_path):
@@ -280,15 +380,15 @@ def area_figures(folder, tap, variant):
     unit's area moved up and down"""
     folder, tap = inputs.path("folder", folder, FigureError), inputs.whole("tap", tap, FigureError, least=1)
     figures = {}
-    for stem, name in (("area", ""), ("weight", "weight_")):
-        frequency, nominal = read(folder / f"{stem}{tap}_nominal_{variant}.txt", ["s21"])
+    for stem, name, vector in (("area", "", AREA_VECTOR.format(tap=tap)), ("weight", "weight_", WEIGHT_VECTOR)):
+        frequency, nominal = read(folder / f"{stem}{tap}_nominal_{variant}.txt", [vector])
         for state in ("plus", "minus"):
-            moved_frequency, moved = read(folder / f"{stem}{tap}_{state}_{variant}.txt", ["s21"])
+            moved_frequency, moved = read(folder / f"{stem}{tap}_{state}_{variant}.txt", [vector])
             if len(moved_frequency) != len(frequency) or np.any(moved_frequency != frequency):
                 raise FigureError(f"{stem}{tap}_{state}_{variant}.txt has other frequencies than the nominal run")
             for label, at in (("image", IMAGE_HZ), ("signal", SIGNAL_HZ)):
                 index = index_at(frequency, at)
-                ratio = moved["s21"][index] / nominal["s21"][index]
+                ratio = moved[vector][index] / nominal[vector][index]
                 figures[f"tap{tap}_{state}_{name}{label}_db"] = float(20 * np.log10(abs(ratio)))
                 figures[f"tap{tap}_{state}_{name}{label}_deg"] = float(np.degrees(np.angle(ratio)))
     return figures
@@ -301,10 +401,15 @@ def area_main(folder, taps):
         for tap in range(1, taps + 1):
             measured[variant].update(area_figures(folder, tap, variant))
         show(measured[variant], f"_{variant}")
-    show({name: max((figures[name] for figures in measured.values()), key=abs) for name in measured["lead"]})
+    show({name: larger_change(figures[name] for figures in measured.values()) for name in measured["lead"]})
 
 
-def settle_us(time, current, ramp_end=1e-6, band=0.01):
+def larger_change(values):
+    """the change of the largest size, and of a rise and a fall as large the rise, so that the order is no matter"""
+    return max(values, key=lambda value: (abs(value), value))
+
+
+def settle_us(time, current, ramp_end=RAMP_END_S, band=0.01):
     """time after the ramp's end until the current stays within band of its final value; the last
     fifth of the run must hold a tenth of the band, or the final value is not known"""
     time = _vector("time", time)
@@ -329,14 +434,15 @@ def settle_us(time, current, ramp_end=1e-6, band=0.01):
 
 
 def startup_figures(path):
-    table = load(path, 2)
+    """the settling and the supply current of a start-up run, whose time must end at the deck's STARTUP_STOP_S"""
+    table = load(path, ["time", STARTUP_VECTOR])
     time, current = table[:, 0], table[:, 1]
-    figures = {"settle_us": settle_us(time, current), "icc_final_ma": 1000 * current[-1],
-               "icc_peak_ma": 1000 * current.max()}
-    for name in ("icc_final_ma", "icc_peak_ma"):
-        if not SUPPLY_MA[0] <= figures[name] <= SUPPLY_MA[1]:
-            raise FigureError(f"{path}: {name} = {figures[name]:g} is outside {SUPPLY_MA[0]:g} to {SUPPLY_MA[1]:g} mA")
-    return figures
+    if abs(time[-1] - STARTUP_STOP_S) > 1e-6 * STARTUP_STOP_S:
+        raise FigureError(f"{path}: the transient ends at {time[-1]:g} s, not at the deck's {STARTUP_STOP_S:g} s")
+    figures = {"icc_final_ma": 1000 * current[-1], "icc_peak_ma": 1000 * current.max()}
+    for name, value in figures.items():
+        held(name, value, str(path))
+    return {"settle_us": held("settle_us", settle_us(time, current), str(path)), **figures}
 
 
 def startup_main(folder):
@@ -350,6 +456,13 @@ def startup_main(folder):
 KINDS = {"filter": filter_figures, "amplifier": amplifier_figures, "area": None, "startup": None}
 
 
+def count(label, text, error, least=None):
+    """a whole number given on the command line in the digits 0 to 9; str.isdigit takes '²' and int takes '٣'"""
+    if not isinstance(text, str) or not re.fullmatch(r"[0-9]+", text):
+        raise error(f"{label} {_shown(text)} is not a whole number")
+    return inputs.whole(label, int(text), error, least)
+
+
 def main(arguments):
     """python3 -m runtap.benches.figures KIND [FOLDER [NAME ...]]: figures of NAME_lead.txt and NAME_bare.txt
     (NAME s unless given), each with its low sweep NAME_VARIANT_low.txt"""
@@ -358,9 +471,7 @@ def main(arguments):
     measure = KINDS[arguments[0]]
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     if arguments[0] == "area":
-        if len(arguments) > 2 and not arguments[2].isdigit():
-            raise FigureError(f"taps {arguments[2]!r} is not a whole number")
-        area_main(folder, int(arguments[2]) if len(arguments) > 2 else 4)
+        area_main(folder, count("taps", arguments[2], FigureError, least=1) if len(arguments) > 2 else 4)
         return
     if arguments[0] == "startup":
         startup_main(folder)
