@@ -281,9 +281,11 @@ def test_a_line_of_a_post_script_log_that_is_not_a_figure_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, held", [("17.3387", True), ("1.7119637966e+01", True), ("1.73387E+01", True),
-                                        ("-1.316611000e+01", False), ("17.30", False), ("17.", False),
-                                        ("1.73387E+0", False), ("1.7119637966e+0", False), ("1.7119637966e", False),
-                                        ("17.3387x", False)])
+                                        ("17.0000", False), ("-1.316611000e+01", False), ("17.30", False),
+                                        ("17.", False), ("1.73387E+0", False), ("1.7119637966e+0", False),
+                                        ("1.7119637966e", False), ("17.3387x", False),
+                                        # print's number cut before its exponent, with more digits than echo's six
+                                        ("1.7119637", False)])
 def test_an_ngspice_figure_must_be_in_a_form_that_ngspice_prints(tmp_path, text, held):
     run_folder(tmp_path, "chain_op", "typical", f"Doing analysis at TEMP = 27\nicc_ma = {text}\n")
     runs = report.Runs(tmp_path)
@@ -348,3 +350,13 @@ def test_the_command_refuses_a_count_in_other_digits_and_a_figure_out_of_range_w
     assert result.stderr.splitlines() == ["runtap.benches.report: wamp_forms at typical: a_ic_ma = 0.0034 is outside "
                                           "0.1 to 100 mA, the range of a bias current"]
     assert not output.exists()
+
+
+def test_echos_six_digits_do_not_count_leading_zeros(tmp_path):
+    run_folder(tmp_path, "chain_mc", "typical_sample_1", "weight1_db = -0.000123457\ntap1_db = -1E+01\n")
+    runs = report.Runs(tmp_path)
+    assert runs.get("chain_mc", "typical_sample_1", "weight1_db") == -0.000123457
+    assert runs.get("chain_mc", "typical_sample_1", "tap1_db") == -10.0
+    run_folder(tmp_path, "chain_mc", "typical_sample_1", "weight1_db = -0.0001234567\n")
+    with pytest.raises(ReportError, match="weight1_db = -0.0001234567 in run.log is not a number as ngspice prints"):
+        runs.get("chain_mc", "typical_sample_1", "weight1_db")

@@ -12,9 +12,11 @@ from runtap.kit import files, inputs, rst
 CORNERS = ("typical", "slow", "fast")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # the forms in which ngspice prints a number: print and meas write printf's %e with numdgt digits, and echo's $&
-# writes %G, which has no trailing zero or point; a number cut short in the last form can look whole
+# writes %G, which has six significant digits at most and no trailing zero or point; a number of the last form cut
+# to a shorter one of the same form looks whole
 PRINTED = re.compile(r"-?\d\.\d+e[+-]\d{2,3}")
-ECHOED = re.compile(r"-?\d+(\.\d*[1-9])?(E[+-]\d{2,3})?")
+ECHOED = re.compile(r"-?(\d+(\.\d*[1-9])?)(E[+-]\d{2,3})?")
+ECHOED_DIGITS = 6
 # the logs of a run: ngspice's, whose other lines are ngspice's own, and the post script's or the command
 # bench's, which figures.show writes and whose every line must be a figure in its form
 LOGS = {"run.log": "ngspice", "post.log": "show", "command.log": "show"}
@@ -62,9 +64,17 @@ def pick(table, name, where):
         raise ReportError(f"{where}: {name} is given {len(table[name])} times, in "
                           + ", ".join(f"{log} as {text}" for log, text in table[name]))
     (log, text), = table[name]
-    if LOGS[log] == "ngspice" and not (PRINTED.fullmatch(text) or ECHOED.fullmatch(text)):
+    if LOGS[log] == "ngspice" and not _printed(text):
         raise ReportError(f"{where}: {name} = {text} in {log} is not a number as ngspice prints it")
     return post.held(name, float(text), where, ReportError)
+
+
+def _printed(text):
+    """whether the text is a number in one of the forms in which ngspice prints"""
+    if PRINTED.fullmatch(text):
+        return True
+    match = ECHOED.fullmatch(text)
+    return match is not None and len(re.sub(r"\D", "", match[1]).lstrip("0")) <= ECHOED_DIGITS
 
 
 class Runs:
