@@ -114,7 +114,11 @@ every corner, with and without the supply lead, and gives each pin's own tap at 
 near the open pin, the largest change of any other tap and of the output amplifier's two stages, and the supply
 current with every pin at the end of its range that raises it (table Trim pins under Results). The report refuses a
 change of 1% or more in any current that a pin is not meant to move, and a supply current over the specification's
-limit with the pins at those ends.
+limit with the pins at those ends. Each pin's raise at 0 V is held against a hand calculation of its sink, the
+reference's current (vcc less the open pin's voltage, over 29.8 kΩ) times the sink's fingers, and the report refuses
+a gap of 15% or more at typical. The simulated raise lies 10.6% above the hand calculation at typical, a gap that
+the reference rppd's end resistance and the sink's channel-length modulation are taken to explain (not separated by
+a run). At slow and fast the rppd sheet moves by about 10%, so the gap there shows the corner and is not held.
 
 Re-centring the null after ±2.7% of common delay error needs 12.5 to 21.2% of one tap's current on the filter as
 built ("Design review of the fir4 plan", fifth part). A pin raises its tap only by its nominal sink, which is about
@@ -506,42 +510,42 @@ this design with room to spare and catches a figure in the wrong unit, not one t
      - mA
      - 1
      - 100
-     - the filter draws 15 to 20 mA, a form 3 mA; A or uA fall outside
+     - the filter draws 15 to 20 mA and a form 3 mA, so A or uA fall outside
    * - bias current (``ma``)
      - mA
      - 0.1
      - 100
-     - a tap draws 0.5 to 4.4 mA; A or uA fall outside
+     - a tap draws 0.5 to 4.4 mA, so A or uA fall outside
    * - time (``us``)
      - us
      - 0
      - 20
-     - start-up runs last 20 us or less; an axis in us or ms reads 1,000 times more
+     - start-up runs last 20 us or less, and an axis in ms or us reads 1,000 or a million times more
    * - frequency (``ghz``)
      - GHz
      - 0
      - 300
-     - the sweeps end at 300 GHz; Hz or MHz fall outside
+     - the sweeps end at 300 GHz, so Hz or MHz fall outside
    * - level (``db``)
      - dB
      - -150
      - 150
-     - an amplitude ratio of 3e-8 to 3e7; a zero vector reads -600 dB
+     - an amplitude ratio of 3e-8 to 3e7, where a zero vector reads -600 dB
    * - phase (``deg``)
      - deg
      - -360
      - 360
-     - an angle; a weight turned about its centre stays within 270 degrees
+     - an angle, and a weight turned about its centre stays within 270 degrees
    * - change (``pct``)
      - %
      - -100
      - 100
-     - no current falls by more than all of it; the steps move it under 20%
+     - no current falls by more than all of it, and no trim or step doubles one
    * - voltage (``vce``)
      - V
      - 0
      - 1.26
-     - a DC node between ground and the 1.2 V supply plus 5%; mV fall outside
+     - a DC node between ground and the 1.2 V supply plus 5%, so mV fall outside
    * - mu-factor (``mu``)
      - 1
      - -10

@@ -69,3 +69,15 @@ def test_a_missing_or_garbled_toml_file_is_refused(tmp_path, content, reason):
         path.write_text(content)
     with pytest.raises(InputError, match=f"^limits {path}.*{reason}"):
         inputs.toml("limits", path, InputError)
+
+
+@pytest.mark.parametrize("text", ["²", "٣", "4.0", "", "-1", " 4", None])
+def test_count_takes_only_ascii_digits(text):
+    with pytest.raises(ValueError, match="is not a whole number"):
+        inputs.count("count", text, ValueError)
+
+
+def test_count_reads_digits_and_holds_the_least():
+    assert inputs.count("count", "40", ValueError) == 40
+    with pytest.raises(ValueError, match="from 2 up"):
+        inputs.count("count", "1", ValueError, least=2)

@@ -26,14 +26,17 @@ def test_the_deck_keeps_the_title_first_and_carries_the_header():
     assert ".subckt chain_lines " in text and ".control" in text
 
 
+NAMES = " ".join(f"frequency {name} {name}" for name in figures.TWO_PORT.values())
+
+
 def write_sweep(path, s21_db_at):
     frequency = np.linspace(0.5e9, 300e9, 600)
     s21 = 10 ** (np.array([s21_db_at(value) for value in frequency]) / 20)
     small = np.full_like(frequency, 0.1)
-    # wrdata repeats the frequency before each vector's real and imaginary parts
-    rows = [" ".join(f"{f:.6e} {value:.6e} 0" for value in values)
+    # wrdata repeats the frequency before each vector's real and imaginary parts, under a line of their names
+    rows = [" ".join(f"{f:.6e} {value:.6e} 0.000000e+00" for value in values)
             for f, *values in zip(frequency, small, small * 0.01, s21, small)]
-    path.write_text("\n".join(rows) + "\n")
+    path.write_text("\n".join([NAMES, *rows]) + "\n")
 
 
 def write_runs(folder, lead_peak_ghz, bare_peak_ghz):
@@ -41,8 +44,8 @@ def write_runs(folder, lead_peak_ghz, bare_peak_ghz):
         write_sweep(folder / f"s_{variant}.txt", lambda f, peak=peak: 10 - 0.01 * (f / 1e9 - peak) ** 2)
         low = folder / f"s_{variant}_low.txt"
         frequency = np.geomspace(0.1e9, 1e9, 11)
-        low.write_text("\n".join(" ".join(f"{f:.6e} {value} 0" for value in (0.1, 0.001, 0.01, 0.1))
-                                 for f in frequency) + "\n")
+        rows = (" ".join(f"{f:.6e} {value:.6e} 0.000000e+00" for value in (0.1, 0.001, 0.01, 0.1)) for f in frequency)
+        low.write_text("\n".join([NAMES, *rows]) + "\n")
 
 
 @pytest.mark.parametrize("lead, bare", [(133.0, 137.0), (137.0, 133.0)])

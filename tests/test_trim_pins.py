@@ -42,7 +42,7 @@ def log(leak=None, skip=None, extra=()):
 
 
 def test_figures_of_a_clean_log():
-    measured, result = trim_pins.figures(log())
+    measured, result = trim_pins.measure(log())
     assert result["trim1_raise_pct"] == pytest.approx(100 * 0.1 / 0.5)
     assert result["trim3_lower_pct"] == pytest.approx(100 * 0.35 * (1 - 1.6 ** 2) / 4.0)
     # the slope of own() at 0.5 V is 2 * sink / 0.5 per volt
@@ -54,7 +54,7 @@ def test_figures_of_a_clean_log():
 
 @pytest.mark.parametrize("name", ["tap2", "stage1"])
 def test_a_change_just_past_one_percent_on_another_branch_is_reported(name):
-    _, result = trim_pins.figures(log(leak=("bare", 1, 0.3, name, 1.01)))
+    _, result = trim_pins.measure(log(leak=("bare", 1, 0.3, name, 1.01)))
     assert result["trim_others_pct"] == pytest.approx(1.01, rel=1e-4)
 
 
@@ -64,7 +64,7 @@ def test_others_take_the_largest_change_in_either_order():
         text = text.replace(point("lead", "sweep", 3, 0.6, tap3=own(3, 0.6), icc=OPEN["icc"] - 0.006),
                             point("lead", "sweep", 3, 0.6, tap3=own(3, 0.6), tap4=OPEN["tap4"] * (1 + second / 100),
                                   icc=OPEN["icc"] - 0.006))
-        assert trim_pins.figures(text)[1]["trim_others_pct"] == pytest.approx(0.7, rel=1e-4)
+        assert trim_pins.measure(text)[1]["trim_others_pct"] == pytest.approx(0.7, rel=1e-4)
 
 
 @pytest.mark.parametrize("rule, values, expected", [
@@ -107,21 +107,21 @@ def test_a_figure_missing_from_one_run_is_refused():
 ])
 def test_garbled_logs_are_refused(text, message):
     with pytest.raises(trim_pins.TrimError, match=message):
-        trim_pins.figures(text)
+        trim_pins.measure(text)
 
 
 def test_a_dead_tap_with_its_pin_open_is_refused():
     text = log().replace(point("lead", "open", 0, 0), point("lead", "open", 0, 0, tap3=0))
     with pytest.raises(trim_pins.TrimError, match="tap3 carries no current"):
-        trim_pins.figures(text)
+        trim_pins.measure(text)
 
 
 def test_main_reads_the_run_log(tmp_path, capsys):
     (tmp_path / "run.log").write_text(log())
     trim_pins.main([str(tmp_path)])
     shown = capsys.readouterr().out.splitlines()
-    assert "trim_others_pct = 0" in shown
-    assert "icc_raised_ma_bare = 17.25" in shown
+    assert "trim_others_pct = 0.00000e+00" in shown
+    assert "icc_raised_ma_bare = 1.72500e+01" in shown
     with pytest.raises(FileNotFoundError):
         trim_pins.main([str(tmp_path / "missing")])
 
@@ -142,7 +142,7 @@ def test_deck_drives_every_pin_over_its_range():
 
 
 def test_raise_agrees_with_the_sink_by_hand():
-    _, result = trim_pins.figures(log())
+    _, result = trim_pins.measure(log())
     assert result["trim_hand_error_pct"] == pytest.approx(0, abs=1e-6)
     estimates = trim_pins.sink_estimates_ma(trim_pins.parse(log())[1], "lead")
     assert estimates == pytest.approx([SINK[pin] for pin in range(1, 5)])
@@ -152,7 +152,7 @@ def test_raise_agrees_with_the_sink_by_hand():
 def test_a_sink_off_by_a_factor_or_sense_shows_in_the_hand_error(factor):
     text = log().replace(point("bare", "sweep", 2, 0, tap2=own(2, 0), icc=OPEN["icc"]),
                          point("bare", "sweep", 2, 0, tap2=OPEN["tap2"] + factor * SINK[2], icc=OPEN["icc"]))
-    _, result = trim_pins.figures(text)
+    _, result = trim_pins.measure(text)
     assert result["trim_hand_error_pct"] == pytest.approx(100 * abs(factor - 1), rel=1e-6)
 
 
@@ -165,23 +165,23 @@ def test_a_sink_off_by_a_factor_or_sense_shows_in_the_hand_error(factor):
 ])
 def test_garbled_open_lines_are_refused(line, message):
     with pytest.raises(trim_pins.TrimError, match=message):
-        trim_pins.figures(log().replace(next(row for row in log().splitlines() if row.startswith("trim_open lead")),
+        trim_pins.measure(log().replace(next(row for row in log().splitlines() if row.startswith("trim_open lead")),
                                         line))
 
 
 def test_open_pins_given_twice_or_not_at_all_are_refused():
     row = next(row for row in log().splitlines() if row.startswith("trim_open bare"))
     with pytest.raises(trim_pins.TrimError, match="given twice"):
-        trim_pins.figures(log(extra=[row]))
+        trim_pins.measure(log(extra=[row]))
     with pytest.raises(trim_pins.TrimError, match="no trim_open line"):
-        trim_pins.figures(log().replace(row + "\n", ""))
+        trim_pins.measure(log().replace(row + "\n", ""))
 
 
 class Runs:
     def __init__(self, changes=None):
         self.values = {}
         for corner in trim_pins.CORNERS:
-            _, result = trim_pins.figures(log())
+            _, result = trim_pins.measure(log())
             self.values[corner] = dict(result, trim_hand_error_pct=10.0)
         for (corner, name), value in (changes or {}).items():
             self.values[corner][name] = value

@@ -37,14 +37,18 @@ SHOWN = re.compile(r"-?\d\.\d{5}e[+-]\d{2,3}")
 # counts), its unit, the least and greatest value that a 1.2 V D-band filter can give, and why. doc/wamp.rst
 # gives the same table under "Figure ranges", and a test holds the two equal
 RANGES = (
-    ("supply current", ("icc",), "mA", 1.0, 100.0, "the filter draws 15 to 20 mA, a form 3 mA; A or uA fall outside"),
-    ("bias current", ("ma",), "mA", 0.1, 100.0, "a tap draws 0.5 to 4.4 mA; A or uA fall outside"),
-    ("time", ("us",), "us", 0.0, 20.0, "start-up runs last 20 us or less; an axis in us or ms reads 1,000 times more"),
-    ("frequency", ("ghz",), "GHz", 0.0, 300.0, "the sweeps end at 300 GHz; Hz or MHz fall outside"),
-    ("level", ("db",), "dB", -150.0, 150.0, "an amplitude ratio of 3e-8 to 3e7; a zero vector reads -600 dB"),
-    ("phase", ("deg",), "deg", -360.0, 360.0, "an angle; a weight turned about its centre stays within 270 degrees"),
-    ("change", ("pct",), "%", -100.0, 100.0, "no current falls by more than all of it; the steps move it under 20%"),
-    ("voltage", ("vce",), "V", 0.0, 1.26, "a DC node between ground and the 1.2 V supply plus 5%; mV fall outside"),
+    ("supply current", ("icc",), "mA", 1.0, 100.0,
+     "the filter draws 15 to 20 mA and a form 3 mA, so A or uA fall outside"),
+    ("bias current", ("ma",), "mA", 0.1, 100.0, "a tap draws 0.5 to 4.4 mA, so A or uA fall outside"),
+    ("time", ("us",), "us", 0.0, 20.0,
+     "start-up runs last 20 us or less, and an axis in ms or us reads 1,000 or a million times more"),
+    ("frequency", ("ghz",), "GHz", 0.0, 300.0, "the sweeps end at 300 GHz, so Hz or MHz fall outside"),
+    ("level", ("db",), "dB", -150.0, 150.0, "an amplitude ratio of 3e-8 to 3e7, where a zero vector reads -600 dB"),
+    ("phase", ("deg",), "deg", -360.0, 360.0,
+     "an angle, and a weight turned about its centre stays within 270 degrees"),
+    ("change", ("pct",), "%", -100.0, 100.0,
+     "no current falls by more than all of it, and no trim or step doubles one"),
+    ("voltage", ("vce",), "V", 0.0, 1.26, "a DC node between ground and the 1.2 V supply plus 5%, so mV fall outside"),
     ("mu-factor", ("mu",), "1", -10.0, 10.0, "the least over the sweep, near 1 where a series MIM blocks"),
     ("ratio", ("ratio",), "1", 0.0, 10.0, "the VBE shift of 10% more area over the ideal one, 1.8 here"),
 )
@@ -296,7 +300,7 @@ def band_figures(path):
 
 
 def _farthest_from_signal(values):
-    # of two peaks as far below the signal as above it, the higher, so that the order of the variants is no matter
+    # where two peaks lie as far below the signal as above it the higher is taken, so that order does not matter
     return max(values, key=lambda value: (abs(value - SIGNAL_HZ / 1e9), value))
 
 
@@ -405,7 +409,7 @@ def area_main(folder, taps):
 
 
 def larger_change(values):
-    """the change of the largest size, and of a rise and a fall as large the rise, so that the order is no matter"""
+    """the change of the largest size, the rise where a rise and a fall are as large, so that order does not matter"""
     return max(values, key=lambda value: (abs(value), value))
 
 
@@ -456,13 +460,6 @@ def startup_main(folder):
 KINDS = {"filter": filter_figures, "amplifier": amplifier_figures, "area": None, "startup": None}
 
 
-def count(label, text, error, least=None):
-    """a whole number given on the command line in the digits 0 to 9; str.isdigit takes '²' and int takes '٣'"""
-    if not isinstance(text, str) or not re.fullmatch(r"[0-9]+", text):
-        raise error(f"{label} {_shown(text)} is not a whole number")
-    return inputs.whole(label, int(text), error, least)
-
-
 def main(arguments):
     """python3 -m runtap.benches.figures KIND [FOLDER [NAME ...]]: figures of NAME_lead.txt and NAME_bare.txt
     (NAME s unless given), each with its low sweep NAME_VARIANT_low.txt"""
@@ -471,7 +468,7 @@ def main(arguments):
     measure = KINDS[arguments[0]]
     folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     if arguments[0] == "area":
-        area_main(folder, count("taps", arguments[2], FigureError, least=1) if len(arguments) > 2 else 4)
+        area_main(folder, inputs.count("taps", arguments[2], FigureError, least=1) if len(arguments) > 2 else 4)
         return
     if arguments[0] == "startup":
         startup_main(folder)

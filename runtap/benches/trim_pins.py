@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from runtap import design
-from runtap.benches import decks
+from runtap.benches import decks, figures
 from runtap.cells import tap_bias
 from runtap.kit import inputs, rst
 
@@ -89,7 +89,7 @@ def variant_figures(points, variant, taps=4, volts=decks.TRIM_VOLTS, step=decks.
     for tap in range(1, taps + 1):
         if not open_point[f"tap{tap}"] > 0:
             raise TrimError(f"tap{tap} carries no current with its pin open in the {variant} run")
-    figures, others = {}, []
+    result, others = {}, []
     for pin in range(1, taps + 1):
         own = f"tap{pin}"
         swept = {key[3]: value for key, value in points.items() if key[:3] == (variant, "sweep", pin)}
@@ -98,17 +98,17 @@ def variant_figures(points, variant, taps=4, volts=decks.TRIM_VOLTS, step=decks.
                             f"not at {list(volts)} V")
         up, down = _one(points, variant, "up", pin), _one(points, variant, "down", pin)
         change = {key: 100 * (value[own] / open_point[own] - 1) for key, value in swept.items()}
-        figures[f"trim{pin}_raise_pct"] = change[round(volts[0], 6)]
-        figures[f"trim{pin}_lower_pct"] = change[round(volts[-1], 6)]
-        figures[f"trim{pin}_step_pct_per_mv"] = abs(100 * (up[own] - down[own]) / open_point[own]) / (2000 * step)
+        result[f"trim{pin}_raise_pct"] = change[round(volts[0], 6)]
+        result[f"trim{pin}_lower_pct"] = change[round(volts[-1], 6)]
+        result[f"trim{pin}_step_pct_per_mv"] = abs(100 * (up[own] - down[own]) / open_point[own]) / (2000 * step)
         for value in [*swept.values(), up, down]:
             for name in CURRENTS[:-1]:
                 if name != own:
                     others.append(abs(100 * (value[name] / open_point[name] - 1)))
-    figures["trim_others_pct"] = max(others)
-    figures["icc_open_ma"] = open_point["icc"]
-    figures["icc_raised_ma"] = _one(points, variant, "raise", 0)["icc"]
-    return figures
+    result["trim_others_pct"] = max(others)
+    result["icc_open_ma"] = open_point["icc"]
+    result["icc_raised_ma"] = _one(points, variant, "raise", 0)["icc"]
+    return result
 
 
 def _narrower(values):
@@ -163,7 +163,7 @@ def hand_error_pct(points, voltages, variant="lead", taps=4):
     return max(gaps)
 
 
-def figures(text, taps=4):
+def measure(text, taps=4):
     points, voltages = parse(text, taps)
     measured = {variant: variant_figures(points, variant, taps) for variant in VARIANTS}
     result = worse(measured)
@@ -214,18 +214,13 @@ def table(runs, taps=4, limit_ma=None):
     return rst.list_table(["figure", *CORNERS], rows) + "\n"
 
 
-def show(values, suffix=""):
-    for name, value in values.items():
-        print(f"{name}{suffix} = {value:.6g}")
-
-
 def main(arguments):
     """python3 -m runtap.benches.trim_pins [FOLDER]: figures from FOLDER/run.log"""
     folder = inputs.path("folder", arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."), TrimError)
-    measured, result = figures((Path(folder) / "run.log").read_text(), design.WEIGHTING.taps)
+    measured, result = measure((Path(folder) / "run.log").read_text(), design.WEIGHTING.taps)
     for variant, values in measured.items():
-        show(values, f"_{variant}")
-    show(result)
+        figures.show(values, f"_{variant}")
+    figures.show(result)
 
 
 if __name__ == "__main__":

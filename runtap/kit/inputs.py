@@ -28,6 +28,13 @@ def whole(label, value, error, least=None):
     return int(value)
 
 
+def count(label, text, error, least=None):
+    """a whole number given on the command line in the digits 0 to 9; str.isdigit takes '²' and int takes '٣'"""
+    if not isinstance(text, str) or not re.fullmatch(r"[0-9]+", text):
+        raise error(f"{label} {text!r} is not a whole number")
+    return whole(label, int(text), error, least)
+
+
 def path(label, value, error):
     if not isinstance(value, (str, os.PathLike)):
         raise error(f"{label} {value!r} is not a path")

@@ -62,7 +62,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, 
 
 ## Results
 
-The filter's figures at the three corners are in doc/wamp_tables.rst, which `make` writes from the runs of `signoff sim`. Each run keeps its own folder, build/signoff/fir4.sim.BENCH/spec/, with one folder for each corner (and each Monte Carlo sample) that holds the deck (run.sp), the simulator's log (run.log) and the files that the post script reads. A figure that the deck echoes stands in run.log as `name = value`, and a figure that a post script computes stands in post.log the same way; `signoff sim` prints both for each corner. table.md and values.csv beside them hold only the rows that signoff judges, so for every bench but rterm_dc and riso_dc they hold only their header. The trim pins' operating points stand in trim_pins' run.log as `trim_point` lines, which `runtap.benches.trim_pins` reads. The filter's S-parameters are in build/signoff/fir4.sim.chain_sp/spec/chain_sp/CORNER/: s_lead.txt and s_bare.txt (0.5 to 300 GHz, with and without the supply lead) and s_lead_low.txt and s_bare_low.txt (the low sweep), written by ngspice's wrdata with a frequency, a real and an imaginary column for each of s11, s12, s21 and s22. The weighting amplifiers' files are in the same place under wamp_sp_tap1 to 4. The sp bench with the estimated vcc rail at half and one and a half times its length runs as chain_sp_rail_half and chain_sp_rail_long, and the command bench parasitic_study keeps one folder for each variant of the planned parasitics under its corner's folder.
+The filter's figures at the three corners are in doc/wamp_tables.rst, which `make` writes from the runs of `signoff sim`. Each run keeps its own folder, build/signoff/fir4.sim.BENCH/spec/, with one folder for each corner (and each Monte Carlo sample) that holds the deck (run.sp), the simulator's log (run.log) and the files that the post script reads. A figure that the deck echoes stands in run.log as `name = value`, and a figure that a post script computes stands in post.log the same way; `signoff sim` prints both for each corner. table.md and values.csv beside them hold only the rows that signoff judges, so for every bench but rterm_dc and riso_dc they hold only their header. The trim pins' operating points stand in trim_pins' run.log as `trim_point` lines, which `runtap.benches.trim_pins` reads. The filter's S-parameters are in build/signoff/fir4.sim.chain_sp/spec/chain_sp/CORNER/: s_lead.txt and s_bare.txt (0.5 to 300 GHz, with and without the supply lead) and s_lead_low.txt and s_bare_low.txt (the low sweep), written by ngspice's wrdata under a first line of the vectors' names (`set wr_vecnames`), with a frequency, a real and an imaginary column for each of s11, s12, s21 and s22. The weighting amplifiers' files are in the same place under wamp_sp_tap1 to 4. The sp bench with the estimated vcc rail at half and one and a half times its length runs as chain_sp_rail_half and chain_sp_rail_long, and the command bench parasitic_study keeps one folder for each variant of the planned parasitics under its corner's folder.
 
 While `signoff/pending` holds rows, `make test` ends in `SIGNOFF OPEN`: its `fail` lines are the open rows, each named in the pending list, and it exits 0. Any other failure ends in `SIGNOFF FAIL` and exits non-zero. build/signoff/fir4/report.json holds the verdict and every item.
 
