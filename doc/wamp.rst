@@ -116,9 +116,10 @@ current with every pin at the end of its range that raises it (table Trim pins u
 change of 1% or more in any current that a pin is not meant to move, and a supply current over the specification's
 limit with the pins at those ends. Each pin's raise at 0 V is held against a hand calculation of its sink, the
 reference's current (vcc less the open pin's voltage, over 29.8 kΩ) times the sink's fingers, and the report refuses
-a gap of 15% or more at typical. The simulated raise lies 10.6% above the hand calculation at typical, a gap that
-the reference rppd's end resistance and the sink's channel-length modulation are taken to explain (not separated by
-a run). At slow and fast the rppd sheet moves by about 10%, so the gap there shows the corner and is not held.
+a gap of 15% or more at typical. The simulated raise lies 10.6% above the hand calculation at typical (trim_pins), a
+gap that the reference rppd's end resistance and the sink's channel-length modulation are taken to explain (not
+separated by a run). At slow and fast the rppd sheet moves by about 10%, so the gap there shows the corner and is
+not held.
 
 Re-centring the null after ±2.7% of common delay error needs 12.5 to 21.2% of one tap's current on the filter as
 built ("Design review of the fir4 plan", fifth part). A pin raises its tap only by its nominal sink, which is about
