@@ -245,9 +245,17 @@ that leaves the worst case worse is taken again from the best point at half the 
 the result. The solver never uses a lossless model, and the per-tap loads, the W-amps' own networks, the planned
 parasitics and the output amplifier's slope are all in the runs.
 
+Before it solves, ``make weights`` runs the termination alone at 140 GHz at typical and refuses it unless its
+resistance and the magnitude of its impedance lie within the row rterm_resistance of signoff/fir4.toml. The check
+runs at typical only, because that row holds the DC resistance and the rppd's own capacitance takes 3 to 4 Ω off at
+140 GHz. The extracted termination reads 46.70 − j12.74 Ω at typical and 43.61 − j10.97 Ω at fast, a magnitude of
+44.96 Ω under the row's 45 Ω (the solver's termination check on the extraction at each corner, run outside make).
+After the solve it compares the fractions and the delay, to the digits that it prints, with ``runtap.design``, and it
+fails with a line that names every value that moved, so that a changed solve is never read as a confirmation.
+
 The W-amps load the line reactively at 105 GHz, so the tap voltages there lie 110 to 130° apart and not in quadrature,
 and the null needs small end taps. Taps 1 and 4 sit at the least fraction, 0.6, and the delay sections come out
-372.8° long at 140 GHz, which puts the null on 105 GHz with those weights. The fraction moves a weight weakly, because
+373.2° long at 140 GHz, which puts the null on 105 GHz with those weights. The fraction moves a weight weakly, because
 the gain flattens with current near the peak of fT.
 
 Sizing attempts

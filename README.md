@@ -55,10 +55,10 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, 
 | `make delay-budget` | solves the meander's leg coupling, the finite ground and the dielectric's spread, runs the amplifiers' tap loads at three corners and writes the delay budget's tables in doc/ (minutes; not part of `make`) |
 | `make passives` | runs the Wilkinson, MIM array and termination models in ngspice against a hand calculation and writes their table in doc/ |
 | `make returns` | measures the tap row's emitter return from its GDS on a resistive mesh and writes its table in doc/ and the bench deck benches/row_return.sp |
-| `make weights` | solves the tap weights' fractions and the delay sections' length that null 105 GHz in the schematic filter at the three corners |
+| `make weights` | checks the termination at 140 GHz, solves the tap weights' fractions and the delay sections' length that null 105 GHz in the schematic filter at the three corners, and fails when the solve differs from `runtap.design` |
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
-`.ci/run` does all of this from a clean clone. On a machine of 8 cores the first `make` of a clean clone takes about 6 minutes with the environment already installed, and `make test` about 4. `make weights` ends with an error that names each value when its solve differs from the fractions and delay in `runtap.design`, so a changed solve is never taken for a confirmation.
+`.ci/run` does all of this from a clean clone. On a machine of 8 cores the first `make` of a clean clone takes about 6 minutes with the environment already installed, and `make test` about 4.
 
 ## Results
 
