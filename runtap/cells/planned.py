@@ -150,7 +150,7 @@ def floor_lines(plan, combiner_end_um):
         return 0.0, 0.0
     wamp = plan.tap_pitch_um / 2 - combiner_end_um + plan.clearance_um
     tree = plan.tap_pitch_um - combiner_end_um + plan.clearance_um
-    # the tree's lines are half a pitch longer
+    # the tree's line is half a pitch longer, so the W-amp's goes negative first
     if wamp < 0:
         raise PlanError(f"the floor plan's wamp line is {wamp:g} um long: a combiner end of {combiner_end_um:g} um "
                         f"does not fit a tap pitch of {plan.tap_pitch_um:g} um with {plan.clearance_um:g} um "

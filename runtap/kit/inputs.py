@@ -38,7 +38,6 @@ def count(label, text, error, least=None):
 def path(label, value, error):
     if not isinstance(value, (str, os.PathLike)):
         raise error(f"{label} {value!r} is not a path")
-
     # Path("") is the working folder, so an empty argument would quietly name it
     if os.fspath(value) == "":
         raise error(f"{label} is empty, not a path")
