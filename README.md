@@ -58,7 +58,7 @@ The kit must be in `$PDK_ROOT/ihp-sg13g2`, and ngspice, Magic, Netgen, KLayout, 
 | `make weights` | checks the termination at 140 GHz, solves the tap weights' fractions and the delay sections' length that null 105 GHz in the schematic filter at the three corners, and fails when the solve differs from `runtap.design` |
 | `make reference` | writes the reference-case decks, runs the hand analysis against ngspice and the distributed-amplifier example's deck |
 
-`.ci/run` does all of this from a clean clone. On a machine of 8 cores the first `make` of a clean clone takes about 6 minutes with the environment already installed, and `make test` about 4.
+`.ci/run` does all of this from a clean clone. On a machine of 8 cores, with the environment already installed, the first `make` of a clean clone took 299 s and `make test` 205 s (a timed run in a fresh clone of the trim_pins change). Installing the environment adds a few minutes more.
 
 ## Results
 
