@@ -81,3 +81,15 @@ def test_count_reads_digits_and_holds_the_least():
     assert inputs.count("count", "40", ValueError) == 40
     with pytest.raises(ValueError, match="from 2 up"):
         inputs.count("count", "1", ValueError, least=2)
+
+
+def test_spec_row_is_one_row_in_its_unit(tmp_path):
+    path = tmp_path / "limits.toml"
+    row = '[[spec]]\nname = "supply_current"\nmax = 24\nunit = "mA"\n'
+    path.write_text(row)
+    assert inputs.spec_row("limits", path, "supply_current", "mA", ValueError)["max"] == 24
+    for text, message in ((row * 2, "holds 2"), ("", "holds 0"), (row.replace('"mA"', '"A"'), "not mA"),
+                          ("[[spec]\n", "not TOML")):
+        path.write_text(text)
+        with pytest.raises(ValueError, match=message):
+            inputs.spec_row("limits", path, "supply_current", "mA", ValueError)

@@ -236,7 +236,7 @@ def test_supply_limit_comes_from_the_specification(tmp_path):
         trim_pins.supply_limit_ma(garbled)
     other = tmp_path / "other.toml"
     other.write_text("[[spec]]\nname = 'supply_current'\nmax = 24\nunit = 'A'\n")
-    with pytest.raises(trim_pins.TrimError, match="no one supply_current row in mA"):
+    with pytest.raises(trim_pins.TrimError, match="supply_current is in 'A', not mA"):
         trim_pins.supply_limit_ma(other)
     with pytest.raises(trim_pins.TrimError):
         trim_pins.supply_limit_ma(tmp_path / "missing.toml")

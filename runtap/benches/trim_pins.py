@@ -173,12 +173,8 @@ def measure(text, taps=4):
 
 def supply_limit_ma(path=LIMITS):
     """the specification's supply current limit"""
-    rows = inputs.toml("limits", path, TrimError).get("spec")
-    found = [row for row in rows if isinstance(row, dict) and row.get("name") == "supply_current"] \
-        if isinstance(rows, list) else []
-    if len(found) != 1 or found[0].get("unit") != "mA":
-        raise TrimError(f"limits {path} hold no one supply_current row in mA")
-    return inputs.number("supply_current max", found[0].get("max"), "mA", TrimError)
+    row = inputs.spec_row("limits", path, "supply_current", "mA", TrimError)
+    return inputs.number("supply_current max", row.get("max"), "mA", TrimError)
 
 
 def table(runs, taps=4, limit_ma=None):

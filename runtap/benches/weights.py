@@ -313,14 +313,7 @@ def solve(parameters, residual, corner_names, iterations=5, delta=0.02, trust=0.
 
 def termination_limits(path=SPECIFICATION):
     """least and most ohm of the delay line's termination, from its row of the specification"""
-    rows = inputs.toml("specification", path, WeightError).get("spec")
-    found = [row for row in rows if isinstance(row, dict) and row.get("name") == TERMINATION_ROW] \
-        if isinstance(rows, list) else []
-    if len(found) != 1:
-        raise WeightError(f"specification {path} holds {len(found)} [[spec]] rows {TERMINATION_ROW}, not one")
-    row = found[0]
-    if row.get("unit") != "ohm":
-        raise WeightError(f"specification {path}: {TERMINATION_ROW} is in {row.get('unit')!r}, not ohm")
+    row = inputs.spec_row("specification", path, TERMINATION_ROW, "ohm", WeightError)
     least = inputs.number(f"{TERMINATION_ROW} min", row.get("min"), "ohm", WeightError)
     most = inputs.number(f"{TERMINATION_ROW} max", row.get("max"), "ohm", WeightError)
     if not 0 < least < most:

@@ -55,6 +55,18 @@ def toml(label, value, error):
         raise error(f"{label} {source} is not TOML: {first_line(reason)}") from None
 
 
+def spec_row(label, path, name, unit, error):
+    """the one [[spec]] row of that name in a TOML file, which must give its limits in that unit"""
+    rows = toml(label, path, error).get("spec")
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == name] \
+        if isinstance(rows, list) else []
+    if len(found) != 1:
+        raise error(f"{label} {path} holds {len(found)} [[spec]] rows {name}, not one")
+    if found[0].get("unit") != unit:
+        raise error(f"{label} {path}: {name} is in {found[0].get('unit')!r}, not {unit}")
+    return found[0]
+
+
 def flag(label, value, error):
     if not isinstance(value, bool):
         raise error(f"{label} {value!r} must be True or False")
