@@ -34,6 +34,19 @@ def device_count(path):
     return db.Region(layout.top_cell().begin_shapes_rec(marker)).merged().count()
 
 
+def test_shipped_schematics_define_each_subcircuit_once():
+    # ngspice keeps a subcircuit's first definition and drops a later one with only a warning
+    definitions = {}
+    paths = sorted((ROOT / "cells").glob("*.spice"))
+    assert paths
+    for path in paths:
+        for row in path.read_text().splitlines():
+            words = row.split()
+            if words and words[0].lower() == ".subckt":
+                definitions.setdefault(words[1].lower(), []).append(path.name)
+    assert {name: files for name, files in definitions.items() if len(files) > 1} == {}
+
+
 def test_committed_schematics_are_current():
     assert (ROOT / "cells" / "npn13g2_ring.spice").read_text() == netlist.npn13g2_ring()
     assert (ROOT / "cells" / "tap_row.spice").read_text() == netlist.tap_row()
