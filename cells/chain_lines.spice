@@ -1605,7 +1605,7 @@ lstack_b mb hb 3.6114e-12
 xr1 ha hb gnd rppd w=3.39u l=1u b=0
 .ends
 
-.subckt wilkinson_z50_f140 p1 p2 p3 g
+.subckt wilkinson_z50_f140_model p1 p2 p3 g
 * Passives come from the closed-form line and discontinuity models of runtap.models.line_model; no field solver was used.
 * the tee's turns ratios of 0.9987 are taken as 1 and its susceptance as a capacitance at 140 GHz
 xfeed p1 j g wilkinson_z50_f140_feed
@@ -1650,7 +1650,7 @@ xwamp_line3 out3 combine3 gnd chain_wamp_line
 xwamp_line4 out4 combine4 gnd chain_wamp_line
 xpair12_line pair12 pair12_end gnd chain_tree_line
 xpair34_line pair34 pair34_end gnd chain_tree_line
-xcombine12 pair12 combine1 combine2 gnd wilkinson_z50_f140
-xcombine34 pair34 combine3 combine4 gnd wilkinson_z50_f140
-xcombine combined pair12_end pair34_end gnd wilkinson_z50_f140
+xcombine12 pair12 combine1 combine2 gnd wilkinson_z50_f140_model
+xcombine34 pair34 combine3 combine4 gnd wilkinson_z50_f140_model
+xcombine combined pair12_end pair34_end gnd wilkinson_z50_f140_model
 .ends

@@ -180,7 +180,7 @@ lumped cells are not simulated as Magic's extraction in the filter, because the 
      - ``NAME_model a gnd`` or ``NAME_model a b gnd``
      - the kit's rppd per body between the two bars' stacks as R and L
    * - ``wilkinson``
-     - ``NAME p1 p2 p3 g``
+     - ``NAME_model p1 p2 p3 g``
      - RLGC ladders for the feed and each piece of each arm as read back from the GDS, bends as L-C-L tees, the
        tee's susceptance at the centre frequency as a capacitance at the junction, and the isolation resistor's model
        between the middle nodes of the last bends

@@ -157,7 +157,7 @@ def wilkinson_spice(name, plan, isolation, traces):
     omega = 2 * math.pi * plan.frequency
     blocks = [line_model.subcircuit(f"{name}_feed", feed.width * stack.MICRON,
                                     (feed.length + tee.lengths[2] / stack.MICRON) * stack.MICRON, section)]
-    body = [f".subckt {name} p1 p2 p3 g",
+    body = [f".subckt {name}_model p1 p2 p3 g",
             f"* {line_model.NO_SOLVER}",
             f"* the tee's turns ratios of {tee.ratios[0]:.4f} are taken as 1 and its susceptance as a "
             f"capacitance at {plan.frequency / 1e9:g} GHz",
